@@ -1,0 +1,56 @@
+# mallard-decim build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists seq test clean coefficients filter signoff
+
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf as a subcircuit. Each run gets its own undo store, because
+# xschem runs started in the same second can exit with no netlist otherwise.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch >/dev/null
+	@tail -n 1 $@ | grep -qx '.end' || tail -n 2 $@ | grep -q '^.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
+
+# Sequencer for d_cosim, with the delay cells replaced by their Liberty model
+SEQ_SOURCES := rtl/decim_seq.sv tb/seq_dly_model.sv
+
+.PHONY: seq-check
+
+build/seq/seq_dly_delays.svh: tcl/liberty.tcl
+	@mkdir -p build/seq
+	tclsh tcl/liberty.tcl $@
+
+build/seq/decim_seq.vvp: $(SEQ_SOURCES) build/seq/seq_dly_delays.svh
+	iverilog -g2012 -Wall -I build/seq -s decim_seq -o $@ $(SEQ_SOURCES)
+
+seq: build/seq/decim_seq.vvp
+
+seq-check: seq
+	tclsh bench/seq.tcl
+
+clean:
+	rm -rf build
+
+# Measurement and trim tests
+test:
+	tclsh tests/all.tcl
+
+# Numerator unit search, which rewrites tcl/units.tcl
+coefficients:
+	tclsh tcl/coefficients.tcl
+
+# Whole filter at typical, with its figures
+filter: all
+	signoff sim signoff/decim.toml filter --corner tt
+
+# Every check of the sign-off configuration
+signoff: all
+	signoff run signoff/decim.toml

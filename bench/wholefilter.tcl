@@ -1,0 +1,257 @@
+# Whole-filter transient runs
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl tones.tcl]
+source [file join $root tcl trim.tcl]
+
+set mode [lindex $argv 0]
+foreach name {DIR HEADER NETLIST PROCESS VDDD CORNER} {
+    if {![info exists env(SIGNOFF_$name)]} {
+        puts stderr "SIGNOFF_$name is not set: run this bench through signoff"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vddd $env(SIGNOFF_VDDD)
+set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)]
+
+# Timing of every run
+set clock_period [expr {100e-9 / 3}]
+set output_rate 10e6
+set reset_release 200e-9
+set discard 1.3e-6
+set sample_delay 10e-9
+set full_scale 0.4
+
+# Return the deck of one run
+proc deck {name code components periods {waves {}}} {
+    global root env clock_period reset_release discard delay_corner vddd
+    set stop [expr {$reset_release + $discard + ($periods + 2) * 100e-9}]
+    set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
+    lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
+    foreach level {numerator recursion decim} {
+        lappend lines ".include \"[file join $root spice $level.spice]\""
+    }
+    lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build seq decim_seq.vvp]\" \"+corner_$delay_corner\"\] delay=1e-12"
+    lappend lines "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+
+    # Supplies, bias and reference
+    lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
+    lappend lines "ibias vdda ibias 20u"
+    lappend lines "vcm_source vcm_source 0 0.9" "rcm vcm_source vcm 50" "ccm vcm 0 100p"
+
+    # Differential input from 100 ohm and 1 pF a side
+    set positive 0.9
+    set negative 0.9
+    set node_p inp_0
+    set node_n inn_0
+    lappend lines "vinp_dc inp_0 0 0.9" "vinn_dc inn_0 0 0.9"
+    set index 0
+    foreach {frequency amplitude} $components {
+        incr index
+        set half [expr {$amplitude / 2.0}]
+        lappend lines "vinp_$index inp_$index $node_p sin(0 $half $frequency $reset_release)"
+        lappend lines "vinn_$index inn_$index $node_n sin(0 -$half $frequency $reset_release)"
+        set node_p inp_$index
+        set node_n inn_$index
+    }
+    lappend lines "rinp $node_p vinp 100" "cinp vinp 0 1p" "rinn $node_n vinn 100" "cinn vinn 0 1p"
+
+    # Clock, reset and trim code
+    set high [expr {$clock_period / 2 - 0.2e-9}]
+    lappend lines "vclk clk 0 pulse(0 {vddd} 10n 0.2n 0.2n $high $clock_period)"
+    lappend lines "vrst rst_n 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 0.2e-9}] {vddd})"
+    foreach bit {0 1 2} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) ? {{vddd}} : 0}]"
+    }
+
+    # ADC: 2 ns from its clock pin to its sampling switch, 0.5 pF a side
+    lappend lines "aadc_in \[clk_adc\] \[adc_clock\] adc_in" "aadc_delay adc_clock adc_late adc_delay"
+    lappend lines "aadc_invert adc_late adc_late_b adc_invert" "aadc_out \[adc_late adc_late_b\] \[adc_on adc_off\] adc_out"
+    lappend lines ".model adc_in adc_bridge(in_low=[expr {$vddd / 2}] in_high=[expr {$vddd / 2}] rise_delay=1e-12 fall_delay=1e-12)"
+    lappend lines ".model adc_delay d_buffer(rise_delay=2n fall_delay=2n)" ".model adc_invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)"
+    lappend lines ".model adc_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)"
+    foreach side {p n} {
+        lappend lines "xadc_n$side hold_$side adc_on vout$side 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+        lappend lines "xadc_p$side hold_$side adc_off vout$side vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+        lappend lines "xadc_c$side hold_$side 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1"
+    }
+
+    # Run and write the held samples and the ADC clock
+    set saved "v(hold_p) v(hold_n) v(clk_adc) v(voutp) v(voutn) vdda#branch vddd#branch"
+    foreach wave $waves {
+        append saved " $wave"
+    }
+    set window_start [expr {$reset_release + $discard}]
+    lappend lines ".control" "save $saved" "tran 0.1n $stop"
+    lappend lines "meas tran idda avg i(vdda) from=$window_start to=$stop"
+    lappend lines "meas tran iddd avg i(vddd) from=$window_start to=$stop"
+    lappend lines "print idda iddd"
+    lappend lines "wrdata held.txt v(hold_p)-v(hold_n) v(clk_adc) (v(voutp)+v(voutn))/2"
+    if {[llength $waves] > 0} {
+        lappend lines "wrdata waves.txt $waves"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Start ngspice on a run's deck in its own folder
+proc start {name text} {
+    global folder
+    set run [file join $folder $name]
+    file mkdir $run
+    set path [file join $run deck.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    puts "starting run $name"
+    flush stdout
+    set previous [pwd]
+    cd $run
+    set pipe [open |[list sh -c "exec ngspice -b deck.sp > run.log 2>&1"] r]
+    cd $previous
+    return [list $name $pipe]
+}
+
+# Wait for a run and return its log text, failing on any simulator error
+proc finish {started} {
+    global folder
+    lassign $started name pipe
+    set status [catch {close $pipe} message]
+    set log [file join $folder $name run.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice run $name failed: $message (see $log)"
+    }
+
+    # Drop the Icarus shim's notes of a rejected time step, which it survives
+    set reversals [regexp -all -line {^Error: time reversal \(.*\) in Icarus Shim VPI!$} $text]
+    regsub -all -line {^Error: time reversal \(.*\) in Icarus Shim VPI!$} $text {} text
+    if {$reversals > 0} {
+        puts "run $name: the Icarus shim saw $reversals rejected time steps"
+    }
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
+        if {[regexp -- $pattern $text match]} {
+            error "ngspice run $name printed '$match' (see $log)"
+        }
+    }
+    puts "finished run $name"
+    flush stdout
+    return $text
+}
+
+# Read one measured value from a run's log
+proc logged {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no value of $name in the log"
+    }
+    return $value
+}
+
+# Return the held output samples after the discarded start
+proc held_samples {name periods} {
+    global folder reset_release discard sample_delay vddd
+    lassign [tones::read_wrdata [file join $folder $name held.txt] 1] times held
+    lassign [tones::read_wrdata [file join $folder $name held.txt] 2] - clock
+    lassign [tones::read_wrdata [file join $folder $name held.txt] 3] - common
+
+    # Find the ADC clock's falling edges, where the ADC samples
+    set threshold [expr {$vddd / 2}]
+    set instants {}
+    set previous [lindex $clock 0]
+    foreach time $times value $clock {
+        if {$previous >= $threshold && $value < $threshold && $time > $reset_release + $discard} {
+            lappend instants [expr {$time + $sample_delay}]
+        }
+        set previous $value
+    }
+    if {[llength $instants] < $periods} {
+        error "run $name has [llength $instants] ADC samples, $periods needed"
+    }
+    set instants [lrange $instants 0 [expr {$periods - 1}]]
+    return [list [tones::sample_at $times $held $instants] [tones::sample_at $times $common $instants]]
+}
+
+# Return the gain in dB of each listed tone in a run
+proc run_gains {name periods components} {
+    global output_rate
+    lassign [held_samples $name $periods] samples
+    set gains {}
+    foreach {frequency amplitude} $components {
+        lappend gains [tones::gain_db $samples $output_rate [tones::fold $frequency $output_rate] $amplitude]
+    }
+    return $gains
+}
+
+# Run the trim tones at each code, two runs at a time
+proc trim_measure {codes} {
+    global full_scale
+    set amplitude [expr {$full_scale * pow(10, -12 / 20.0)}]
+    set components [list 0.5e6 $amplitude 2.5e6 $amplitude]
+    set started {}
+    foreach code $codes {
+        lappend started [start code$code [deck "trim code $code" $code $components 20]]
+    }
+    set answers {}
+    foreach run $started code $codes {
+        finish $run
+        lassign [run_gains code$code 20 $components] low high
+        set flat [expr {$high - $low}]
+        puts [format "code %d: gain at 0.5 MHz %.4f dB, at 2.5 MHz %.4f dB" $code $low $high]
+        dict set answers $code $flat
+    }
+    return $answers
+}
+
+switch -- $mode {
+    filter {
+        set code 2
+        set amplitude [expr {$full_scale / 2}]
+        set components [list 1e6 $amplitude]
+        set waves {v(xdut.sump) v(xdut.sumn) v(xdut.wp) v(xdut.wn) v(voutp) v(voutn) v(vcm) v(xdut.pa_e) v(xdut.pb_e) v(clk_adc)}
+        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components 20 $waves]]]
+        lassign [held_samples tone 20] samples common
+        set gain [tones::gain_db $samples $output_rate 1e6 $amplitude]
+        set worst_common 0.0
+        foreach value $common {
+            set worst_common [expr {max($worst_common, abs($value - 0.9))}]
+        }
+        set power [expr {-([logged $text idda] * $env(SIGNOFF_VDD) + [logged $text iddd] * $vddd) * 1e3}]
+        puts "trim code $code, 1 MHz tone at [format %.3f $amplitude] V differential peak"
+        puts [format "gain_db = %.4f" $gain]
+        puts [format "power_mw = %.4f" $power]
+        puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
+    }
+    trim {
+        set result [trim::search trim_measure]
+        puts [dict get $result note]
+        puts "code = [dict get $result code]"
+        puts [format "flat_db = %.4f" [dict get $result flat_db]]
+    }
+    alias {
+        set amplitude [expr {$full_scale / 8}]
+        set spread {12.5e6 7.75e6 12.0e6 8.25e6 11.5e6 8.75e6 11.0e6 9.5e6}
+        set components {}
+        foreach frequency $spread {
+            lappend components $frequency $amplitude
+        }
+        set lone_amplitude [expr {$full_scale / 2}]
+        set runs [list [start spread [deck "eight alias tones" 2 $components 40]] \
+            [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 20]]]
+        foreach run $runs {
+            finish $run
+        }
+        lassign [held_samples spread 40] samples
+        lassign [tones::worst_alias $samples $output_rate $spread $amplitude] worst worst_frequency
+        lassign [held_samples lone 20] samples
+        lassign [tones::worst_alias $samples $output_rate {7.5e6} $lone_amplitude] lone
+        puts [format "eight tones: worst %.2f dB at %.2f MHz; 7.5 MHz alone: %.2f dB" $worst [expr {$worst_frequency / 1e6}] $lone]
+        puts [format "alias_db = %.3f" [expr {max($worst, $lone)}]]
+    }
+    default {
+        puts stderr "usage: tclsh bench/wholefilter.tcl filter|trim|alias"
+        exit 2
+    }
+}

@@ -1,0 +1,2 @@
+This is not a Liberty library.
+values("1, 2");

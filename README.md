@@ -1,0 +1,59 @@
+# mallard-decim
+
+mallard-decim is a switched-capacitor decimation filter for the SKY130 process. It takes a fully differential signal sampled at 30 MS/s and delivers it at 10 MS/s (M = 3) with a passband flat to 2.5 MHz, and rejects the tones from 7.5 to 12.5 MHz that would fold onto that passband. It sits between a relaxed continuous-time anti-aliasing filter and a 10 MS/s ADC, at 1.8 V.
+
+The filter is the polyphase IIR form H(z) = Q(z) / D(z^3). The numerator Q(z) = A(z)P(z) runs passively on three branches of capacitor copies at the input rate, and each amplifier settles once per 100 ns output period. A summing integrator adds the eleven taps, and a recursion integrator realises 1/D(z) at 10 MHz, with a 3-bit trim on the d1 capacitor.
+
+```
+vinp/vinn ──► numerator Q0 Q1 Q2 ──► summing OTA ──► C_W ──► recursion (1/D) ──► voutp/voutn
+ 30 MS/s      33 tap capacitors a side  reset in φB    φA→φB   integrator, held    10 MS/s
+              bottom-plate TG switches  C_FS = 64 Cu           through φA
+                     ▲                       ▲                        ▲
+  clk ──► decim_seq (SystemVerilog) ──► swdrv switch drivers ─────────┘     ibias ──► bias ──► both OTAs
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | 0.8 Vpp differential full scale, common mode 0.9 V |
+| voutp, voutn | output | 10 MS/s, held through phase A; sample on the falling edge of clk_adc |
+| vcm | input | 0.9 V common-mode reference |
+| ibias | input | 20 uA bias current into the pin |
+| clk | input | 30 MHz clock, duty 45 to 55 % |
+| rst_n | input | active-low reset of the sequencer and the recursion integrator |
+| trim[2:0] | input | d1 trim code, static, changed only while rst_n is low |
+| clk_adc | output | 10 MHz ADC clock; it falls 33.3 ns after the period starts and the output holds for 16.7 ns after that edge |
+| vdda, vssa | supply | analog 1.8 V |
+| vddd, vssd | supply | sequencer and switch drivers, 1.8 V |
+
+## Using the project
+
+The tools are those of the chip image: ngspice 45 with XSPICE d_cosim and its Icarus shim, xschem, Icarus Verilog, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. The sign-off command `signoff` is a required tool. Its verdict is its last line, and only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+
+Run the whole filter at the typical corner and print its figures:
+
+    make filter
+
+Run the measurement and trim tests (CI runs this command):
+
+    make test
+
+`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (OTA, bias, switches, switch driver, capacitor arrays) and the array generator |
+| `spice/` | hand-written levels above the leaves: `numerator`, `recursion`, `decim` |
+| `rtl/`, `tb/` | the sequencer `decim_seq`, its delay-cell model and its testbenches |
+| `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
+| `tcl/` | response, coefficient search, tone, settling, kT/C, trim and Liberty code |
+| `tests/` | tcltest suite; `tests/cases/` holds inputs written for it |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | datasheet, design review table, design notes and plots |
