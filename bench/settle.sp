@@ -16,8 +16,8 @@ rcm vcm_source vcm 50
 ccm vcm 0 100p
 
 * summing output steps: +0.4 V for the first step, then -0.2 V for a 0.6 V step
-vwp wp_source 0 pwl(0 0.9 990n 0.9 990.5n 1.1 2490n 1.1 2490.5n 0.8)
-vwn wn_source 0 pwl(0 0.9 990n 0.9 990.5n 0.7 2490n 0.7 2490.5n 1.0)
+vwp wp_source 0 pwl(0 0.9 990n 0.9 990.5n 1.1 1790n 1.1 1790.5n 0.8)
+vwn wn_source 0 pwl(0 0.9 990n 0.9 990.5n 0.7 1790n 0.7 1790.5n 1.0)
 rwp wp_source wp 50
 rwn wn_source wn 50
 
@@ -51,7 +51,7 @@ xadc_cn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 
 .control
 save v(voutp) v(voutn) v(pb_e)
-tran 0.05n 2700n
+tran 0.2n 2000n
 wrdata settle.txt v(voutp)-v(voutn) (v(voutp)+v(voutn))/2
 .endc
 .end

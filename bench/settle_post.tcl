@@ -7,7 +7,7 @@ source [file join $root tcl settle.tcl]
 # Phase B windows of the two steps, as driven in settle.sp
 set steps {
     settle_ns    1051.2e-9 1099.0e-9 0.4
-    settle_06_ns 2551.2e-9 2599.0e-9 0.6
+    settle_06_ns 1851.2e-9 1899.0e-9 0.6
 }
 
 set path [file join $env(SIGNOFF_DIR) settle.txt]

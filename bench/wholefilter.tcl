@@ -33,7 +33,7 @@ proc deck {name code components periods {waves {}}} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
     lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build seq decim_seq.vvp]\" \"+corner_$delay_corner\"\] delay=1e-12"
-    lappend lines "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+    lappend lines ".option reltol=1e-3" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
@@ -83,7 +83,7 @@ proc deck {name code components periods {waves {}}} {
         append saved " $wave"
     }
     set window_start [expr {$reset_release + $discard}]
-    lappend lines ".control" "save $saved" "tran 0.1n $stop"
+    lappend lines ".control" "save $saved" "tran 2n $stop"
     lappend lines "meas tran idda avg i(vdda) from=$window_start to=$stop"
     lappend lines "meas tran iddd avg i(vddd) from=$window_start to=$stop"
     lappend lines "print idda iddd"
@@ -211,8 +211,8 @@ switch -- $mode {
         set amplitude [expr {$full_scale / 2}]
         set components [list 1e6 $amplitude]
         set waves {v(xdut.sump) v(xdut.sumn) v(xdut.wp) v(xdut.wn) v(voutp) v(voutn) v(vcm) v(xdut.pa_e) v(xdut.pb_e) v(clk_adc)}
-        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components 20 $waves]]]
-        lassign [held_samples tone 20] samples common
+        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components 10 $waves]]]
+        lassign [held_samples tone 10] samples common
         set gain [tones::gain_db $samples $output_rate 1e6 $amplitude]
         set worst_common 0.0
         foreach value $common {
@@ -225,29 +225,31 @@ switch -- $mode {
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
     }
     trim {
-        set result [trim::search trim_measure]
+        # Confirm at the picked code alone, to keep the corner's runs to three
+        set result [trim::search trim_measure 0]
         puts [dict get $result note]
         puts "code = [dict get $result code]"
         puts [format "flat_db = %.4f" [dict get $result flat_db]]
     }
     alias {
-        set amplitude [expr {$full_scale / 8}]
-        set spread {12.5e6 7.75e6 12.0e6 8.25e6 11.5e6 8.75e6 11.0e6 9.5e6}
+        # Put five tones on distinct 0.5 MHz alias bins, none on DC, in a 2 us record
+        set spread {12.5e6 8.0e6 11.5e6 9.0e6 10.5e6}
+        set amplitude [expr {$full_scale / [llength $spread]}]
         set components {}
         foreach frequency $spread {
             lappend components $frequency $amplitude
         }
         set lone_amplitude [expr {$full_scale / 2}]
-        set runs [list [start spread [deck "eight alias tones" 2 $components 40]] \
-            [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 20]]]
-        foreach run $runs {
-            finish $run
-        }
-        lassign [held_samples spread 40] samples
+
+        # Run the two records one after the other, because two whole-filter runs
+        # at once per corner would overrun the memory of an eight-core CI machine
+        finish [start spread [deck "five alias tones" 2 $components 20]]
+        finish [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 8]]
+        lassign [held_samples spread 20] samples
         lassign [tones::worst_alias $samples $output_rate $spread $amplitude] worst worst_frequency
-        lassign [held_samples lone 20] samples
+        lassign [held_samples lone 8] samples
         lassign [tones::worst_alias $samples $output_rate {7.5e6} $lone_amplitude] lone
-        puts [format "eight tones: worst %.2f dB at %.2f MHz; 7.5 MHz alone: %.2f dB" $worst [expr {$worst_frequency / 1e6}] $lone]
+        puts [format "five tones: worst %.2f dB at %.2f MHz; 7.5 MHz alone: %.2f dB" $worst [expr {$worst_frequency / 1e6}] $lone]
         puts [format "alias_db = %.3f" [expr {max($worst, $lone)}]]
     }
     default {

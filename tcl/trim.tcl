@@ -22,7 +22,7 @@ proc trim::measure_codes {measure codes} {
 }
 
 # Pick the code whose gain at 2.5 MHz less the gain at 0.5 MHz is nearest zero
-proc trim::search {measure} {
+proc trim::search {measure {confirm_neighbour 1}} {
     variable first
     variable last
     set measured [measure_codes $measure [list $first $last]]
@@ -52,9 +52,20 @@ proc trim::search {measure} {
     if {$neighbour == $code} {
         set neighbour [expr {$code == $first ? $code + 1 : $code - 1}]
     }
-    set confirm [measure_codes $measure [list $code $neighbour]]
-    set measured [dict merge $measured $confirm]
-    if {abs([dict get $confirm $neighbour]) < abs([dict get $confirm $code])} {
+    set codes [list $code]
+    if {$confirm_neighbour} {
+        lappend codes $neighbour
+    }
+    set missing {}
+    foreach candidate $codes {
+        if {![dict exists $measured $candidate]} {
+            lappend missing $candidate
+        }
+    }
+    if {[llength $missing] > 0} {
+        set measured [dict merge $measured [measure_codes $measure $missing]]
+    }
+    if {$confirm_neighbour && abs([dict get $measured $neighbour]) < abs([dict get $measured $code])} {
         set code $neighbour
     }
     return [dict create code $code flat_db [dict get $measured $code] crossing 1 \

@@ -49,6 +49,20 @@ test trim-missing-code "a measurement that leaves out a code fails" -body {
     trim::search {apply {{codes} {return {0 -0.05}}}}
 } -returnCodes error -match glob -result {no flatness figure for code 7}
 
+test trim-picked-only "without the neighbour the picked code alone is confirmed" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.066 0.02} 0]
+    list [dict get $result code] $asked
+} -result {3 {0 7 3}}
+
+test trim-end-code-picked "a crossing next to code 0 reuses the run at code 0" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.005 0.02} 0]
+    list [dict get $result code] $asked
+} -result {0 {0 7}}
+
 test trim-garbled "a measurement that is not a number fails" -body {
     trim::search {apply {{codes} {return {0 -0.05 7 nan}}}}
 } -returnCodes error -match glob -result {*not a number*}
