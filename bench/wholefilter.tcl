@@ -240,11 +240,11 @@ switch -- $mode {
             lappend components $frequency $amplitude
         }
         set lone_amplitude [expr {$full_scale / 2}]
-
-        # Run the two records one after the other, because two whole-filter runs
-        # at once per corner would overrun the memory of an eight-core CI machine
-        finish [start spread [deck "five alias tones" 2 $components 20]]
-        finish [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 8]]
+        set runs [list [start spread [deck "five alias tones" 2 $components 20]] \
+            [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 8]]]
+        foreach run $runs {
+            finish $run
+        }
         lassign [held_samples spread 20] samples
         lassign [tones::worst_alias $samples $output_rate $spread $amplitude] worst worst_frequency
         lassign [held_samples lone 8] samples

@@ -30,7 +30,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R4
      - The trim lever spans only -0.065 to +0.072 dB. With d2 one unit high no sign change exists and a bisection ran to code 0. The third harmonic of 2.5 MHz folds onto 2.5 MHz.
      - serious
-     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, the tones run at -12 dBFS with reltol = 1e-4, and the search returns the better end code with a note when no sign change exists.
+     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, the tones run at -12 dBFS, and the search returns the better end code with a note when no sign change exists. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
      - tcltest ``trim-crossing``, ``trim-crossing-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
    * - R5
      - With a noise-safe unit the summing load reaches 11 pF and 0.1 % settling in 40 ns needs 1.5 times the current.
@@ -65,13 +65,13 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R11
      - A tone at 10 MHz aliases to DC, where charge-injection offset hides it, and 7.5 MHz shares the 2.5 MHz bin with 12.5 MHz.
      - minor
-     - The alias bench keeps every tone out of the DC bin, removes the mean, and runs 7.5 MHz alone in a second run.
+     - The alias bench keeps every tone out of the DC bin, removes the mean, and runs 7.5 MHz alone in a second run. To fit the CI budget its first run carries five tones on distinct 0.5 MHz alias bins (12.5, 8.0, 11.5, 9.0 and 10.5 MHz) rather than eight on 0.25 MHz bins.
      - tcltest ``tones-alias-offset``, ``tones-alias-dc``, ``tones-alias-shared-bin``; ``alias``.
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - The trim runs two codes at a time, and the alias bench runs its two records side by side.
-     - CI wall time, printed by each run.
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3, the trim confirms at its picked code only (three runs a corner), and the alias bench runs its two records side by side.
+     - CI wall time; the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
      - minor

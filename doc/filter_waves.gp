@@ -1,7 +1,7 @@
 # Whole-filter waveforms at typical
 # Call with: gnuplot -e "waves='RUN/waves.txt'; held='RUN/held.txt'; out='doc/filter_tt.png'" doc/filter_waves.gp
 
-set terminal pngcairo size 900,900 font ",9"
+set terminal pngcairo size 900,900 font ",9" noenhanced
 set output out
 set multiplot layout 4,1 margins 0.1,0.97,0.06,0.97 spacing 0,0.06
 

@@ -1,0 +1,15 @@
+# Whole-filter runs over the CI budget
+
+The first whole-filter run at tt, with about 3,800 MOSFETs, spent 10 minutes expanding the kit's binned device models and 16 minutes per simulated microsecond at reltol = 1e-4 and a 0.5 ns maximum step. A run of 3.5 us would have taken over an hour, and CI holds 21 such runs.
+
+Two causes were found by timing shorter runs. ngspice's model expansion grows faster than linearly with the number of MOSFET instances (0.25 s for 250 instances, 33 s for 2,000, 125 s for 3,000), because every instance of a kit MOSFET carries its own copy of 48 binned models. And every phase edge forces short time steps, so the run costs about 30,000 Newton iterations per simulated microsecond, a quarter of its time points rejected.
+
+The fixes, in order of their effect:
+
+- The switch driver went from 16 to 6 MOSFETs, and the recursion's switch groups share their drivers (see the switch notes). The filter now holds about 2,700 MOSFETs.
+- Whole-filter decks run at reltol = 1e-3 with a 2 ns maximum step, which took a 0.4 us run at tt from 135 s to 110 s of transient time, and from 337 s to 274 s per microsecond.
+- The filter bench records ten output samples (one period of the 1 MHz tone).
+- The alias bench places five tones on distinct 0.5 MHz alias bins in a 2 us record (12.5, 8.0, 11.5, 9.0 and 10.5 MHz), and runs 7.5 MHz alone in a 0.8 us record beside it, in place of eight tones on 0.25 MHz bins in 4 us. A run takes about 1.5 GB of memory once running and 2.1 GB while ngspice expands the models, so CI runs signoff with six benches at a time.
+- The trim confirms at the picked code only, so a corner takes three runs in two steps.
+
+The trim measurement at reltol = 1e-3 departs from the 1e-4 that the trim was budgeted at. The criterion moves by about 0.02 dB per code, so the reltol can move the picked code by one step, which keeps the trimmed flatness far inside its 0.6 dB limit. A trim run at 1e-4 has not been made.
