@@ -32,7 +32,9 @@ proc deck {name code components periods {waves {}}} {
     foreach level {numerator recursion decim} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
-    lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build seq decim_seq.vvp]\" \"+corner_$delay_corner\"\] delay=1e-12"
+    # ngspice lowers the case of a .model line, so the compiled sequencer is copied
+    # into the run folder and named there without a path
+    lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"decim_seq.vvp\" \"+corner_$delay_corner\"\] delay=1e-12"
     lappend lines ".option reltol=1e-3" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
@@ -100,6 +102,7 @@ proc start {name text} {
     global folder
     set run [file join $folder $name]
     file mkdir $run
+    file copy -force [file join $root build seq decim_seq.vvp] [file join $run decim_seq.vvp]
     set path [file join $run deck.sp]
     set channel [open $path w]
     puts $channel $text
@@ -132,7 +135,7 @@ proc finish {started} {
     if {$reversals > 0} {
         puts "run $name: the Icarus shim saw $reversals rejected time steps"
     }
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file} {mismatched XSPICE/co-simulator}} {
         if {[regexp -- $pattern $text match]} {
             error "ngspice run $name printed '$match' (see $log)"
         }
