@@ -99,7 +99,7 @@ proc deck {name code components periods {waves {}}} {
 
 # Start ngspice on a run's deck in its own folder
 proc start {name text} {
-    global folder
+    global folder root
     set run [file join $folder $name]
     file mkdir $run
     file copy -force [file join $root build seq decim_seq.vvp] [file join $run decim_seq.vvp]
