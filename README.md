@@ -59,7 +59,7 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does.
+`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 21 whole-filter transient runs and costs about 500 CPU-minutes, so `.ci/run` takes 70 to 90 minutes on 8 cores. It runs signoff with six benches at a time, because each whole-filter run needs about 2 GB of memory while ngspice expands the device models.
 
 ## Layout of the repository
 
