@@ -29,7 +29,8 @@ Ccm vcm 0 100p
 Ib vdda ibias 20u
 Rib vdda ibias 10meg
 Xb vdda 0 ibias vbp vbcp vbcn vbn bias
-Xo vdda 0 inp inn op on vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+* The reset preset is off, as in normal operation
+Xo vdda 0 inp inn op on vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * Differential probe at the outputs
 Vap xp op dc 0 ac {0.5*(1-inj)}

@@ -20,7 +20,7 @@ Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * C_D0 feedback, C_W, C_E and C_D2 at the input, the ADC at the output
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1

@@ -20,7 +20,7 @@ Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * C_FS feedback, dumping capacitors and C_W, switches left out because their noise is a kT/C term
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1

@@ -14,7 +14,7 @@ Vph2 ph2 0 0
 Vph2b ph2b 0 {vddd}
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * Bench-only inverting stage with a gain of 100, driven differentially
 Vdiff drive 0 0

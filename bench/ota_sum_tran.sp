@@ -31,7 +31,7 @@ Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * C_FS with its reset switch
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1

@@ -27,7 +27,8 @@ Rph2 ph2_src ph2 100
 Rph2b ph2b_src ph2b 100
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+* The reset preset stays off, so the CMFB starts from the supply ramp on its own: the slower case
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
 
 * Summing network with its reset switch closed in phase B
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1

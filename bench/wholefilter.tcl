@@ -19,7 +19,16 @@ set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)
 set clock_period [expr {100e-9 / 3}]
 set output_rate 10e6
 set reset_release 200e-9
-set discard 1.3e-6
+# Time from reset release to the first measured sample. The recursion's poles lie at
+# 0.54 a period, so the start of a tone in the passband dies to 0.2 % in ten periods;
+# the alias bench's outputs are 40 dB smaller and need five. The OTAs leave reset with
+# their outputs and CMFB at the operating point, so the common mode needs no more.
+set discards {filter 1.0e-6 trim 1.0e-6 alias 0.5e-6}
+if {![dict exists $discards $mode]} {
+    puts stderr "usage: tclsh bench/wholefilter.tcl filter|trim|alias"
+    exit 2
+}
+set discard [dict get $discards $mode]
 set sample_delay 10e-9
 set full_scale 0.4
 
@@ -35,7 +44,8 @@ proc deck {name code components periods {waves {}}} {
     # ngspice lowers the case of a .model line, so the compiled sequencer is copied
     # into the run folder and named there without a path
     lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"decim_seq.vvp\" \"+corner_$delay_corner\"\] delay=1e-12"
-    lappend lines ".option reltol=1e-3" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+    # KLU solves the whole-filter matrix about 15 % faster than the default solver; one thread a run
+    lappend lines ".option reltol=1e-3 klu num_threads=1" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
@@ -67,15 +77,19 @@ proc deck {name code components periods {waves {}}} {
         lappend lines "vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) ? {{vddd}} : 0}]"
     }
 
-    # ADC: 2 ns from its clock pin to its sampling switch, 0.5 pF a side
+    # ADC: 2 ns from its clock pin to its sampling switch, 0.5 pF of kit MIM a side. The
+    # switch is a bench element of 100 ohm with no charge injection and no dead zone, so the
+    # held samples are the filter's output: a kit gate pair (lvt 8/16 um) read the tt gain
+    # 0.44 dB high through its signal-dependent charge injection, and a standard pair of
+    # 4/8 um is 240 kohm at 0.9 V at ss, -40 C, 1.62 V and tracks too slowly there.
     lappend lines "aadc_in \[clk_adc\] \[adc_clock\] adc_in" "aadc_delay adc_clock adc_late adc_delay"
-    lappend lines "aadc_invert adc_late adc_late_b adc_invert" "aadc_out \[adc_late adc_late_b\] \[adc_on adc_off\] adc_out"
+    lappend lines "aadc_out \[adc_late\] \[adc_on\] adc_out"
     lappend lines ".model adc_in adc_bridge(in_low=[expr {$vddd / 2}] in_high=[expr {$vddd / 2}] rise_delay=1e-12 fall_delay=1e-12)"
-    lappend lines ".model adc_delay d_buffer(rise_delay=2n fall_delay=2n)" ".model adc_invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)"
+    lappend lines ".model adc_delay d_buffer(rise_delay=2n fall_delay=2n)"
     lappend lines ".model adc_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)"
+    lappend lines ".model adc_switch sw(vt=[expr {$vddd / 2}] vh=0 ron=100 roff=1e12)"
     foreach side {p n} {
-        lappend lines "xadc_n$side hold_$side adc_on vout$side 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-        lappend lines "xadc_p$side hold_$side adc_off vout$side vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+        lappend lines "sadc_$side hold_$side vout$side adc_on 0 adc_switch"
         lappend lines "xadc_c$side hold_$side 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1"
     }
 
@@ -156,9 +170,7 @@ proc logged {text name} {
 # Return the held output samples after the discarded start
 proc held_samples {name periods} {
     global folder reset_release discard sample_delay vddd
-    lassign [tones::read_wrdata [file join $folder $name held.txt] 1] times held
-    lassign [tones::read_wrdata [file join $folder $name held.txt] 2] - clock
-    lassign [tones::read_wrdata [file join $folder $name held.txt] 3] - common
+    lassign [tones::read_wrdata [file join $folder $name held.txt] {1 2 3}] times held clock common
 
     # Find the ADC clock's falling edges, where the ADC samples
     set threshold [expr {$vddd / 2}]

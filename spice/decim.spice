@@ -43,13 +43,15 @@ xnum vinp vinn sump sumn vcm trk_e0 trk_e1 trk_e2 trk_l0 trk_l1 trk_l2 pa_e pa_l
 + vdda vssa vddd vssd numerator
 
 * Summing integrator
-xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn sum_ph1 sum_ph1b sum_ph2 sum_ph2b ota
+xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb ota
 xcfs sump wp sumn wn cfs
 xrst_p sump wp sum_rst sum_rstb vdda vssa sw_m
 xrst_n sumn wn sum_rst sum_rstb vdda vssa sw_m
 xrst_drv vddd pb_e sum_rst sum_rstb vddd vssd swdrv
 xsum_ph1 vddd pa_e sum_ph1 sum_ph1b vddd vssd swdrv
 xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
+* The OTA holds its outputs and CMFB at their operating point while the recursion is reset
+xsum_pre vddd rec_rst sum_pre sum_preb vddd vssd swdrv
 
 * Summing output load of 8 Cu a side, which keeps the reset loop's phase margin
 * above 45 degrees at ff_hot, 85 C, where the switch parasitics alone leave 45.1

@@ -64,7 +64,7 @@ cwb onb vssd 140f
 
 * Amplifier and its CMFB phases
 * The summing nodes cross over so that the loop through C_D0 is negative.
-xota vdda vssa xs_n xs_p voutp voutn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b ota
+xota vdda vssa xs_n xs_p voutp voutn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b rst rstb ota
 xdph1 vddd pa_e ph1 ph1b vddd vssd swdrv
 xdph2 vddd pb_e ph2 ph2b vddd vssd swdrv
 
@@ -72,7 +72,7 @@ xdph2 vddd pb_e ph2 ph2b vddd vssd swdrv
 xdz cwt_p cwb_p xs_p voutp cet_p ceb_p tr0t_p tr1t_p tr2t_p d2at_p d2ab_p d2bt_p d2bb_p
 + cwt_n cwb_n xs_n voutn cet_n ceb_n tr0t_n tr1t_n tr2t_n d2at_n d2ab_n d2bt_n d2bb_n dz_array
 
-* Reset C_D0
+* Reset C_D0, and hold the OTA outputs and CMFB at their operating point meanwhile
 xdrst rec_rst vddd rst rstb vddd vssd swdrv
 xrstp xs_p voutp rst rstb vdda vssa sw_m
 xrstn xs_n voutn rst rstb vdda vssa sw_m

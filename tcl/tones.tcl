@@ -5,36 +5,56 @@ namespace eval tones {
     variable pi [expr {acos(-1.0)}]
 }
 
-# Read a wrdata file of time and value pairs, one column pair per vector
-proc tones::read_wrdata {path {column 1}} {
+# Read a wrdata file of time and value pairs, one column pair per vector.
+# Return the times and then the values of each listed column, in the order asked.
+proc tones::read_wrdata {path {columns 1}} {
     if {![file readable $path]} {
         error "no waveform file $path"
+    }
+    if {[llength $columns] == 0} {
+        error "no column asked of $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set times {}
-    set values {}
+    array set values {}
+    foreach column $columns {
+        if {![string is integer -strict $column] || $column < 1 || [info exists values($column)]} {
+            error "bad column list $columns for $path"
+        }
+        set values($column) {}
+    }
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq ""} continue
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 2 * $column} {
-            error "short line in $path: $line"
+        set first 1
+        foreach column $columns {
+            if {[llength $words] < 2 * $column} {
+                error "short line in $path: $line"
+            }
+            set time [lindex $words [expr {2 * $column - 2}]]
+            set value [lindex $words [expr {2 * $column - 1}]]
+            if {![regexp $number $time] || ![regexp $number $value]} {
+                error "unreadable line in $path: $line"
+            }
+            if {$first} {
+                lappend times $time
+                set first 0
+            }
+            lappend values($column) $value
         }
-        set time [lindex $words [expr {2 * $column - 2}]]
-        set value [lindex $words [expr {2 * $column - 1}]]
-        if {![regexp $number $time] || ![regexp $number $value]} {
-            error "unreadable line in $path: $line"
-        }
-        lappend times $time
-        lappend values $value
     }
     if {[llength $times] < 2} {
         error "too few points in $path"
     }
-    return [list $times $values]
+    set result [list $times]
+    foreach column $columns {
+        lappend result $values($column)
+    }
+    return $result
 }
 
 # Return the waveform's value at each requested time, by linear interpolation

@@ -93,6 +93,30 @@ test tones-wrdata-garbled "a garbled wrdata line fails" -setup {
     removeFile tones_bad.txt
 } -returnCodes error -match glob -result {*unreadable line*}
 
+test tones-wrdata-columns "several columns come back in one pass, in the order asked" -setup {
+    set path [makeFile " 0.0 1.0 0.0 5.0 0.0 -7.0\n 1e-9 2.0 1e-9 6.0 1e-9 -8.0\n" tones_three.txt]
+} -body {
+    tones::read_wrdata $path {3 1}
+} -cleanup {
+    removeFile tones_three.txt
+} -result {{0.0 1e-9} {-7.0 -8.0} {1.0 2.0}}
+
+test tones-wrdata-short-column "a line without the asked column fails" -setup {
+    set path [makeFile " 0.0 1.0 0.0 5.0\n 1e-9 2.0\n" tones_short.txt]
+} -body {
+    tones::read_wrdata $path {1 2}
+} -cleanup {
+    removeFile tones_short.txt
+} -returnCodes error -match glob -result {*short line*}
+
+test tones-wrdata-repeated-column "a column asked twice fails" -setup {
+    set path [makeFile " 0.0 1.0\n 1e-9 2.0\n" tones_twice.txt]
+} -body {
+    tones::read_wrdata $path {1 1}
+} -cleanup {
+    removeFile tones_twice.txt
+} -returnCodes error -match glob -result {*bad column list*}
+
 test tones-wrdata-missing "a missing wrdata file fails" -body {
     tones::read_wrdata /nonexistent/wave.txt
 } -returnCodes error -match glob -result {no waveform file*}

@@ -20,6 +20,8 @@ C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=ph1}
 C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=ph1b}
 C {devices/ipin.sym} -300 520 0 0 {name=p14 lab=ph2}
 C {devices/ipin.sym} -300 560 0 0 {name=p15 lab=ph2b}
+C {devices/ipin.sym} -300 600 0 0 {name=p16 lab=rst}
+C {devices/ipin.sym} -300 640 0 0 {name=p17 lab=rstb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=160 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -165,7 +167,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 520 0 0 {name=C6 model=cap_mim_m3_1 W=11 
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l106 sig_type=std_logic lab=cmfsb}
 C {devices/lab_pin.sym} 1900 550 0 0 {name=l107 sig_type=std_logic lab=outb_n}
 T {matched to C5} 1950 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MA1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MA1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,9 +175,12 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l110 sig_type=std_logic lab=outa_p}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l111 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l112 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l113 sig_type=std_logic lab=vssa}
-T {small gate, a few fF of charge
-injection only} 50 708 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 780 0 0 {name=MA1p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {lvt: a standard gate pair at 0.9 V
+is 0.7 Mohm at ss, -40 C, 1.62 V and left
+the refresh unfinished; lvt 1/2 is
+about 12 kohm there, 3 ns on 0.25 pF.
+Small gate, a few fF of charge injection} 50 708 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 780 0 0 {name=MA1p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -184,7 +189,7 @@ C {devices/lab_pin.sym} 360 780 0 0 {name=l117 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 400 750 0 0 {name=l118 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 400 780 0 0 {name=l119 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 430 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=MA2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 780 0 0 {name=MA2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -193,7 +198,7 @@ C {devices/lab_pin.sym} 740 780 0 0 {name=l123 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 780 810 0 0 {name=l124 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l125 sig_type=std_logic lab=vssa}
 T {set A to outputs in ph1} 810 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 780 0 0 {name=MA2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 780 0 0 {name=MA2p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -202,7 +207,7 @@ C {devices/lab_pin.sym} 1120 780 0 0 {name=l129 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 1160 750 0 0 {name=l130 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1160 780 0 0 {name=l131 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1190 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 780 0 0 {name=MA3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 780 0 0 {name=MA3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -211,7 +216,7 @@ C {devices/lab_pin.sym} 1500 780 0 0 {name=l135 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1540 810 0 0 {name=l136 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=l137 sig_type=std_logic lab=vssa}
 T {set A to sense node in ph1} 1570 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 780 0 0 {name=MA3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 780 0 0 {name=MA3p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -220,7 +225,7 @@ C {devices/lab_pin.sym} 1880 780 0 0 {name=l141 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 1920 750 0 0 {name=l142 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1920 780 0 0 {name=l143 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1950 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MA4n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MA4n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,7 +234,7 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l147 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l148 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l149 sig_type=std_logic lab=vssa}
 T {set A to vcm in ph2} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 1040 0 0 {name=MA4p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1040 0 0 {name=MA4p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -238,7 +243,7 @@ C {devices/lab_pin.sym} 360 1040 0 0 {name=l153 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 400 1010 0 0 {name=l154 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 400 1040 0 0 {name=l155 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 430 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1040 0 0 {name=MA5n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1040 0 0 {name=MA5n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -247,7 +252,7 @@ C {devices/lab_pin.sym} 740 1040 0 0 {name=l159 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 780 1070 0 0 {name=l160 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 780 1040 0 0 {name=l161 sig_type=std_logic lab=vssa}
 T {set A to vcm in ph2} 810 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1040 0 0 {name=MA5p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1040 0 0 {name=MA5p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -256,7 +261,7 @@ C {devices/lab_pin.sym} 1120 1040 0 0 {name=l165 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 1160 1010 0 0 {name=l166 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1160 1040 0 0 {name=l167 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1190 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1040 0 0 {name=MA6n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 1040 0 0 {name=MA6n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -265,7 +270,7 @@ C {devices/lab_pin.sym} 1500 1040 0 0 {name=l171 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 1540 1070 0 0 {name=l172 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1540 1040 0 0 {name=l173 sig_type=std_logic lab=vssa}
 T {set A to vbn in ph2} 1570 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1040 0 0 {name=MA6p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1040 0 0 {name=MA6p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -274,7 +279,7 @@ C {devices/lab_pin.sym} 1880 1040 0 0 {name=l177 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 1920 1010 0 0 {name=l178 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1920 1040 0 0 {name=l179 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1950 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MB1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MB1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -283,7 +288,7 @@ C {devices/lab_pin.sym} -20 1300 0 0 {name=l183 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l184 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l185 sig_type=std_logic lab=vssa}
 T {set B to outputs in ph2} 50 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 1300 0 0 {name=MB1p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1300 0 0 {name=MB1p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -292,7 +297,7 @@ C {devices/lab_pin.sym} 360 1300 0 0 {name=l189 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 400 1270 0 0 {name=l190 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 400 1300 0 0 {name=l191 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 430 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1300 0 0 {name=MB2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1300 0 0 {name=MB2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -301,7 +306,7 @@ C {devices/lab_pin.sym} 740 1300 0 0 {name=l195 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 780 1330 0 0 {name=l196 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l197 sig_type=std_logic lab=vssa}
 T {set B to outputs in ph2} 810 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1300 0 0 {name=MB2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1300 0 0 {name=MB2p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -310,7 +315,7 @@ C {devices/lab_pin.sym} 1120 1300 0 0 {name=l201 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 1160 1270 0 0 {name=l202 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1160 1300 0 0 {name=l203 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1190 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1300 0 0 {name=MB3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 1300 0 0 {name=MB3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +324,7 @@ C {devices/lab_pin.sym} 1500 1300 0 0 {name=l207 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 1540 1330 0 0 {name=l208 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l209 sig_type=std_logic lab=vssa}
 T {set B to sense node in ph2} 1570 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1300 0 0 {name=MB3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1300 0 0 {name=MB3p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -328,7 +333,7 @@ C {devices/lab_pin.sym} 1880 1300 0 0 {name=l213 sig_type=std_logic lab=ph2b}
 C {devices/lab_pin.sym} 1920 1270 0 0 {name=l214 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1920 1300 0 0 {name=l215 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1950 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MB4n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=MB4n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -337,7 +342,7 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l219 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l220 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l221 sig_type=std_logic lab=vssa}
 T {set B to vcm in ph1} 50 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 1560 0 0 {name=MB4p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1560 0 0 {name=MB4p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -346,7 +351,7 @@ C {devices/lab_pin.sym} 360 1560 0 0 {name=l225 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l226 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 400 1560 0 0 {name=l227 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 430 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1560 0 0 {name=MB5n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1560 0 0 {name=MB5n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -355,7 +360,7 @@ C {devices/lab_pin.sym} 740 1560 0 0 {name=l231 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 780 1590 0 0 {name=l232 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 780 1560 0 0 {name=l233 sig_type=std_logic lab=vssa}
 T {set B to vcm in ph1} 810 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1560 0 0 {name=MB5p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1560 0 0 {name=MB5p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -364,7 +369,7 @@ C {devices/lab_pin.sym} 1120 1560 0 0 {name=l237 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 1160 1530 0 0 {name=l238 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1160 1560 0 0 {name=l239 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1190 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1560 0 0 {name=MB6n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 1560 0 0 {name=MB6n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +378,7 @@ C {devices/lab_pin.sym} 1500 1560 0 0 {name=l243 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1540 1590 0 0 {name=l244 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1540 1560 0 0 {name=l245 sig_type=std_logic lab=vssa}
 T {set B to vbn in ph1} 1570 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1560 0 0 {name=MB6p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1560 0 0 {name=MB6p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -382,3 +387,62 @@ C {devices/lab_pin.sym} 1880 1560 0 0 {name=l249 sig_type=std_logic lab=ph1b}
 C {devices/lab_pin.sym} 1920 1530 0 0 {name=l250 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1920 1560 0 0 {name=l251 sig_type=std_logic lab=vdda}
 T {pmos half of the same gate} 1950 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=MR1n W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l300 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l301 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l302 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l303 sig_type=std_logic lab=vssa}
+T {reset preset: pulls outp to vcm while rst is high, so that the CMFB
+capacitors start near their operating charge. 16 um lvt with its pmos
+half is about 0.7 kohm at 0.9 V at ss, -40 C, 1.62 V. The OTA's own
+current fights it there: the outputs reach 0.79 V by reset release} 50 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1820 0 0 {name=MR1p W=32 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 400 1790 0 0 {name=l304 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 360 1820 0 0 {name=l305 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 400 1850 0 0 {name=l306 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 400 1820 0 0 {name=l307 sig_type=std_logic lab=vdda}
+T {pmos half, twice the nmos for equal on-resistance} 430 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1820 0 0 {name=MR2n W=16 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 1790 0 0 {name=l308 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 740 1820 0 0 {name=l309 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 780 1850 0 0 {name=l310 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 780 1820 0 0 {name=l311 sig_type=std_logic lab=vssa}
+T {matched to MR1n} 810 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1820 0 0 {name=MR2p W=32 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1160 1790 0 0 {name=l312 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1120 1820 0 0 {name=l313 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1160 1850 0 0 {name=l314 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1160 1820 0 0 {name=l315 sig_type=std_logic lab=vdda}
+T {matched to MR1p} 1190 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 1820 0 0 {name=MR3n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1540 1790 0 0 {name=l316 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1500 1820 0 0 {name=l317 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1540 1850 0 0 {name=l318 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1540 1820 0 0 {name=l319 sig_type=std_logic lab=vssa}
+T {holds the sense node at vbn, the value it takes when the outputs
+sit at vcm; only gate current flows, so 4 um lvt (about 3 kohm
+at ss, -40 C) settles its 3 pF in 10 ns} 1570 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1820 0 0 {name=MR3p W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1920 1790 0 0 {name=l320 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1880 1820 0 0 {name=l321 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1920 1850 0 0 {name=l322 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1920 1820 0 0 {name=l323 sig_type=std_logic lab=vdda}
+T {pmos half of the same gate} 1950 1720 0 0 0.2 0.2 {}

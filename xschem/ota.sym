@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 270 {}
+B 4 -80 -10 80 310 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
 L 4 -100 10 -80 10 {}
 T {vdda} -75 4 0 0 0.2 0.2 {}
@@ -53,5 +53,11 @@ T {ph2} -75 204 0 0 0.2 0.2 {}
 B 5 -102.5 227.5 -97.5 232.5 {name=ph2b dir=in}
 L 4 -100 230 -80 230 {}
 T {ph2b} -75 224 0 0 0.2 0.2 {}
-T {@symname} -30 275 0 0 0.25 0.25 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=rst dir=in}
+L 4 -100 270 -80 270 {}
+T {rst} -75 264 0 0 0.2 0.2 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=rstb dir=in}
+L 4 -100 290 -80 290 {}
+T {rstb} -75 284 0 0 0.2 0.2 {}
+T {@symname} -30 315 0 0 0.25 0.25 {}
 T {@name} -30 -30 0 0 0.25 0.25 {}

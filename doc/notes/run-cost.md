@@ -13,3 +13,16 @@ The fixes, in order of their effect:
 - The trim confirms at the picked code only, so a corner takes three runs in two steps.
 
 The trim measurement at reltol = 1e-3 departs from the 1e-4 that the trim was budgeted at. The criterion moves by about 0.02 dB per code, so the reltol can move the picked code by one step, which keeps the trimmed flatness far inside its 0.6 dB limit. A trim run at 1e-4 has not been made.
+
+## Second pass: one thread a run, KLU and shorter starts
+
+The first clean-clone CI run took 81 minutes. The whole-filter decks had left ngspice's `num_threads` at its default of two, so nine runs at a time competed for eight cores with eighteen threads. Timing a 150 ns stretch of the tt deck on one core gave these transient times (model expansion 130 to 135 s in every case):
+
+| Solver | Threads | Transient time for 150 ns |
+|---|---|---|
+| default | 2 | 38.2 s |
+| KLU | 2 | 24.9 s |
+| default | 1 | 42.2 s |
+| KLU | 1 | 35.6 s |
+
+The whole-filter decks now run with `num_threads=1` and `klu` (KLU is not used for `.noise`, which it breaks). The time from reset release to the first measured sample is 1.0 us for `filter` and `trim`, where the recursion's poles at 0.54 per period leave 0.2 % of a tone's start after ten periods, and 0.5 us for `alias`, whose outputs are 40 dB smaller. Both rely on the OTAs leaving reset with their outputs and CMFB at the operating point (see the note on the ss_cold common mode); before that the 1.3 us start was set by the common mode.
