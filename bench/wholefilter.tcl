@@ -3,6 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl tones.tcl]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl response.tcl]
+source [file join $root tcl units.tcl]
 
 set mode [lindex $argv 0]
 foreach name {DIR HEADER NETLIST PROCESS VDDD CORNER} {
@@ -19,11 +21,12 @@ set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)
 set clock_period [expr {100e-9 / 3}]
 set output_rate 10e6
 set reset_release 200e-9
-# Time from reset release to the first measured sample. The recursion's poles lie at
-# 0.54 a period, so the start of a tone in the passband dies to 0.2 % in ten periods;
-# the alias bench's outputs are 40 dB smaller and need five. The OTAs leave reset with
-# their outputs and CMFB at the operating point, so the common mode needs no more.
-set discards {filter 1.0e-6 trim 1.0e-6 alias 0.5e-6}
+# Time from reset release to the first measured sample. The numerator starts sampling at
+# reset release, and the recursion's poles lie at 0.54 a period, so a tone's start dies
+# to 0.3 % of a passband output in the measurement window. For the alias tones 0.5 us
+# was too short: the 7.5 MHz tone alone read -38.3 dB at tt, where 1.3 us gave -69.2 dB.
+# The OTAs leave reset with their common mode near the operating point.
+set discards {filter 1.0e-6 trim 1.0e-6 alias 1.0e-6}
 if {![dict exists $discards $mode]} {
     puts stderr "usage: tclsh bench/wholefilter.tcl filter|trim|alias"
     exit 2
@@ -200,7 +203,7 @@ proc run_gains {name periods components} {
     return $gains
 }
 
-# Run the trim tones at each code, two runs at a time
+# Run the trim tones at each listed code, side by side
 proc trim_measure {codes} {
     global full_scale
     set amplitude [expr {$full_scale * pow(10, -12 / 20.0)}]
@@ -240,8 +243,14 @@ switch -- $mode {
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
     }
     trim {
-        # Confirm at the picked code alone, to keep the corner's runs to three
-        set result [trim::search trim_measure 0]
+        # Start at code 2, nearest the crossings that codes 0 and 7 gave at the three
+        # corners (1.85 to 3.25), and step along the ideal response's slope of the
+        # criterion: one run where the start code holds the crossing, two or three where
+        # it does not. The criterion bends (about 0.028 dB a code below code 3 and 0.016
+        # above it), so the runs that straddle zero set the pick.
+        set slope [trim::model_slope]
+        set result [trim::search trim_measure 2 $slope 3]
+        puts [format "model slope %.4f dB a code; %d runs" $slope [dict get $result runs]]
         puts [dict get $result note]
         puts "code = [dict get $result code]"
         puts [format "flat_db = %.4f" [dict get $result flat_db]]

@@ -1,4 +1,10 @@
 # Trim code search
+#
+# The criterion is the gain at 2.5 MHz less the gain at 0.5 MHz, in dB, which the d1 trim
+# moves by about 0.02 dB a code. The search runs one code at a time. From a start code it
+# steps to the code where the model's slope of the criterion (dB per code) puts the zero
+# crossing; once two runs straddle zero it interpolates between them instead. It stops at
+# the first code it would run a second time, and fails past a count of runs.
 
 package require Tcl 8.6
 namespace eval trim {
@@ -6,68 +12,119 @@ namespace eval trim {
     variable last 7
 }
 
+# Return a number, or fail naming what it is
+proc trim::number {what value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$what is not a number: $value"
+    }
+    return $value
+}
+
 # Run the measure command on a list of codes and check that it answered each
 proc trim::measure_codes {measure codes} {
     set answers [{*}$measure $codes]
+    set checked {}
     foreach code $codes {
         if {![dict exists $answers $code]} {
             error "no flatness figure for code $code"
         }
-        set value [dict get $answers $code]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "flatness figure for code $code is not a number: $value"
-        }
+        dict set checked $code [number "flatness figure for code $code" [dict get $answers $code]]
     }
-    return $answers
+    return $checked
 }
 
-# Pick the code whose gain at 2.5 MHz less the gain at 0.5 MHz is nearest zero
-proc trim::search {measure {confirm_neighbour 1}} {
+# Return the code to run next as {code crossing bracket}: crossing is the predicted or
+# interpolated zero crossing, and bracket is 1 when two measured codes straddle zero
+proc trim::next_code {measured slope} {
     variable first
     variable last
-    set measured [measure_codes $measure [list $first $last]]
-    set low [dict get $measured $first]
-    set high [dict get $measured $last]
-
-    # Return the better end code when the ends do not straddle zero
-    if {($low < 0) == ($high < 0) && $low != 0 && $high != 0} {
-        if {abs($low) <= abs($high)} {
-            set code $first
-        } else {
-            set code $last
+    set codes [lsort -integer [dict keys $measured]]
+    foreach code $codes {
+        if {[dict get $measured $code] == 0} {
+            return [list $code $code 1]
         }
-        return [dict create code $code flat_db [dict get $measured $code] crossing 0 \
-            note "no sign change between codes $first and $last; end code $code has the smaller difference" \
-            measured $measured]
+    }
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        set fa [dict get $measured $a]
+        set fb [dict get $measured $b]
+        if {($fa < 0) != ($fb < 0)} {
+            set crossing [expr {$a + ($b - $a) * $fa / ($fa - $fb)}]
+            set code [expr {max($a, min($b, int(round($crossing))))}]
+            return [list $code $crossing 1]
+        }
     }
 
-    # Interpolate the crossing, then confirm at the nearest code and its neighbour
-    set crossing [expr {$first + ($last - $first) * $low / ($low - $high)}]
+    # No straddle yet: step from the code nearest zero along the model's slope
+    set best [lindex $codes 0]
+    foreach code $codes {
+        if {abs([dict get $measured $code]) < abs([dict get $measured $best])} {
+            set best $code
+        }
+    }
+    set crossing [expr {$best - [dict get $measured $best] / double($slope)}]
     set code [expr {max($first, min($last, int(round($crossing))))}]
-    if {$crossing >= $code} {
-        set neighbour [expr {min($last, $code + 1)}]
+    return [list $code $crossing 0]
+}
+
+# Pick the code whose criterion is nearest zero. measure is a command that takes a list of
+# codes and returns a dict of code and criterion; slope is the model's criterion change per
+# code; limit is the most runs the search may ask for.
+proc trim::search {measure start slope {limit 3}} {
+    variable first
+    variable last
+    if {![string is integer -strict $start] || $start < $first || $start > $last} {
+        error "start code $start lies outside $first to $last"
+    }
+    number "model slope" $slope
+    if {$slope == 0} {
+        error "model slope is zero"
+    }
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "run limit $limit is not a positive count"
+    }
+    set measured [measure_codes $measure [list $start]]
+    set runs 1
+    while 1 {
+        lassign [next_code $measured $slope] code crossing bracket
+        if {[dict exists $measured $code]} {
+            break
+        }
+        if {$runs >= $limit} {
+            error "trim search needs a run at code $code beyond its limit of $limit runs"
+        }
+        set measured [dict merge $measured [measure_codes $measure [list $code]]]
+        incr runs
+    }
+    set inside [expr {$crossing >= $first - 0.5 && $crossing <= $last + 0.5}]
+    if {$bracket} {
+        set note [format "zero crossing interpolated at code %.2f" $crossing]
     } else {
-        set neighbour [expr {max($first, $code - 1)}]
-    }
-    if {$neighbour == $code} {
-        set neighbour [expr {$code == $first ? $code + 1 : $code - 1}]
-    }
-    set codes [list $code]
-    if {$confirm_neighbour} {
-        lappend codes $neighbour
-    }
-    set missing {}
-    foreach candidate $codes {
-        if {![dict exists $measured $candidate]} {
-            lappend missing $candidate
+        # Without a straddle, keep the measured code nearest zero
+        foreach measured_code [dict keys $measured] {
+            if {abs([dict get $measured $measured_code]) < abs([dict get $measured $code])} {
+                set code $measured_code
+            }
+        }
+        if {$inside} {
+            set note [format "zero crossing predicted at code %.2f from the run at code %d and the model slope" $crossing $code]
+        } else {
+            set note [format "no sign change over the runs; the model puts the crossing at code %.2f, outside the codes, and code %d is nearest zero" $crossing $code]
         }
     }
-    if {[llength $missing] > 0} {
-        set measured [dict merge $measured [measure_codes $measure $missing]]
+    return [dict create code $code flat_db [dict get $measured $code] crossing [expr {$bracket || $inside}] \
+        note $note measured $measured runs $runs]
+}
+
+# Return the model's criterion slope in dB per code, from the ideal response of the
+# committed unit counts (response.tcl and units.tcl must be sourced)
+proc trim::model_slope {} {
+    variable first
+    variable last
+    set flat {}
+    foreach code [list $first $last] {
+        set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+        lappend flat [dict get [response::figures $units::numerator $units::cfs $units::cw \
+            $units::cd0 $cd1 $units::cd2] flat_db]
     }
-    if {$confirm_neighbour && abs([dict get $measured $neighbour]) < abs([dict get $measured $code])} {
-        set code $neighbour
-    }
-    return [dict create code $code flat_db [dict get $measured $code] crossing 1 \
-        note [format "zero crossing interpolated at code %.2f" $crossing] measured $measured]
+    return [expr {([lindex $flat 1] - [lindex $flat 0]) / double($last - $first)}]
 }

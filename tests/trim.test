@@ -5,6 +5,8 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl trim.tcl]
 source [file join $here .. tcl tones.tcl]
+source [file join $here .. tcl response.tcl]
+source [file join $here .. tcl units.tcl]
 
 # Answer each code from a straight line and log the codes asked for
 proc line_measure {offset slope codes} {
@@ -17,55 +19,85 @@ proc line_measure {offset slope codes} {
     return $answers
 }
 
-test trim-crossing "a clean crossing at code 3.3 picks code 3 after four runs" -setup {
+test trim-start-nearest "a crossing at code 3.3 is found by the start run at code 3 alone" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure -0.066 0.02}]
-    list [dict get $result code] [dict get $result crossing] $asked
-} -result {3 1 {0 7 3 4}}
+    set result [trim::search {line_measure -0.066 0.02} 3 0.02]
+    list [dict get $result code] [dict get $result crossing] [dict get $result runs] $asked
+} -result {3 1 1 3}
 
-test trim-crossing-falling "a falling criterion crossing at code 5.6 picks code 6" -setup {
+test trim-step "a crossing at code 1.85 takes a second run at code 2 and stops there" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure 0.07 -0.0125}]
+    set result [trim::search {line_measure -0.0342 0.0185} 3 0.02]
+    list [dict get $result code] [expr {abs([dict get $result flat_db] - 0.0028) < 1e-12}] $asked
+} -result {2 1 {3 2}}
+
+test trim-bracket "with the model slope half the true one, the straddling runs are interpolated" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.072 0.03} 3 0.015]
+    list [dict get $result code] [string match "*interpolated at code 2.40" [dict get $result note]] $asked
+} -result {2 1 {3 2}}
+
+test trim-falling "a falling criterion crossing at code 5.6 picks code 6" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure 0.07 -0.0125} 3 -0.0125]
     list [dict get $result code] $asked
-} -result {6 {0 7 6 5}}
+} -result {6 {3 6}}
 
-test trim-no-crossing-low "without a sign change the end with the smaller difference is returned" -setup {
+test trim-no-crossing-low "without a sign change the low end, nearest zero, is returned" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure 0.02 0.01}]
+    set result [trim::search {line_measure 0.02 0.01} 3 0.01]
     list [dict get $result code] [dict get $result crossing] [string match "no sign change*" [dict get $result note]] $asked
-} -result {0 0 1 {0 7}}
+} -result {0 0 1 {3 0}}
 
-test trim-no-crossing-high "the other end is returned when it is nearer zero" -setup {
+test trim-no-crossing-high "without a sign change the high end, nearest zero, is returned" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure -0.09 0.01}]
-    list [dict get $result code] [expr {abs([dict get $result flat_db] + 0.02) < 1e-12}]
-} -result {7 1}
+    set result [trim::search {line_measure -0.09 0.01} 3 0.01]
+    list [dict get $result code] [expr {abs([dict get $result flat_db] + 0.02) < 1e-12}] $asked
+} -result {7 1 {3 7}}
 
-test trim-missing-code "a measurement that leaves out a code fails" -body {
-    trim::search {apply {{codes} {return {0 -0.05}}}}
-} -returnCodes error -match glob -result {no flatness figure for code 7}
-
-test trim-picked-only "without the neighbour the picked code alone is confirmed" -setup {
+test trim-exact-zero "a start run that reads exactly zero ends the search" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure -0.066 0.02} 0]
-    list [dict get $result code] $asked
-} -result {3 {0 7 3}}
+    set result [trim::search {line_measure -0.06 0.02} 3 0.02]
+    list [dict get $result code] [dict get $result runs] $asked
+} -result {3 1 3}
 
-test trim-end-code-picked "a crossing next to code 0 reuses the run at code 0" -setup {
+test trim-limit "a search that needs more runs than its limit fails" -setup {
     set asked {}
 } -body {
-    set result [trim::search {line_measure -0.005 0.02} 0]
-    list [dict get $result code] $asked
-} -result {0 {0 7}}
+    trim::search {line_measure -0.002 0.01} 7 0.05 2
+} -returnCodes error -match glob -result {*beyond its limit of 2 runs}
+
+test trim-missing-code "a measurement that leaves out the asked code fails" -body {
+    trim::search {apply {{codes} {return {0 -0.05}}}} 3 0.02
+} -returnCodes error -match glob -result {no flatness figure for code 3}
 
 test trim-garbled "a measurement that is not a number fails" -body {
-    trim::search {apply {{codes} {return {0 -0.05 7 nan}}}}
+    trim::search {apply {{codes} {return {3 nan}}}} 3 0.02
 } -returnCodes error -match glob -result {*not a number*}
+
+test trim-zero-slope "a model slope of zero fails" -body {
+    trim::search {line_measure 0 0.02} 3 0
+} -returnCodes error -result {model slope is zero}
+
+test trim-garbled-slope "a model slope that is not a number fails" -body {
+    trim::search {line_measure 0 0.02} 3 0.02x
+} -returnCodes error -match glob -result {model slope is not a number*}
+
+test trim-start-outside "a start code outside 0 to 7 fails" -body {
+    trim::search {line_measure 0 0.02} 8 0.02
+} -returnCodes error -match glob -result {start code 8 lies outside*}
+
+test trim-model-slope "the committed counts move the ideal criterion up by 0.015 to 0.025 dB a code" -body {
+    set slope [trim::model_slope]
+    expr {$slope > 0.015 && $slope < 0.025}
+} -result 1
 
 # Make output samples of a 2.5 MHz tone with a third harmonic folded onto it
 proc folded_record {amplitude harmonic_dbc} {

@@ -41,7 +41,7 @@ The open items, each with its reason, are listed in `signoff/pending`. The whole
 | vcm | input | 0.9 V common-mode reference |
 | ibias | input | 20 uA bias current into the pin |
 | clk | input | 30 MHz clock, duty 45 to 55 % |
-| rst_n | input | active-low reset of the sequencer and the recursion integrator |
+| rst_n | input | active-low reset of the sequencer and the recursion integrator; during reset each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbn, so the common mode starts near its operating point |
 | trim[2:0] | input | d1 trim code, static, changed only while rst_n is low |
 | clk_adc | output | 10 MHz ADC clock; it falls 33.3 ns after the period starts and the output holds for 16.7 ns after that edge |
 | vdda, vssa | supply | analog 1.8 V |

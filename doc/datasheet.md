@@ -29,6 +29,8 @@ One output period is three input clocks. t = 0 is the rising clock edge on which
 
 The ADC samples on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
 
+While rst_n is low the recursion integrator is reset, and each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbn, so that the common mode starts near its operating point when rst_n rises. The whole-filter benches hold rst_n low for 200 ns with the supplies and bias already up, and measure from 1.0 us after its release (0.5 us for the alias tones).
+
 ## Coefficients
 
 Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nominal, 48.2 fF at the low capacitor corner and 64.9 fF at the high one, ngspice values).

@@ -10,7 +10,7 @@ The fixes, in order of their effect:
 - Whole-filter decks run at reltol = 1e-3 with a 2 ns maximum step, which took a 0.4 us run at tt from 135 s to 110 s of transient time, and from 337 s to 274 s per microsecond.
 - The filter bench records ten output samples (one period of the 1 MHz tone).
 - The alias bench places five tones on distinct 0.5 MHz alias bins in a 2 us record (12.5, 8.0, 11.5, 9.0 and 10.5 MHz), and runs 7.5 MHz alone in a 0.8 us record beside it, in place of eight tones on 0.25 MHz bins in 4 us. A run takes about 1.5 GB of memory once running and 2.1 GB while ngspice expands the models, so CI runs signoff with six benches at a time.
-- The trim confirms at the picked code only, so a corner takes three runs in two steps.
+- The trim confirmed at the picked code only, so a corner took three runs in two steps (replaced in the third pass below).
 
 The trim measurement at reltol = 1e-3 departs from the 1e-4 that the trim was budgeted at. The criterion moves by about 0.02 dB per code, so the reltol can move the picked code by one step, which keeps the trimmed flatness far inside its 0.6 dB limit. A trim run at 1e-4 has not been made.
 
@@ -25,4 +25,10 @@ The first clean-clone CI run took 81 minutes. The whole-filter decks had left ng
 | default | 1 | 42.2 s |
 | KLU | 1 | 35.6 s |
 
-The whole-filter decks now run with `num_threads=1` and `klu` (KLU is not used for `.noise`, which it breaks). The time from reset release to the first measured sample is 1.0 us for `filter` and `trim`, where the recursion's poles at 0.54 per period leave 0.2 % of a tone's start after ten periods, and 0.5 us for `alias`, whose outputs are 40 dB smaller. Both rely on the OTAs leaving reset with their outputs and CMFB at the operating point (see the note on the ss_cold common mode); before that the 1.3 us start was set by the common mode.
+The whole-filter decks now run with `num_threads=1` and `klu` (KLU is not used for `.noise`, which it breaks). The time from reset release to the first measured sample is 1.0 us for every whole-filter bench. A first try gave the alias bench 0.5 us, reasoning that its outputs are 40 dB smaller, but the numerator starts sampling only at reset release, so each tone's start passes through the recursion at full size: the 7.5 MHz tone alone read -38.3 dB at tt, against -69.2 dB with 1.3 us.
+
+With these, the second clean-clone CI run (trim still on codes 0 and 7 and a confirming run) took 56.5 minutes (382 CPU-minutes): its trim runs took 26 to 31 minutes each with nine to twelve runs sharing the eight cores, and the confirming runs came after them. CI now runs seven benches at a time, with the trim first.
+
+## Third pass: the trim steps along the model's slope
+
+The trim criterion moves steadily with the code, and its mean slope is known from the ideal response of the committed counts (0.0197 dB a code; the transistor runs gave 0.0185 to 0.0214). The search now runs one code at a time and steps to the code where that slope puts the zero crossing; once two runs straddle zero it interpolates between them; it stops at the first code it would run again, and fails past three runs. The criterion is not quite straight, though: the second CI run read -0.062, +0.023 and +0.086 dB at codes 0, 3 and 7 at tt, about 0.028 dB a code below code 3 and 0.016 above it, so the straddling runs, not the model slope, set the pick. The search starts at code 2, nearest the crossings that codes 0 and 7 gave at the three corners (1.85 to 3.25).
