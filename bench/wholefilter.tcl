@@ -250,7 +250,7 @@ switch -- $mode {
         # above it), so the runs that straddle zero set the pick.
         set slope [trim::model_slope]
         set result [trim::search trim_measure 2 $slope 3]
-        puts [format "model slope %.4f dB a code; %d runs" $slope [dict get $result runs]]
+        puts [format "model slope %.4f dB a code; codes run: %s" $slope [dict keys [dict get $result measured]]]
         puts [dict get $result note]
         puts "code = [dict get $result code]"
         puts [format "flat_db = %.4f" [dict get $result flat_db]]

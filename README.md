@@ -14,23 +14,23 @@ vinp/vinn ──► numerator Q0 Q1 Q2 ──► summing OTA ──► C_W ─�
 
 ## Results
 
-All figures come from one run of `signoff run -j 6 signoff/decim.toml` on the schematic view (leaf cells netlisted from xschem, estimated wire loads in the levels above), with the sequencer as RTL through d_cosim. No figure comes from a layout or a model yet.
+All figures come from one clean-clone run of `bash .ci/run` (`signoff run -j 7 signoff/decim.toml`, 43 minutes on 8 cores) on the schematic view (leaf cells netlisted from xschem, estimated wire loads in the levels above), with the sequencer as RTL through d_cosim. No figure comes from a layout or a model yet.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Gain at 1 MHz, typical (`filter`) | 0 ± 0.5 dB | 0.014 dB | tt, code 2 | met |
-| Gain at 1 MHz (`filter`) | 0 ± 1 dB | -0.232 to 0.014 dB | tt, ss_cold, ff_hot | met |
+| Gain at 1 MHz, typical (`filter`) | 0 ± 0.5 dB | -0.066 dB | tt, code 2 | met |
+| Gain at 1 MHz (`filter`) | 0 ± 1 dB | -0.139 to -0.066 dB | tt, ss_cold, ff_hot | met |
 | Power (`filter`) | at most 9 mW | 6.65 mW | tt; the sequencer's own power is not included | met |
-| Trimmed flatness, 2.5 MHz less 0.5 MHz (`trim`) | ± 0.6 dB | 0.012 dB at code 3, 0.009 dB at code 2, -0.098 dB at code 7 | tt, ff_hot, ss_cold (no sign change at ss_cold) | met |
-| Worst alias, 7.5 to 12.5 MHz (`alias`) | at most -30 dB | -39.4 dB (tt), -39.7 dB (ff_hot) | tt, ff_hot; the ss_cold run timed out at its 60-minute limit in this run | met where measured |
-| Recursion settling, 0.4 V to 0.1 % (`settle`) | at most 45 ns | 26.3 to 44.5 ns; 0.6 V step 27.2 to 44.8 ns | every corner at -40 and 85 C | met |
-| Output noise, 0 to 5 MHz (`noise`, estimate from .noise plus kT/C) | at most 250 uVrms | 213 to 297 uVrms | every corner at -40 and 85 C | unmet at 85 C |
-| Phase margins (`loop`): summing, recursion, reset, hold, common mode | 60, 60, 45, 45, 45 degrees | at least 89.4, 85.1, 49.8, 79.4, 85.6 degrees | every corner at -40 and 85 C | met |
-| Start-up to output CM within 20 mV (`startup`) | at most 2 us | 1.03 to 1.42 us | tt, ss_cold, ff_hot | met |
+| Trimmed flatness, 2.5 MHz less 0.5 MHz (`trim`) | ± 0.6 dB | -0.002 dB at code 2, -0.009 dB at code 2, -0.005 dB at code 1 | tt, ss_cold, ff_hot | met |
+| Worst alias, 7.5 to 12.5 MHz (`alias`) | at most -30 dB | -39.4 dB (tt), -38.2 dB (ss_cold), -39.7 dB (ff_hot), each at 8 MHz | tt, ss_cold, ff_hot | met |
+| Recursion settling, 0.4 V to 0.1 % (`settle`) | at most 45 ns | 26.7 to 44.5 ns; 0.6 V step 27.2 to 44.8 ns | every corner at -40 and 85 C | met |
+| Output noise, 0 to 5 MHz (`noise`, estimate from .noise plus kT/C) | at most 250 uVrms | 212 to 296 uVrms | every corner at -40 and 85 C | unmet at 85 C |
+| Phase margins (`loop`): summing, recursion, reset, hold, common mode | 60, 60, 45, 45, 45 degrees | at least 89.4, 85.0, 50.2, 79.3, 85.3 degrees | every corner at -40 and 85 C | met |
+| Start-up to output CM within 20 mV (`startup`) | at most 2 us | 1.27 to 1.41 us | tt, ss_cold, ff_hot | met |
 | Sequencer bench failures and unknown outputs (`seq`) | 0 and 0 | 0 and 0 | Icarus, RTL with the Liberty delay model | met |
 | Model rows (ripple, THD, agreement), flow rows | | not built | | pending |
 
-The open items, each with its reason, are listed in `signoff/pending`. The whole-filter waveform at typical is in `doc/filter_tt.png`: the summing node settles in phase A and does not ring in phase B, the output holds through phase A, and the output common mode stays within 1 mV of vcm at the sample instants.
+The open items, each with its reason, are listed in `signoff/pending`. The whole-filter waveform at typical is in `doc/filter_tt.png`, from `signoff sim signoff/decim.toml filter --corner tt` on the same netlists (schematic): the summing node settles in phase A and does not ring in phase B, the output holds through phase A, and the output common mode stays within 0.3 mV of vcm at the sample instants (it spikes by up to 60 mV at the phase edges and recovers within a few ns). The output common mode at the sample instants stays within 2.8 mV of vcm at every corner.
 
 ## Ports
 
@@ -59,7 +59,7 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 21 whole-filter transient runs and costs about 500 CPU-minutes, so `.ci/run` takes 70 to 90 minutes on 8 cores. It runs signoff with six benches at a time, because each whole-filter run needs about 2 GB of memory while ngspice expands the device models.
+`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes about 45 minutes on 8 cores. It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
 
 ## Layout of the repository
 

@@ -50,26 +50,27 @@ The numerator set comes from an integer search of the ideal response (`make coef
 
 ## Performance
 
-Figures from one run of `signoff run -j 6 signoff/decim.toml`, schematic view, with the sequencer as RTL through d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Figures from one clean-clone run of `bash .ci/run` (`signoff run -j 7 signoff/decim.toml`), schematic view, with the sequencer as RTL through d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Gain at 1 MHz | 0.2 V differential peak, code 2 | 0.014 dB | -0.232 dB | -0.023 dB | ± 1 dB (± 0.5 dB at tt) |
-| Gain at 0.5 MHz, code 0 | 0.1 V differential peak | 0.101 dB | -0.678 dB | 0.065 dB | |
-| Trim code picked | | 3 | 7 (no sign change) | 2 | |
-| Gain at 2.5 MHz less gain at 0.5 MHz | at the picked code | 0.012 dB | -0.098 dB | 0.009 dB | ± 0.6 dB |
-| Worst alias, 7.5 to 12.5 MHz | five tones on 0.5 MHz alias bins, then 7.5 MHz alone | -39.4 dB (8 MHz) | not measured (time-out) | -39.7 dB (8 MHz) | at most -30 dB |
-| Recursion settling, 0.4 V to 0.1 % | worst of -40 and 85 C | 39.1 ns | 44.5 ns | 33.3 ns | at most 45 ns |
-| Recursion settling, 0.6 V to 0.1 % | worst of -40 and 85 C | 39.7 ns | 44.8 ns | 34.0 ns | |
-| Output noise, 0 to 5 MHz, estimate | 85 C, code 7 | 280 uVrms | 266 uVrms | 297 uVrms | at most 250 uVrms |
-| Output noise, 0 to 5 MHz, estimate | -40 C, code 7 | 224 uVrms | 213 uVrms | 236 uVrms | at most 250 uVrms |
-| Power, all supplies | the sequencer's logic not included | 6.65 mW | 5.56 mW | 7.82 mW | at most 9 mW at tt |
-| Output common mode less vcm at the samples | | 0.9 mV | 266 mV | 1.3 mV | |
-| Start-up of one OTA with CMFB and bias | supply ramp to 20 mV of vcm | 1.38 us | 1.03 us | 1.42 us | at most 2 us |
+| Gain at 1 MHz | 0.2 V differential peak, code 2 | -0.066 dB | -0.139 dB | -0.133 dB | ± 1 dB (± 0.5 dB at tt) |
+| Gain at 0.5 MHz, code 2 | 0.1 V differential peak | -0.170 dB | -0.246 dB | -0.236 dB | |
+| Trim code picked | | 2 | 2 | 1 | |
+| Gain at 2.5 MHz less gain at 0.5 MHz | at the picked code | -0.002 dB | -0.009 dB | -0.005 dB | ± 0.6 dB |
+| Worst alias, 7.5 to 12.5 MHz | five tones on 0.5 MHz alias bins, then 7.5 MHz alone | -39.4 dB (8 MHz) | -38.2 dB (8 MHz) | -39.7 dB (8 MHz) | at most -30 dB |
+| 7.5 MHz alone | 0.2 V differential peak | -64.1 dB | -52.3 dB | -69.2 dB | |
+| Recursion settling, 0.4 V to 0.1 % | worst of -40 and 85 C | 39.3 ns | 44.5 ns | 33.7 ns | at most 45 ns |
+| Recursion settling, 0.6 V to 0.1 % | worst of -40 and 85 C | 39.7 ns | 44.8 ns | 34.2 ns | |
+| Output noise, 0 to 5 MHz, estimate | 85 C, code 7 | 279 uVrms | 265 uVrms | 296 uVrms | at most 250 uVrms |
+| Output noise, 0 to 5 MHz, estimate | -40 C, code 7 | 223 uVrms | 212 uVrms | 236 uVrms | at most 250 uVrms |
+| Power, all supplies | the sequencer's logic not included | 6.65 mW | 5.55 mW | 7.82 mW | at most 9 mW at tt |
+| Output common mode less vcm at the samples | | 0.2 mV | 2.7 mV | 2.3 mV | |
+| Start-up of one OTA with CMFB and bias | supply ramp to 20 mV of vcm, reset preset off | 1.37 us | 1.27 us | 1.41 us | at most 2 us |
 
-The noise estimate adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance (ngspice's value), through the power gain of 1/D(z), to the integrated `.noise` of each OTA in its transfer phase. ngspice has no periodic noise analysis, so this is an estimate, and the ADC's own sampling noise is not included. At ff_hot, 85 C the kT/C terms are 159 uVrms, the summing OTA 140 uVrms and the recursion OTA 208 uVrms.
+The noise estimate adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance (ngspice's value), through the power gain of 1/D(z), to the integrated `.noise` of each OTA in its transfer phase. ngspice has no periodic noise analysis, so this is an estimate, and the ADC's own sampling noise is not included. At ff_hot, 85 C the kT/C terms are 159 uVrms, the summing OTA 140 uVrms and the recursion OTA 207 uVrms.
 
-Phase margins from `loop` (worst over the three corners at -40 and 85 C): summing transfer 89.4 degrees, summing reset 49.8 degrees, recursion transfer 85.1 degrees, recursion hold and reset 79.4 degrees, common-mode loops 85.6 degrees.
+Phase margins from `loop` (worst over the three corners at -40 and 85 C): summing transfer 89.4 degrees, summing reset 50.2 degrees, recursion transfer 85.0 degrees, recursion hold and reset 79.3 degrees, common-mode loops 85.3 degrees.
 
 The sequencer draws nothing in these runs because it runs as RTL. Its power will come from the flow's report once the flow exists.
 
