@@ -70,7 +70,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim steps from code 3 along the model's slope (one or two runs a corner where the plan had four), and the alias bench runs its two records side by side.
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim steps from code 2 along the model's slope (one to three runs a corner where the plan had four), and the alias bench runs its two records side by side.
      - CI wall time; the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
