@@ -26,12 +26,7 @@ set reset_release 200e-9
 # to 0.3 % of a passband output in the measurement window. For the alias tones 0.5 us
 # was too short: the 7.5 MHz tone alone read -38.3 dB at tt, where 1.3 us gave -69.2 dB.
 # The OTAs leave reset with their common mode near the operating point.
-set discards {filter 1.0e-6 trim 1.0e-6 alias 1.0e-6}
-if {![dict exists $discards $mode]} {
-    puts stderr "usage: tclsh bench/wholefilter.tcl filter|trim|alias"
-    exit 2
-}
-set discard [dict get $discards $mode]
+set discard 1.0e-6
 set sample_delay 10e-9
 set full_scale 0.4
 

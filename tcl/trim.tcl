@@ -33,6 +33,18 @@ proc trim::measure_codes {measure codes} {
     return $checked
 }
 
+# Return the measured code whose criterion is nearest zero, the lower code on a tie
+proc trim::nearest_zero {measured} {
+    set codes [lsort -integer [dict keys $measured]]
+    set best [lindex $codes 0]
+    foreach code $codes {
+        if {abs([dict get $measured $code]) < abs([dict get $measured $best])} {
+            set best $code
+        }
+    }
+    return $best
+}
+
 # Return the code to run next as {code crossing bracket}: crossing is the predicted or
 # interpolated zero crossing, and bracket is 1 when two measured codes straddle zero
 proc trim::next_code {measured slope} {
@@ -55,12 +67,7 @@ proc trim::next_code {measured slope} {
     }
 
     # No straddle yet: step from the code nearest zero along the model's slope
-    set best [lindex $codes 0]
-    foreach code $codes {
-        if {abs([dict get $measured $code]) < abs([dict get $measured $best])} {
-            set best $code
-        }
-    }
+    set best [nearest_zero $measured]
     set crossing [expr {$best - [dict get $measured $best] / double($slope)}]
     set code [expr {max($first, min($last, int(round($crossing))))}]
     return [list $code $crossing 0]
@@ -100,11 +107,7 @@ proc trim::search {measure start slope {limit 3}} {
         set note [format "zero crossing interpolated at code %.2f" $crossing]
     } else {
         # Without a straddle, keep the measured code nearest zero
-        foreach measured_code [dict keys $measured] {
-            if {abs([dict get $measured $measured_code]) < abs([dict get $measured $code])} {
-                set code $measured_code
-            }
-        }
+        set code [nearest_zero $measured]
         if {$inside} {
             set note [format "zero crossing predicted at code %.2f from the run at code %d and the model slope" $crossing $code]
         } else {
