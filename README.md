@@ -59,7 +59,7 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes about 45 minutes on 8 cores. It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
+`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes 29 to 45 minutes on 8 cores (28.8 minutes on an otherwise idle machine, 43 minutes in the earlier runs). It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
 
 ## Layout of the repository
 

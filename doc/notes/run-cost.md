@@ -34,3 +34,5 @@ With these, the second clean-clone CI run (trim still on codes 0 and 7 and a con
 The trim criterion moves steadily with the code, and its mean slope is known from the ideal response of the committed counts (0.0197 dB a code; the transistor runs gave 0.0185 to 0.0214). The search now runs one code at a time and steps to the code where that slope puts the zero crossing; once two runs straddle zero it interpolates between them; it stops at the first code it would run again, and fails past three runs. The criterion is not quite straight, though: the second CI run read -0.062, +0.023 and +0.086 dB at codes 0, 3 and 7 at tt, about 0.028 dB a code below code 3 and 0.016 above it, so the straddling runs, not the model slope, set the pick. The search starts at code 2, nearest the crossings that codes 0 and 7 gave at the three corners (1.85 to 3.25).
 
 The third clean-clone CI run with this search took 43.4 minutes (270 CPU-minutes): the trim ran code 2 alone at tt (-0.002 dB) and at ss_cold (-0.009 dB), and codes 2 and 1 at ff_hot (+0.020 and -0.005 dB, crossing interpolated at code 1.21). Its last trim run set the end of the whole run.
+
+A later clean-clone CI run of the same benches, on a machine doing nothing else, took 28.8 minutes and gave the same figures to the last printed digit. The cause of the difference from the 43 minutes above was not measured.
