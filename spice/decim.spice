@@ -43,7 +43,8 @@ xnum vinp vinn sump sumn vcm trk_e0 trk_e1 trk_e2 trk_l0 trk_l1 trk_l2 pa_e pa_l
 + vdda vssa vddd vssd numerator
 
 * Summing integrator
-xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb ota
+xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn vbs sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb
++ sum_cm sum_cm ota
 xcfs sump wp sumn wn cfs
 xrst_p sump wp sum_rst sum_rstb vdda vssa sw_m
 xrst_n sumn wn sum_rst sum_rstb vdda vssa sw_m
@@ -73,11 +74,12 @@ xload_n6 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
 xload_n7 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
 
 * Recursion section
-xrec wp wn voutp voutn vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp rec_rst trim0 trim1 trim2
-+ vbp vbcp vbcn vbn vdda vssa vddd vssd recursion
+* The OTA outputs and the network's output join here, and so do the CMFB sense and sink-gate nodes
+xrec wp wn voutp voutn voutp voutn rec_cm rec_cm vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp
++ rec_rst trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd recursion
 
 * Bias
-xbias vdda vssa ibias vbp vbcp vbcn vbn bias
+xbias vdda vssa ibias vbp vbcp vbcn vbn vbs bias
 
 * ADC clock buffer
 xclk_adc seq_clk_adc vddd clk_adc clk_adcb vddd vssd swdrv
@@ -94,4 +96,5 @@ cw_vbp vbp vssa 50f
 cw_vbcp vbcp vssa 50f
 cw_vbcn vbcn vssa 50f
 cw_vbn vbn vssa 50f
+cw_vbs vbs vssa 50f
 .ends decim

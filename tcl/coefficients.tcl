@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] response.tcl]
 
 namespace eval coefficients {
     variable ideal {0.0405 0.0886 0.1513 0.2192 0.2616 0.2550 0.2366 0.1734 0.1012 0.0509 0.0178}
-    variable cfs 64
-    variable cw 128
+    variable cfs 90
+    variable cw 180
     variable cd0 128
     variable cd2 36
     variable cd1_fixed 32

@@ -4,127 +4,157 @@ K {}
 V {}
 S {}
 E {}
-T {Bias distribution} -300 -120 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=ibias}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=vbp}
-C {devices/opin.sym} -300 160 0 0 {name=p5 lab=vbcp}
-C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vbcn}
-C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Bias distribution} -400 -1000 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=vdda}
+C {devices/iopin.sym} -500 -260 0 0 {name=p2 lab=vssa}
+C {devices/ipin.sym} -500 -220 0 0 {name=p3 lab=ibias}
+C {devices/opin.sym} -500 -180 0 0 {name=p4 lab=vbp}
+C {devices/opin.sym} -500 -140 0 0 {name=p5 lab=vbcp}
+C {devices/opin.sym} -500 -100 0 0 {name=p6 lab=vbcn}
+C {devices/opin.sym} -500 -60 0 0 {name=p7 lab=vbn}
+C {devices/opin.sym} -500 -20 0 0 {name=p8 lab=vbs}
+T {Ports} -520 -340 0 0 0.4 0.4 {}
+T {Input} -40 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MB1 W=4.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=vssa}
-T {input diode, 20 uA at 2.5 uA/um} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 0 0 0 {name=M2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 180 0 0 {name=l1 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l2 sig_type=std_logic lab=vssa}
+N 20 120 20 40 {}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l3 sig_type=std_logic lab=ibias}
+N -20 150 -20 90 {}
+N -20 90 20 90 {}
+T {20 uA into 4.8/1, the
+tail density, so the
+4.8/1 mirrors copy ibias} -60 230 0 0 0.2 0.2 {}
+T {Folding source gate} 260 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB4 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l14 sig_type=std_logic lab=vbcp}
-C {devices/lab_pin.sym} 360 0 0 0 {name=l15 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l16 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
-T {mirror of M1 feeding the vbcp diode} 430 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l4 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l5 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MB2 W=4.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 30 0 0 {name=l20 sig_type=std_logic lab=vbcp}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l21 sig_type=std_logic lab=vbcp}
-C {devices/lab_pin.sym} 780 -30 0 0 {name=l22 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l23 sig_type=std_logic lab=vdda}
-T {standard pfet diode, tracks the
-folding sources and leaves about
-0.3 V across them} 810 -84 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M4 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 180 0 0 {name=l6 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l7 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 280 150 0 1 {name=l8 sig_type=std_logic lab=ibias}
+N 320 -170 320 -20 {}
+N 320 -20 320 120 {}
+C {devices/lab_pin.sym} 320 -20 0 0 {name=l9 sig_type=std_logic lab=vbp}
+N 280 -200 280 -140 {}
+N 280 -140 320 -140 {}
+T {21/2 diode at 20 uA: the
+960/2 sources carry 0.91 mA} 340 -290 0 0 0.2 0.2 {}
+T {Tail gate} 560 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MB10 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1160 -30 0 0 {name=l26 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l27 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1160 30 0 0 {name=l28 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l29 sig_type=std_logic lab=vssa}
-T {mirror of M1 feeding the vbp branch} 1190 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=M5 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l10 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l11 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 580 -200 0 1 {name=l12 sig_type=std_logic lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MB11 W=4.17 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 30 0 0 {name=l32 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l33 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1540 -30 0 0 {name=l34 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l35 sig_type=std_logic lab=vdda}
-T {replica of the folding source at
-1/40 of its width} 1570 -72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=M6 W=5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 620 180 0 0 {name=l13 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l14 sig_type=std_logic lab=vssa}
+N 620 -170 620 -20 {}
+N 620 -20 620 120 {}
+C {devices/lab_pin.sym} 620 -20 0 0 {name=l15 sig_type=std_logic lab=vbn}
+N 580 150 580 90 {}
+N 580 90 620 90 {}
+T {4.17/1 diode at 20 uA:
+the 264/1 tail carries 1.27 mA} 640 230 0 0 0.2 0.2 {}
+T {PMOS cascode gate} 860 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 920 -220 0 0 {name=R1 W=0.35 L=13.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 -250 0 0 {name=l16 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 900 -220 0 1 {name=l17 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -60 0 0 {name=MB5 W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l39 sig_type=std_logic lab=vbcp}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l40 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l41 sig_type=std_logic lab=vdda}
-T {replica of the pmos cascode at 1/40
-of its width, so M5 sees the drain
-voltage of the folding sources} 1950 -84 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M7 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 -60 0 0 {name=l18 sig_type=std_logic lab=vdda}
+N 920 -190 920 -140 {}
+N 920 -140 920 -90 {}
+C {devices/lab_pin.sym} 920 -140 0 0 {name=l19 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MB3 W=4.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l44 sig_type=std_logic lab=vbcn}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l45 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l46 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l47 sig_type=std_logic lab=vdda}
-T {pmos source for the vbcn diode} 50 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 260 0 0 {name=M8 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 180 0 0 {name=l20 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 920 150 0 0 {name=l21 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 880 150 0 1 {name=l22 sig_type=std_logic lab=ibias}
+N 920 -30 920 60 {}
+N 920 60 920 120 {}
+C {devices/lab_pin.sym} 920 60 0 0 {name=l23 sig_type=std_logic lab=vbcp}
+N 880 -60 880 0 {}
+N 880 0 920 0 {}
+T {0.35 x 13.7 res_high_po, 0.29 V at 20 uA:
+the folding sources Vsd, 0.07 V above Vdsat} 940 -300 0 0 0.2 0.2 {}
+T {lvt 60/1 at 20 uA, the density
+of the 800/1 cascodes} 960 -90 0 0 0.2 0.2 {}
+T {NMOS cascode gate} 1160 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MB6 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l50 sig_type=std_logic lab=vbcn}
-C {devices/lab_pin.sym} 360 260 0 0 {name=l51 sig_type=std_logic lab=vbcn}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l52 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l53 sig_type=std_logic lab=vssa}
-T {weak nmos diode, leaves about 0.25
-V across the sinks} 430 188 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 260 0 0 {name=M9 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l24 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l25 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1180 -200 0 1 {name=l26 sig_type=std_logic lab=vbp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 40 0 0 {name=MB8 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 290 0 0 {name=l56 sig_type=std_logic lab=pn}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l57 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 780 230 0 0 {name=l58 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 780 260 0 0 {name=l59 sig_type=std_logic lab=vdda}
-T {pmos source for the vbn branch} 810 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 260 0 0 {name=M10 W=5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l27 sig_type=std_logic lab=vssa}
+N 1220 -170 1220 -80 {}
+N 1220 -80 1220 10 {}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=l28 sig_type=std_logic lab=vbcn}
+N 1180 40 1180 -20 {}
+N 1180 -20 1220 -20 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 160 0 0 {name=R2 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 190 0 0 {name=l29 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1200 160 0 1 {name=l30 sig_type=std_logic lab=vssa}
+N 1220 70 1220 100 {}
+N 1220 100 1220 130 {}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l31 sig_type=std_logic lab=xn}
+T {lvt 6/0.5, the density
+of the 80/0.5 cascodes} 1260 10 0 0 0.2 0.2 {}
+T {0.35 x 18.7, 0.38 V at 20 uA:
+the sinks Vds} 1260 150 0 0 0.2 0.2 {}
+T {Sink reference for the CMFB} 1460 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MB7 W=38 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1160 290 0 0 {name=l62 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1120 260 0 0 {name=l63 sig_type=std_logic lab=vbcp}
-C {devices/lab_pin.sym} 1160 230 0 0 {name=l64 sig_type=std_logic lab=pn}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l65 sig_type=std_logic lab=vdda}
-T {cascode of M9} 1190 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 260 0 0 {name=M11 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1520 -230 0 0 {name=l32 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l33 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1480 -200 0 1 {name=l34 sig_type=std_logic lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MB12 W=5.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 230 0 0 {name=l68 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1500 260 0 0 {name=l69 sig_type=std_logic lab=vbcn}
-C {devices/lab_pin.sym} 1540 290 0 0 {name=l70 sig_type=std_logic lab=nn}
-C {devices/lab_pin.sym} 1540 260 0 0 {name=l71 sig_type=std_logic lab=vssa}
-T {replica of the nmos cascode} 1570 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 260 0 0 {name=M12 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1520 180 0 0 {name=l35 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1520 150 0 0 {name=l36 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1480 150 0 1 {name=l37 sig_type=std_logic lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 150 0 0 {name=MB9 W=2.67 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l74 sig_type=std_logic lab=nn}
-C {devices/lab_pin.sym} 1880 260 0 0 {name=l75 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1920 290 0 0 {name=l76 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1920 260 0 0 {name=l77 sig_type=std_logic lab=vssa}
-T {vbn reference, same density as the
-tail and sinks, drain held near the
-sink voltage} 1950 176 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1770 180 0 0 {name=l38 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1770 150 0 0 {name=l39 sig_type=std_logic lab=vssa}
+N 1520 -170 1520 20 {}
+N 1520 20 1520 120 {}
+N 1520 20 1770 20 {}
+N 1770 20 1770 120 {}
+C {devices/lab_pin.sym} 1640 20 0 0 {name=l40 sig_type=std_logic lab=vbs}
+N 1730 150 1730 90 {}
+N 1730 90 1770 90 {}
+T {38/2 copies a folding source at 1/25, 5.5/1 takes
+1/24 of a half tail, and the 2.67/2 diode carries
+the difference at 1/24 of a sink: vbs is the sink
+gate voltage at balance, the reference of the CMFB} 1540 -300 0 0 0.2 0.2 {}
