@@ -54,24 +54,11 @@ xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
 * The OTA holds its outputs and CMFB at their operating point while the recursion is reset
 xsum_pre vddd rec_rst sum_pre sum_preb vddd vssd swdrv
 
-* Summing output load of 8 Cu a side, which keeps the reset loop's phase margin
-* above 45 degrees at ff_hot, 85 C, where the switch parasitics alone leave 45.1
-xload_p0 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p1 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p2 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p3 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p4 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p5 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p6 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_p7 wp vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n0 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n1 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n2 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n3 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n4 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n5 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n6 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
-xload_n7 wn vssa sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1
+* Summing output load of 128 Cu a side, one plate each
+* In phase B the reset switch closes the loop at unity feedback, and the OTA's folding
+* pole then needs about 7 pF on each output for 45 degrees at ff_hot, 85 C.
+xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=59.8 L=59.8 MF=1
+xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=59.8 L=59.8 MF=1
 
 * Recursion section
 * The OTA outputs and the network's output join here, and so do the CMFB sense and sink-gate nodes
