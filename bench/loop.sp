@@ -1,10 +1,11 @@
 * OTA loop gain in every phase
-.include $ROOT/build/xschem/ota.spice
-.include $ROOT/build/xschem/bias.spice
-.include $ROOT/build/xschem/sw_l.spice
+.include $ROOT/bench/pins.spice
 .options num_threads=1
 
+* Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
+.param cfs_units = 64
+.param cw_units = 128
 
 * Supply
 Vdda vdda 0 {vdd}
@@ -28,9 +29,9 @@ Rcm vcm_src vcm 50
 Ccm vcm 0 100p
 Ib vdda ibias 20u
 Rib vdda ibias 10meg
-Xb vdda 0 ibias vbp vbcp vbcn vbn bias
+Xb vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
 * The reset preset is off, as in normal operation
-Xo vdda 0 inp inn op on vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
+Xo vdda 0 inp inn op on vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cms cmg ota_pins
 
 * Differential probe at the outputs
 Vap xp op dc 0 ac {0.5*(1-inj)}
@@ -41,29 +42,29 @@ Izp 0 xp dc 0 ac {0.5*inj}
 Izn 0 xn dc 0 ac {-0.5*inj}
 
 * Common-mode probe between the sense node and the sink gates
-Vca xj xo.cmfb dc 0 ac {1-inj}
-Vcb xj xo.cmfbg 0
+Vca xj cms dc 0 ac {1-inj}
+Vcb xj cmg 0
 Izc 0 xj dc 0 ac {inj}
 
 * Hold the sense node at the charge the refresh capacitors leave on it. At DC this
 * closes the CM loop, above a few hundred hertz the 1 Gohm drops out of the loop.
 Ecmset cmset 0 vol='(v(op)+v(on))/2 - v(vcm) + v(vbn)'
-Rcmset cmset xo.cmfb 1g
+Rcmset cmset cms 1g
 .ends
 
 * Summing OTA in phase A, C_FS feedback, dumping capacitors and C_W
 .subckt sum_a vdda ph1on ph1off ph2on ph2off inj=0
 Xp vdda vcm ph1on ph1off ph2off ph2on rp rn inp inn probed inj={inj}
-XCfp rp inn units n=64
-XCfn rn inp units n=64
+XCfp rp inn units n={cfs_units}
+XCfn rn inp units n={cfs_units}
 Rfp rp inn 1g
 Rfn rn inp 1g
 XCdp inp vcm units n=100
 XCdn inn vcm units n=100
 XSwp rp wp ph1on ph1off vdda 0 sw_l
 XSwn rn wn ph1on ph1off vdda 0 sw_l
-XCwp wp vcm units n=128
-XCwn wn vcm units n=128
+XCwp wp vcm units n={cw_units}
+XCwn wn vcm units n={cw_units}
 XCpp rp vcm units n=5.4
 XCpn rn vcm units n=5.4
 XClp rp vcm units n=8
@@ -73,8 +74,8 @@ XCln rn vcm units n=8
 * Summing OTA in phase B, C_FS shorted by its reset switch
 .subckt sum_b vdda ph1on ph1off ph2on ph2off inj=0
 Xp vdda vcm ph1off ph1on ph2on ph2off rp rn inp inn probed inj={inj}
-XCfp rp inn units n=64
-XCfn rn inp units n=64
+XCfp rp inn units n={cfs_units}
+XCfn rn inp units n={cfs_units}
 XSrp rp inn ph1on ph1off vdda 0 sw_l
 XSrn rn inp ph1on ph1off vdda 0 sw_l
 XCpp rp vcm units n=9
@@ -88,15 +89,15 @@ XClp rp vcm units n=8
 XCln rn vcm units n=8
 .ends
 
-* Recursion OTA in phase B, C_D0 feedback, C_W, C_E and C_D2 at the input
+* Recursion OTA in phase B, C_D0 feedback, C_W with C_E and C_D2 at code 7 (210 units) at the input
 .subckt rec_b vdda ph1on ph1off ph2on ph2off inj=0
 Xp vdda vcm ph1off ph1on ph2on ph2off rp rn inp inn probed inj={inj}
 XCfp rp inn units n=128
 XCfn rn inp units n=128
 Rfp rp inn 1g
 Rfn rn inp 1g
-XCip inp vcm units n=338
-XCin inn vcm units n=338
+XCip inp vcm units n={cw_units+210}
+XCin inn vcm units n={cw_units+210}
 XCpp rp vcm units n=9
 XCpn rn vcm units n=9
 .ends
@@ -187,7 +188,7 @@ foreach c sum_a sum_b rec_b rec_a rec_r
   let pmx = pm_dm_{$c}
   echo "$c differential: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pmx deg"
 
-  let tv = -v(x{$c}_v.xp.xo.cmfb)/v(x{$c}_v.xp.xo.cmfbg)
+  let tv = -v(x{$c}_v.xp.cms)/v(x{$c}_v.xp.cmg)
   let ti = i(v.x{$c}_i.xp.vca)/i(v.x{$c}_i.xp.vcb)
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
@@ -219,13 +220,15 @@ foreach c sum_b rec_b rec_a rec_r
     let pm_cm = pmx
   end
 end
-echo "pm_sum_deg = $&pm_dm_sum_a"
-echo "pm_sum_reset_deg = $&pm_dm_sum_b"
-echo "pm_rec_deg = $&pm_dm_rec_b"
-echo "pm_rec_hold_deg = $&pm_hold"
-echo "pm_cm_deg = $&pm_cm"
-if bad > 0
-  echo "Error: $&bad loop checks failed"
+* Print the margins only when every check ran
+if bad = 0
+  echo "pm_sum_deg = $&pm_dm_sum_a"
+  echo "pm_sum_reset_deg = $&pm_dm_sum_b"
+  echo "pm_rec_deg = $&pm_dm_rec_b"
+  echo "pm_rec_hold_deg = $&pm_hold"
+  echo "pm_cm_deg = $&pm_cm"
+else
+  echo "Error: $&bad loop checks failed, so no margin is printed"
 end
 .endc
 .end

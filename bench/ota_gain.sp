@@ -1,6 +1,5 @@
 * OTA open-loop gain against output swing
-.include $ROOT/build/xschem/ota.spice
-.include $ROOT/build/xschem/bias.spice
+.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Supplies, bias and frozen phase A clocks
@@ -13,8 +12,8 @@ Vph1b ph1b 0 0
 Vph2 ph2 0 0
 Vph2b ph2b 0 {vddd}
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
 
 * Bench-only inverting stage with a gain of 100, driven differentially
 Vdiff drive 0 0
@@ -27,7 +26,7 @@ R2n inp outn 1meg
 
 * Hold the sense node at the charge the refresh capacitors leave on it
 Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbn)'
-Rcmset cmset xota.cmfb 1g
+Rcmset cmset cm 1g
 
 .control
 set num_threads=1

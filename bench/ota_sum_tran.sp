@@ -1,10 +1,12 @@
 * Summing OTA through phase A and phase B
-.include $ROOT/build/xschem/ota.spice
-.include $ROOT/build/xschem/bias.spice
-.include $ROOT/build/xschem/sw_l.spice
+.include $ROOT/bench/pins.spice
 .options num_threads=1
 
+* Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
+.param cfs_units = 64
+.param cw_units = 128
+.csparam cfs_count = {cfs_units}
 
 * Supplies and reference
 Vdda vdda 0 {vdd}
@@ -30,12 +32,12 @@ Vinn vinn_src 0 pulse(1.1 0.7 110n 1n 1n 99n 200n)
 Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
 
 * C_FS with its reset switch
-XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
-XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
+XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
+XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
 XSrp inn outp ph2 ph2b vdda 0 sw_l
 XSrn inp outn ph2 ph2b vdda 0 sw_l
 
@@ -52,8 +54,8 @@ XSbp2 bp vcm ph1 ph1b vdda 0 sw_l
 XSbn2 bn vcm ph1 ph1b vdda 0 sw_l
 
 * C_W samples in phase A and is emptied into the recursion in phase B
-XCwp wp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
-XCwn wn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCwp wp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
+XCwn wn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
 XSwp1 wp outp ph1 ph1b vdda 0 sw_l
 XSwn1 wn outn ph1 ph1b vdda 0 sw_l
 XSwp2 wp vcm ph2 ph2b vdda 0 sw_l
@@ -73,9 +75,9 @@ tran 0.05n 2200n
 let vd = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
 
-* Phase A at 2 us, after the CMFB has settled, the ideal output is 100/64 of 0.4 V
+* Phase A at 2 us, after the CMFB has settled, the ideal output is 100 units over C_FS of 0.4 V
 meas tran va find vd at=2045n
-let gain_error_pct = (va/0.625 - 1)*100
+let gain_error_pct = (va/(0.4*100/cfs_count) - 1)*100
 echo "sum_out_a_v = $&va"
 echo "sum_gain_error_pct = $&gain_error_pct"
 let band = abs(vd - va) - 0.01*abs(va)

@@ -1,9 +1,11 @@
 * OTA start-up on a supply ramp
-.include $ROOT/build/xschem/ota.spice
-.include $ROOT/build/xschem/bias.spice
+.include $ROOT/bench/pins.spice
 .options num_threads=1
 
+* Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
+.param cfs_units = 64
+.param cw_units = 128
 
 * Supplies ramp from zero in 1 us
 Vdda vdda 0 pwl(0 0 1u {vdd})
@@ -26,21 +28,21 @@ Rph1b ph1b_src ph1b 100
 Rph2 ph2_src ph2 100
 Rph2b ph2b_src ph2b 100
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
 * The reset preset stays off, so the CMFB starts from the supply ramp on its own: the slower case
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
 
 * Summing network with its reset switch closed in phase B
-XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
-XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
+XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
+XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
 XSrpn outp ph2 inn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSrpp outp ph2b inn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSrnn outn ph2 inp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSrnp outn ph2b inp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCdp inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
 XCdn inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
-XCwp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
-XCwn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCwp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
+XCwn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
 
 .control
 set num_threads=1
@@ -59,10 +61,10 @@ else
   meas tran t_out when err=0.02 fall=last
   if t_out > 0
     let settle = t_out*1e6
+    echo "settle_us = $&settle"
   else
-    let settle = 0
+    echo "Error: the output common mode never falls through 20 mV of vcm"
   end
-  echo "settle_us = $&settle"
 end
 
 * Report the supply current once settled

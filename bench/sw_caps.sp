@@ -116,7 +116,7 @@ let ce_ff = -imag(i(Vdz_array_cet_p))/(2*pi*1e6)*1e15
 let cd2_ff = -imag(i(Vdz_array_d2at_p))/(2*pi*1e6)*1e15
 let trim0_ff = -imag(i(Vdz_array_tr0t_p))/(2*pi*1e6)*1e15
 let cfs_ff = -imag(i(Vcfs_tp))/(2*pi*1e6)*1e15
-let cu_ff = cw_ff/128
+let cu_ff = cd0_ff/128
 print q4_ff cw_ff cd0_ff ce_ff cd2_ff trim0_ff cfs_ff cu_ff
 .endc
 .end
