@@ -1,36 +1,34 @@
 # Recursion settling figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl tones.tcl]
 source [file join $root tcl settle.tcl]
+source [file join $root tcl units.tcl]
 
-# Phase B windows of the two steps, as driven in settle.sp
-set steps {
-    settle_ns    1051.2e-9 1099.0e-9 0.4
-    settle_06_ns 1851.2e-9 1899.0e-9 0.6
+# Read the output, the phase B enable, the summing output and the trim code
+set path [file join $env(SIGNOFF_DIR) settle.txt]
+lassign [tones::read_wrdata $path {1 3 4 5}] times output phase w code_wave
+set code [expr {round([lindex $code_wave 0])}]
+if {abs([lindex $code_wave 0] - $code) > 0.05 || $code < 0 || $code > 7} {
+    puts stderr "trim pins read [lindex $code_wave 0], not a code"
+    exit 1
 }
 
-set path [file join $env(SIGNOFF_DIR) settle.txt]
-lassign [tones::read_wrdata $path 1] times values
-lassign [tones::read_wrdata $path 2] - common
-
-foreach {name start stop size} $steps {
-    # Take the value just before phase B as the start and its end as the final value
-    lassign [tones::sample_at $times $values [list [expr {$start - 1.5e-9}] $stop]] before final
-    set step [expr {$final - $before}]
+# Find the two held phases B, the 0.4 V step and then the 0.6 V step
+set phases [settle::long_phases $times $phase 200e-9]
+if {[llength $phases] != 2} {
+    puts stderr "[llength $phases] long phases B found in $path, 2 driven"
+    exit 1
+}
+foreach {name size} {settle 0.4 settle_06 0.6} interval $phases {
+    lassign $interval start stop
+    set result [settle::measure $times $output $w $start $stop $code 1e-3]
+    set step [dict get $result step]
     if {abs(abs($step) - $size) > 0.1 * $size} {
         puts stderr [format "step of %.3f V where %.1f V was driven" $step $size]
         exit 1
     }
-    set window_times {}
-    set window_values {}
-    foreach time $times value $values {
-        if {$time >= $start && $time <= $stop} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    set seconds [settle::time $window_times $window_values $start $final $step 1e-3]
-    puts [format "step %.3f V settles to 0.1 %% in %.2f ns" $step [expr {$seconds * 1e9}]]
-    puts [format "%s = %.3f" $name [expr {$seconds * 1e9}]]
+    puts [format "step %.4f V (%.4f V predicted at code %d) from %.1f ns settles to 0.1 %% in %.2f ns, phase B held to %.1f ns" \
+        $step [dict get $result predicted] $code [expr {$start * 1e9}] [expr {[dict get $result settle_s] * 1e9}] [expr {$stop * 1e9}]]
+    puts [format "%s_ns = %.3f" $name [expr {[dict get $result settle_s] * 1e9}]]
+    puts [format "%s_error_pct = %.4f" $name [dict get $result error_pct]]
 }

@@ -1,6 +1,7 @@
 # Settling time of a step
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] tones.tcl]
 namespace eval settle {}
 
 # Return the time from start until the waveform stays within tolerance of its final value
@@ -29,4 +30,113 @@ proc settle::time {times values start final step tolerance} {
         error "waveform never settles within [expr {$tolerance * 100}] % of $final"
     }
     return [expr {$last_outside - $start}]
+}
+
+# Return {start stop} of every interval in which a phase waveform stays high for at
+# least minimum seconds. Each edge is the crossing of the level halfway between the
+# waveform's low and high, interpolated between points.
+proc settle::long_phases {times phase minimum} {
+    if {[llength $times] != [llength $phase] || [llength $times] < 2} {
+        error "phase times and values must be two equal lists of two or more points"
+    }
+    foreach value $phase {
+        if {![string is double -strict $value]} {
+            error "phase value is not a number: $value"
+        }
+    }
+    set low [tcl::mathfunc::min {*}$phase]
+    set high [tcl::mathfunc::max {*}$phase]
+    if {$high - $low < 0.1} {
+        error "phase waveform never switches"
+    }
+    set threshold [expr {($low + $high) / 2.0}]
+
+    set intervals {}
+    set rise {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $phase 0]
+    foreach time $times value $phase {
+        if {($previous < $threshold) != ($value < $threshold)} {
+            set crossing [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$value >= $threshold} {
+                set rise $crossing
+            } elseif {$rise ne {}} {
+                if {$crossing - $rise >= $minimum} {
+                    lappend intervals [list $rise $crossing]
+                }
+                set rise {}
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $intervals
+}
+
+# Return the output step that the capacitor ratios predict for a transfer phase: C_W
+# adds w, C_E takes out the previous output and C_D2 the one before it (units.tcl
+# must be sourced)
+proc settle::predicted_step {w previous earlier code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "trim code $code is not 0 to 7"
+    }
+    foreach value [list $w $previous $earlier] {
+        if {![string is double -strict $value]} {
+            error "step input is not a number: $value"
+        }
+    }
+    set ce [expr {$units::cd0 + $units::cd1_fixed + $units::cd1_step * $code}]
+    return [expr {($units::cw * $w - $ce * $previous - $units::cd2 * $earlier) / double($units::cd0)}]
+}
+
+# Return a dict of one settling step in a transfer phase from start to stop:
+# settle_s to tolerance of the step, the final value (the mean of the phase's last
+# 10 ns before a 1 ns guard), the step from the value before the phase, and the
+# step's error against the predicted step in percent. w holds the summing output that
+# the phase transfers, and the output one period earlier gives the second previous value.
+proc settle::measure {times output w start stop code tolerance} {
+    if {[llength $times] != [llength $output] || [llength $times] != [llength $w]} {
+        error "times, output and w must be equal lists"
+    }
+    if {$stop - $start < 100e-9} {
+        error "phase from $start to $stop is too short to give a final value"
+    }
+
+    # Read the values before the phase 3 ns ahead of its start, ahead of the early
+    # phase A edge, where C_W and C_E take their samples, and ahead of its glitch
+    set before_time [expr {$start - 3e-9}]
+    set earlier_time [expr {$before_time - 100e-9}]
+    if {$earlier_time < [lindex $times 0]} {
+        error "waveform starts after [format %.4g $earlier_time] s"
+    }
+    lassign [tones::sample_at $times $output [list $earlier_time $before_time]] earlier before
+    lassign [tones::sample_at $times $w [list $before_time]] transferred
+
+    # Final value and the window judged against it
+    set total 0.0
+    set count 0
+    set window_times {}
+    set window_values {}
+    foreach time $times value $output {
+        if {$time >= $stop - 11e-9 && $time <= $stop - 1e-9} {
+            set total [expr {$total + $value}]
+            incr count
+        }
+        if {$time >= $start && $time <= $stop - 1e-9} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {$count == 0} {
+        error "no point in the last 10 ns of the phase"
+    }
+    set final [expr {$total / $count}]
+    set step [expr {$final - $before}]
+    set seconds [time $window_times $window_values $start $final $step $tolerance]
+    set predicted [predicted_step $transferred $before $earlier $code]
+    if {$predicted == 0} {
+        error "the predicted step is zero"
+    }
+    return [dict create settle_s $seconds final $final step $step predicted $predicted \
+        error_pct [expr {($step - $predicted) / $predicted * 100.0}]]
 }

@@ -2,7 +2,13 @@
 
 package require tcltest 2
 namespace import tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tcl settle.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl settle.tcl]
+source [file join $here .. tcl units.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
 
 # Make a first-order step of time constant tau from start
 proc exponential {step tau start stop points} {
@@ -47,5 +53,106 @@ test settle-garbled "a value that is not a number fails" -body {
 test settle-lengths "unequal lists fail" -body {
     settle::time {0 1e-9 2e-9} {0 1.0} 0 1.0 1.0 1e-3
 } -returnCodes error -match glob -result {*equal lists*}
+
+# Make the output of one long transfer phase: held at before until start, then an
+# exponential of time constant tau towards before + step, sampled every 0.1 ns
+proc long_step {before step tau start stop} {
+    set times {}
+    set output {}
+    for {set i 0} {$i <= int(round(($stop + 20e-9) / 0.1e-9))} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        lappend times $time
+        if {$time < $start} {
+            lappend output $before
+        } else {
+            lappend output [expr {$before + $step * (1 - exp(-($time - $start) / $tau))}]
+        }
+    }
+    return [list $times $output]
+}
+
+# Make a constant list as long as another
+proc flat {list value} {
+    lrepeat [llength $list] $value
+}
+
+test settle-past-window "an 8 ns time constant settles to 0.1 % in 55.3 ns, past a 48 ns window" -body {
+    lassign [long_step 0.0 0.4 8e-9 200e-9 650e-9] times output
+    set result [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3]
+    list [near [dict get $result settle_s] [expr {8e-9 * log(1000)}] 0.1e-9] \
+        [near [dict get $result step] 0.4 1e-9] [near [dict get $result error_pct] 0.0 1e-6]
+} -result {1 1 1}
+
+test settle-step-from-previous "a step from a held output is measured from that output" -body {
+    lassign [long_step 0.25 -0.6 5e-9 200e-9 650e-9] times output
+    set result [settle::measure $times $output [flat $times -0.2] 200e-9 650e-9 7 1e-3]
+    list [near [dict get $result settle_s] [expr {5e-9 * log(1000)}] 0.1e-9] [near [dict get $result step] -0.6 1e-9]
+} -result {1 1}
+
+test settle-static-error "a step 0.4 mV short of the capacitor ratios reads -0.1 %" -body {
+    lassign [long_step 0.0 0.3996 5e-9 200e-9 650e-9] times output
+    near [dict get [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
+} -result 1
+
+test settle-predicted-rest "w of 0.4 V from rest predicts a 0.4 V step at every code" -body {
+    list [settle::predicted_step 0.4 0 0 0] [settle::predicted_step 0.4 0 0 7]
+} -result {0.4 0.4}
+
+test settle-predicted-recursion "C_E and C_D2 take out the previous outputs at code 7" -body {
+    near [settle::predicted_step -0.2 0.25 0.2 7] [expr {(128 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12
+} -result 1
+
+test settle-predicted-code "code 7 takes out 14 units more of the previous output than code 0" -body {
+    near [expr {[settle::predicted_step 0 0.2 0 0] - [settle::predicted_step 0 0.2 0 7]}] [expr {14 * 0.2 / 128.0}] 1e-12
+} -result 1
+
+test settle-measure-short "a phase of 48 ns gives no final value" -body {
+    lassign [long_step 0.0 0.4 5e-9 200e-9 650e-9] times output
+    settle::measure $times $output [flat $times 0.4] 200e-9 248e-9 7 1e-3
+} -returnCodes error -match glob -result {*too short*}
+
+test settle-measure-lengths "a summing output list of another length fails" -body {
+    lassign [long_step 0.0 0.4 5e-9 200e-9 650e-9] times output
+    settle::measure $times $output {0.4 0.4} 200e-9 650e-9 7 1e-3
+} -returnCodes error -match glob -result {*equal lists*}
+
+test settle-measure-garbled "a garbled output value fails" -body {
+    lassign [long_step 0.0 0.4 5e-9 200e-9 650e-9] times output
+    lset output 3000 0.4x
+    settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-bad-code "code 8 fails" -body {
+    settle::predicted_step 0.4 0 0 8
+} -returnCodes error -match glob -result {*not 0 to 7}
+
+# Make a phase waveform of 100 ns periods, high from 51 to 99.2 ns, with one period held high
+proc phases {periods held hold_stop} {
+    set times {}
+    set values {}
+    for {set p 0} {$p < $periods} {incr p} {
+        set start [expr {$p * 100e-9}]
+        set rise [expr {$start + 51e-9}]
+        set fall [expr {$p == $held ? $hold_stop : $start + 99.2e-9}]
+        if {$p > $held && $start < $hold_stop} continue
+        foreach time [list $start $rise [expr {$rise + 0.2e-9}] $fall [expr {$fall + 0.2e-9}]] \
+                level {0 0 1.8 1.8 0} {
+            lappend times $time
+            lappend values $level
+        }
+    }
+    return [list $times $values]
+}
+
+test settle-long-phases "one phase held to 1099.2 ns is found from its mid-edges" -body {
+    lassign [phases 15 6 1099.2e-9] times values
+    set intervals [settle::long_phases $times $values 200e-9]
+    lassign [lindex $intervals 0] start stop
+    list [llength $intervals] [near $start 651.1e-9 1e-15] [near $stop 1099.3e-9 1e-15]
+} -result {1 1 1}
+
+test settle-long-phases-flat "a phase waveform that never switches fails" -body {
+    settle::long_phases {0 1e-9 2e-9} {0 0 0} 200e-9
+} -returnCodes error -match glob -result {*never switches*}
 
 cleanupTests
