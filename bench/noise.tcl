@@ -1,7 +1,8 @@
 # Output noise estimate
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl ktc.tcl]
+source [file join $root tcl noise.tcl]
+source [file join $root tcl logs.tcl]
 
 foreach name {DIR HEADER NETLIST TEMP CORNER} {
     if {![info exists env(SIGNOFF_$name)]} {
@@ -39,14 +40,6 @@ proc simulate {name body} {
     return $text
 }
 
-# Read one printed figure from a log
-proc figure {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {
-        error "no value of $name in the log"
-    }
-    return $value
-}
-
 # Read a project deck without its title line
 proc deck_body {path} {
     set channel [open $path r]
@@ -66,20 +59,18 @@ print unit_f
 .endc
 .end
 }]
-set unit [figure $unit_text unit_f]
+set unit [logs::value $unit_text unit_f]
 
-# Integrate the OTA terms of each transfer phase
-set summing [figure [simulate summing [deck_body [file join $root bench noise_sum.sp]]] onoise_sum_v]
-set recursion [figure [simulate recursion [deck_body [file join $root bench noise_rec.sp]]] onoise_rec_v]
+# Integrate the OTA noise of each phase
+set summing [logs::value [simulate summing [deck_body [file join $root bench noise_sum.sp]]] onoise_sum_v]
+set transfer_text [simulate recursion [deck_body [file join $root bench noise_rec.sp]]]
+set output [logs::value $transfer_text onoise_rec_v]
+set transfer [logs::value $transfer_text onoise_transfer_v]
+set hold [logs::value [simulate hold [deck_body [file join $root bench noise_hold.sp]]] onoise_hold_v]
 
-set terms [ktc::terms $temp $unit $code]
-set power_gain [dict get $terms power_gain]
-set gain [expr {double($units::cw) / $units::cd0}]
-set ktc_uv [ktc::total_uvrms $temp $unit $code]
-set ota_sum_uv [expr {sqrt($power_gain) * $gain * $summing * 1e6}]
-set ota_rec_uv [expr {sqrt($power_gain) * $recursion * 1e6}]
-set total [expr {sqrt($ktc_uv ** 2 + $ota_sum_uv ** 2 + $ota_rec_uv ** 2)}]
-
+set terms [noise::estimate [ktc::total_uvrms $temp $unit $code] $summing $transfer $hold $code]
 puts [format "unit capacitor %.2f fF at %s, %s C, code %d" [expr {$unit * 1e15}] $env(SIGNOFF_CORNER) $temp $code]
-puts [format "kT/C terms %.1f uVrms, summing OTA %.1f uVrms, recursion OTA %.1f uVrms (estimate from .noise)" $ktc_uv $ota_sum_uv $ota_rec_uv]
-puts [format "noise_uvrms = %.2f" $total]
+puts [format "recursion OTA in phase B: %.1f uVrms at the output, %.1f uVrms held on C_D0" [expr {$output * 1e6}] [expr {$transfer * 1e6}]]
+puts [format "kT/C terms %.1f uVrms, summing OTA %.1f uVrms, recursion OTA %.1f uVrms in phase B and %.1f uVrms in its phase A hold (estimate from .noise)" \
+    [dict get $terms ktc_uv] [dict get $terms summing_uv] [dict get $terms recursion_transfer_uv] [dict get $terms recursion_hold_uv]]
+puts [format "noise_uvrms = %.2f" [dict get $terms total_uv]]

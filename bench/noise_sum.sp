@@ -1,9 +1,11 @@
 * Summing OTA noise in phase A
-.include $ROOT/build/xschem/ota.spice
-.include $ROOT/build/xschem/bias.spice
+.include $ROOT/bench/pins.spice
 .options num_threads=1
 
+* Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
+.param cfs_units = 64
+.param cw_units = 128
 
 * Supplies and frozen phase A clocks
 Vdda vdda 0 {vdd}
@@ -19,16 +21,16 @@ Vcm vcm_src 0 dc 0.9 ac 1
 Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn ph1 ph1b ph2 ph2b 0 vdda ota
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
 
 * C_FS feedback, dumping capacitors and C_W, switches left out because their noise is a kT/C term
-XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
-XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*8-0.15} L={cu_side*8-0.15} MF=1 m=1
+XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
+XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
 XCdp inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
 XCdn inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
-XCwp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
-XCwn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCwp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
+XCwn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
 XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
 XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
 XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(8)-0.15} L={cu_side*sqrt(8)-0.15} MF=1 m=1
@@ -38,24 +40,21 @@ XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(8)-0.15} L={cu_side*sqr
 Rfp outp inn 1g noisy=0
 Rfn outn inp 1g noisy=0
 Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbn)'
-Rcmset cmset xota.cmfb 1g noisy=0
+Rcmset cmset cm 1g noisy=0
 
 .control
 set num_threads=1
 op
 
 * Check the operating point
-set opfail = 0
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
 let odm = v(outp) - v(outn)
 echo "operating point: common mode $&ocm V from vcm, differential $&odm V"
 if abs(ocm) > 0.02
   echo "Error: output common mode is $&ocm V from vcm"
-  set opfail = 1
 end
 if abs(odm) > 0.005
   echo "Error: differential output is $&odm V"
-  set opfail = 1
 end
 
 * Integrate the differential output noise over the closed-loop bandwidth

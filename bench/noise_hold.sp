@@ -1,0 +1,61 @@
+* Recursion OTA noise in the phase A hold
+.include $ROOT/bench/pins.spice
+.options num_threads=1
+
+.param cu_side = 5.3
+
+* Supplies and frozen phase A clocks
+Vdda vdda 0 {vdd}
+Vph1 ph1 0 {vddd}
+Vph1b ph1b 0 0
+Vph2 ph2 0 0
+Vph2b ph2b 0 {vddd}
+
+* Bench sources are kept noiseless so that only the OTA and its bias are counted
+Ib vdda ibias 20u
+Rib vdda ibias 10meg noisy=0
+Vcm vcm_src 0 dc 0.9 ac 1
+Rcm vcm_src vcm 50 noisy=0
+Ccm vcm 0 100p
+
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+
+* C_D0 feedback with the summing node's wiring, C_E and C_D2 at code 7 (210 units) and the ADC at the output
+XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCip inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(2)-0.15} L={cu_side*sqrt(2)-0.15} MF=1 m=1
+XCin inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(2)-0.15} L={cu_side*sqrt(2)-0.15} MF=1 m=1
+XCep outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(210)-0.15} L={cu_side*sqrt(210)-0.15} MF=1 m=1
+XCen outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(210)-0.15} L={cu_side*sqrt(210)-0.15} MF=1 m=1
+XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} MF=1 m=1
+XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} MF=1 m=1
+
+* Bench-only DC paths, noiseless
+Rfp outp inn 1g noisy=0
+Rfn outn inp 1g noisy=0
+Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbn)'
+Rcmset cmset cm 1g noisy=0
+
+.control
+set num_threads=1
+op
+
+* Check the operating point
+let ocm = (v(outp) + v(outn))/2 - v(vcm)
+let odm = v(outp) - v(outn)
+echo "operating point: common mode $&ocm V from vcm, differential $&odm V"
+if abs(ocm) > 0.02
+  echo "Error: output common mode is $&ocm V from vcm"
+end
+if abs(odm) > 0.005
+  echo "Error: differential output is $&odm V"
+end
+
+* Integrate the differential output noise, which the ADC, C_E and C_D2 sample
+noise v(outp,outn) Vcm dec 20 1 10g
+setplot noise2
+let onoise_v = onoise_total
+echo "onoise_hold_v = $&onoise_v"
+.endc
+.end
