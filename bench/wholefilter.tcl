@@ -5,9 +5,10 @@ source [file join $root tcl tones.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl response.tcl]
 source [file join $root tcl units.tcl]
+source [file join $root tcl power.tcl]
 
 set mode [lindex $argv 0]
-foreach name {DIR HEADER NETLIST PROCESS VDDD CORNER} {
+foreach name {DIR HEADER NETLIST PROCESS VDD VDDD CORNER} {
     if {![info exists env(SIGNOFF_$name)]} {
         puts stderr "SIGNOFF_$name is not set: run this bench through signoff"
         exit 2
@@ -21,19 +22,33 @@ set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)
 set clock_period [expr {100e-9 / 3}]
 set output_rate 10e6
 set reset_release 200e-9
-# Time from reset release to the first measured sample. The numerator starts sampling at
-# reset release, and the recursion's poles lie at 0.54 a period, so a tone's start dies
-# to 0.3 % of a passband output in the measurement window. For the alias tones 0.5 us
-# was too short: the 7.5 MHz tone alone read -38.3 dB at tt, where 1.3 us gave -69.2 dB.
-# The OTAs leave reset with their common mode near the operating point.
-set discard 1.0e-6
 set sample_delay 10e-9
 set full_scale 0.4
 
+# Settle-in from reset release to the first held sample, per figure. Every tone starts
+# at reset release and its start transient dies with the recursion's poles, by 0.54
+# (-5.4 dB) a period. Each figure waits until the ideal filter's start error, read over
+# the figure's own record, stays under the figure's resolution for three periods
+# running: 0.01 dB of gain, 0.005 dB on each trim tone (0.01 dB on the criterion) and
+# 0.1 dB on the worst alias. At code 2 that is 7 periods for gain (0.0074 dB, where 6
+# periods leave 0.029 dB), 7 for the trim (0.0046 dB at 2.5 MHz, 0.021 dB at 6) and 8
+# for alias (0.082 dB at 8.33 MHz, 0.12 dB at 7). The circuit runs about two periods
+# behind the ideal filter: the 7.5 MHz tone alone read -38.3 dB at tt from 8 samples
+# taken after 0.5 us, which the ideal filter reads after 3 to 4 periods. Two periods
+# are added, so the first sample comes after 0.9, 0.9 and 1.0 us.
+set pipeline_periods 2
+
+# Return the settle-in in seconds for tone groups read from count samples at a code
+proc settle_in {code groups count resolution_db {centred 0}} {
+    global pipeline_periods
+    set periods [response::settle_periods $code $groups $count $resolution_db $centred]
+    return [expr {($periods + $pipeline_periods) * 100e-9}]
+}
+
 # Return the deck of one run
-proc deck {name code components periods {waves {}}} {
-    global root env clock_period reset_release discard delay_corner vddd
-    set stop [expr {$reset_release + $discard + ($periods + 2) * 100e-9}]
+proc deck {name code components settle periods {waves {}}} {
+    global root env clock_period reset_release delay_corner vddd
+    set stop [expr {$reset_release + $settle + ($periods + 2) * 100e-9}]
     set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
     lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
     foreach level {numerator recursion decim} {
@@ -92,15 +107,16 @@ proc deck {name code components periods {waves {}}} {
     }
 
     # Run and write the held samples and the ADC clock
-    set saved "v(hold_p) v(hold_n) v(clk_adc) v(voutp) v(voutn) vdda#branch vddd#branch"
+    set saved "v(hold_p) v(hold_n) v(clk_adc) v(voutp) v(voutn) vdda#branch vddd#branch vcm_source#branch"
     foreach wave $waves {
         append saved " $wave"
     }
-    set window_start [expr {$reset_release + $discard}]
+    set window_start [expr {$reset_release + $settle}]
     lappend lines ".control" "save $saved" "tran 2n $stop"
-    lappend lines "meas tran idda avg i(vdda) from=$window_start to=$stop"
-    lappend lines "meas tran iddd avg i(vddd) from=$window_start to=$stop"
-    lappend lines "print idda iddd"
+    foreach {current source} {idda vdda iddd vddd icm vcm_source} {
+        lappend lines "meas tran $current avg i($source) from=$window_start to=$stop"
+    }
+    lappend lines "print idda iddd icm"
     lappend lines "wrdata held.txt v(hold_p)-v(hold_n) v(clk_adc) (v(voutp)+v(voutn))/2"
     if {[llength $waves] > 0} {
         lappend lines "wrdata waves.txt $waves"
@@ -157,40 +173,19 @@ proc finish {started} {
     return $text
 }
 
-# Read one measured value from a run's log
-proc logged {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no value of $name in the log"
-    }
-    return $value
-}
-
-# Return the held output samples after the discarded start
-proc held_samples {name periods} {
-    global folder reset_release discard sample_delay vddd
+# Return the held output samples and the output common mode at the ADC's instants
+proc held_samples {name settle periods} {
+    global folder reset_release sample_delay vddd
     lassign [tones::read_wrdata [file join $folder $name held.txt] {1 2 3}] times held clock common
-
-    # Find the ADC clock's falling edges, where the ADC samples
-    set threshold [expr {$vddd / 2}]
-    set instants {}
-    set previous [lindex $clock 0]
-    foreach time $times value $clock {
-        if {$previous >= $threshold && $value < $threshold && $time > $reset_release + $discard} {
-            lappend instants [expr {$time + $sample_delay}]
-        }
-        set previous $value
-    }
-    if {[llength $instants] < $periods} {
-        error "run $name has [llength $instants] ADC samples, $periods needed"
-    }
-    set instants [lrange $instants 0 [expr {$periods - 1}]]
+    set instants [tones::adc_instants $times $clock [expr {$vddd / 2}] [expr {$reset_release + $settle}] \
+        $sample_delay $periods]
     return [list [tones::sample_at $times $held $instants] [tones::sample_at $times $common $instants]]
 }
 
 # Return the gain in dB of each listed tone in a run
-proc run_gains {name periods components} {
+proc run_gains {name settle periods components} {
     global output_rate
-    lassign [held_samples $name $periods] samples
+    lassign [held_samples $name $settle $periods] samples
     set gains {}
     foreach {frequency amplitude} $components {
         lappend gains [tones::gain_db $samples $output_rate [tones::fold $frequency $output_rate] $amplitude]
@@ -204,13 +199,16 @@ proc trim_measure {codes} {
     set amplitude [expr {$full_scale * pow(10, -12 / 20.0)}]
     set components [list 0.5e6 $amplitude 2.5e6 $amplitude]
     set started {}
+    set settles {}
     foreach code $codes {
-        lappend started [start code$code [deck "trim code $code" $code $components 20]]
+        set settle [settle_in $code {{0.5e6} {2.5e6}} 20 0.005]
+        lappend settles $settle
+        lappend started [start code$code [deck "trim code $code" $code $components $settle 20]]
     }
     set answers {}
-    foreach run $started code $codes {
+    foreach run $started code $codes settle $settles {
         finish $run
-        lassign [run_gains code$code 20 $components] low high
+        lassign [run_gains code$code $settle 20 $components] low high
         set flat [expr {$high - $low}]
         puts [format "code %d: gain at 0.5 MHz %.4f dB, at 2.5 MHz %.4f dB" $code $low $high]
         dict set answers $code $flat
@@ -223,53 +221,64 @@ switch -- $mode {
         set code 2
         set amplitude [expr {$full_scale / 2}]
         set components [list 1e6 $amplitude]
+        set settle [settle_in $code {{1e6}} 10 0.01]
+        puts [format "settle-in %.1f us" [expr {$settle * 1e6}]]
         set waves {v(xdut.sump) v(xdut.sumn) v(xdut.wp) v(xdut.wn) v(voutp) v(voutn) v(vcm) v(xdut.pa_e) v(xdut.pb_e) v(clk_adc)}
-        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components 10 $waves]]]
-        lassign [held_samples tone 10] samples common
+        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components $settle 10 $waves]]]
+        lassign [held_samples tone $settle 10] samples common
         set gain [tones::gain_db $samples $output_rate 1e6 $amplitude]
         set worst_common 0.0
         foreach value $common {
             set worst_common [expr {max($worst_common, abs($value - 0.9))}]
         }
-        set power [expr {-([logged $text idda] * $env(SIGNOFF_VDD) + [logged $text iddd] * $vddd) * 1e3}]
+        set power [power::filter_mw $text $env(SIGNOFF_VDD) $vddd 0.9]
         puts "trim code $code, 1 MHz tone at [format %.3f $amplitude] V differential peak"
         puts [format "gain_db = %.4f" $gain]
         puts [format "power_mw = %.4f" $power]
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
     }
     trim {
-        # Start at code 2, nearest the crossings that codes 0 and 7 gave at the three
-        # corners (1.85 to 3.25), and step along the ideal response's slope of the
-        # criterion: one run where the start code holds the crossing, two or three where
-        # it does not. The criterion bends (about 0.028 dB a code below code 3 and 0.016
-        # above it), so the runs that straddle zero set the pick.
+        # Start at the code nearest the ideal criterion's zero crossing and step along its
+        # slope: one run where the start code holds the crossing, two or three where it
+        # does not. The transistor criterion bends (about 0.028 dB a code below code 3 and
+        # 0.016 above it), so the runs that straddle zero set the pick.
         set slope [trim::model_slope]
-        set result [trim::search trim_measure 2 $slope 3]
-        puts [format "model slope %.4f dB a code; codes run: %s" $slope [dict keys [dict get $result measured]]]
+        set first [trim::model_start]
+        set result [trim::search trim_measure $first $slope 3]
+        puts [format "model slope %.4f dB a code, start code %d; codes run: %s" $slope $first [dict keys [dict get $result measured]]]
         puts [dict get $result note]
         puts "code = [dict get $result code]"
         puts [format "flat_db = %.4f" [dict get $result flat_db]]
     }
     alias {
-        # Put five tones on distinct 0.5 MHz alias bins, none on DC, in a 2 us record
-        set spread {12.5e6 8.0e6 11.5e6 9.0e6 10.5e6}
+        # Put the tones on the peaks of the ideal stopband response in one record of 36
+        # samples, the shortest of 30 or more whose bins hold both 8.33 MHz (folding onto
+        # 5/3 MHz, a multiple of 6 samples) and 7.5 MHz (onto 2.5 MHz, a multiple of 4).
+        # 7.5 and 12.5 MHz fold onto the same bin. 7.5 MHz is kept because it sits on a
+        # zero of the ideal response, which only mismatch, skew and charge injection fill,
+        # while 12.5 MHz sits 0.26 to 0.49 dB under the 8.33 MHz peak over the codes and
+        # a tone one bin below it covers the upper edge's slope.
+        set code 2
+        set samples_count 36
+        set spread [tones::stopband_tones response::committed_db 7.5e6 12.5e6 $output_rate $samples_count {7.5e6}]
         set amplitude [expr {$full_scale / [llength $spread]}]
         set components {}
         foreach frequency $spread {
             lappend components $frequency $amplitude
         }
-        set lone_amplitude [expr {$full_scale / 2}]
-        set runs [list [start spread [deck "five alias tones" 2 $components 20]] \
-            [start lone [deck "7.5 MHz alone" 2 [list 7.5e6 $lone_amplitude] 8]]]
-        foreach run $runs {
-            finish $run
-        }
-        lassign [held_samples spread 20] samples
+        set settle [settle_in $code [list $spread] $samples_count 0.1 1]
+        puts [format "tones %s MHz at %.3f V each, settle-in %.1f us" [lmap frequency $spread {format %.3f [expr {$frequency / 1e6}]}] \
+            $amplitude [expr {$settle * 1e6}]]
+        set text [finish [start spread [deck "alias tones" $code $components $settle $samples_count]]]
+        lassign [held_samples spread $settle $samples_count] samples
         lassign [tones::worst_alias $samples $output_rate $spread $amplitude] worst worst_frequency
-        lassign [held_samples lone 8] samples
-        lassign [tones::worst_alias $samples $output_rate {7.5e6} $lone_amplitude] lone
-        puts [format "five tones: worst %.2f dB at %.2f MHz; 7.5 MHz alone: %.2f dB" $worst [expr {$worst_frequency / 1e6}] $lone]
-        puts [format "alias_db = %.3f" [expr {max($worst, $lone)}]]
+        foreach frequency $spread {
+            puts [format "%.3f MHz: %.2f dB" [expr {$frequency / 1e6}] \
+                [tones::gain_db [tones::remove_mean $samples] $output_rate [tones::fold $frequency $output_rate] $amplitude]]
+        }
+        puts [format "worst %.2f dB at %.3f MHz" $worst [expr {$worst_frequency / 1e6}]]
+        puts [format "power_mw = %.4f" [power::filter_mw $text $env(SIGNOFF_VDD) $vddd 0.9]]
+        puts [format "alias_db = %.3f" $worst]
     }
     default {
         puts stderr "usage: tclsh bench/wholefilter.tcl filter|trim|alias"

@@ -1,6 +1,7 @@
 # Ideal filter response
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] tones.tcl]
 namespace eval response {
     variable fs 30e6
     variable pi [expr {acos(-1.0)}]
@@ -63,4 +64,139 @@ proc response::figures {numerator cfs cw cd0 cd1 cd2} {
         alias_db $worst \
         flat_db $flat \
         gain_1mhz_db [gain_db $numerator $cfs $cw $cd0 $cd1 $cd2 1e6]]
+}
+
+# Return the highest ideal gain in dB at frequency f over the listed trim codes, for
+# the committed counts (units.tcl must be sourced)
+proc response::committed_db {f {codes {0 1 2 3 4 5 6 7}}} {
+    set highest {}
+    foreach code $codes {
+        set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+        set gain [gain_db $units::numerator $units::cfs $units::cw $units::cd0 $cd1 $units::cd2 $f]
+        if {$highest eq {} || $gain > $highest} {
+            set highest $gain
+        }
+    }
+    if {$highest eq {}} {
+        error "no trim code given"
+    }
+    return $highest
+}
+
+# Return, for each skip of 0 to last output periods, the largest error of a tone's
+# amplitude read from count output samples after that skip, relative to its input
+# amplitude. The tone starts with an input sample of the ideal filter, whose output
+# starts from rest, and the worst case is taken over eight start phases and the three
+# input samples on which an output period can start. With centred set, the samples
+# lose their mean first, as alias readings do.
+proc response::start_residues {numerator cfs cw cd0 cd1 cd2 frequency count last {centred 0}} {
+    variable fs
+    variable pi
+    if {![string is integer -strict $last] || $last < 0} {
+        error "last skip $last is not a count of periods"
+    }
+    if {![string is integer -strict $count] || $count < 4} {
+        error "record of $count samples is too short"
+    }
+    set scale [expr {double($cw) / $cd0 / $cfs}]
+    set taps {}
+    foreach units $numerator {
+        lappend taps [expr {$units * $scale}]
+    }
+    set d1 [expr {double($cd1) / $cd0}]
+    set d2 [expr {double($cd2) / $cd0}]
+    set rate [expr {$fs / 3.0}]
+    set folded [tones::fold $frequency $rate]
+    set steady [expr {pow(10, [gain_db $numerator $cfs $cw $cd0 $cd1 $cd2 $frequency] / 20.0)}]
+    set length [expr {3 * ($last + $count + 1)}]
+    set worst [lrepeat [expr {$last + 1}] 0.0]
+
+    for {set start 0} {$start < 8} {incr start} {
+        set phase [expr {$pi * $start / 8.0}]
+
+        # Run the filter at the input rate
+        set inputs {}
+        set outputs {}
+        for {set n 0} {$n < $length} {incr n} {
+            lappend inputs [expr {sin(2.0 * $pi * $frequency * $n / $fs + $phase)}]
+            set value 0.0
+            set k 0
+            foreach tap $taps {
+                if {$n - $k >= 0} {
+                    set value [expr {$value + $tap * [lindex $inputs $n-$k]}]
+                }
+                incr k
+            }
+            if {$n >= 3} {
+                set value [expr {$value - $d1 * [lindex $outputs $n-3]}]
+            }
+            if {$n >= 6} {
+                set value [expr {$value - $d2 * [lindex $outputs $n-6]}]
+            }
+            lappend outputs $value
+        }
+
+        # Read the tone from every output phase and skip
+        for {set offset 0} {$offset < 3} {incr offset} {
+            for {set skip 0} {$skip <= $last} {incr skip} {
+                set samples {}
+                for {set m $skip} {$m < $skip + $count} {incr m} {
+                    lappend samples [lindex $outputs [expr {3 * $m + $offset}]]
+                }
+                if {$centred} {
+                    set samples [tones::remove_mean $samples]
+                }
+                set error [expr {abs([lindex [tones::tone $samples $rate $folded] 0] - $steady)}]
+                lset worst $skip [expr {max([lindex $worst $skip], $error)}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Return the output periods to wait after a tone starts before the first sample of a
+# reading, for the committed counts at one code: the first skip after which, for three
+# periods running, the start error cannot move the highest reading of any group of
+# tones by resolution_db or more. Each group is a list of input frequencies read
+# together from count samples (units.tcl must be sourced).
+proc response::settle_periods {code groups count resolution_db {centred 0} {last 30}} {
+    if {![string is double -strict $resolution_db] || $resolution_db <= 0} {
+        error "resolution $resolution_db dB is not a positive number"
+    }
+    set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+    set up [expr {pow(10, $resolution_db / 20.0)}]
+    set fits [lrepeat [expr {$last + 1}] 1]
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            error "empty group of tones"
+        }
+
+        # Highest steady reading of the group and the reach of each tone's start error
+        set readings {}
+        set residues {}
+        foreach frequency $group {
+            lappend readings [expr {pow(10, [gain_db $units::numerator $units::cfs $units::cw \
+                $units::cd0 $cd1 $units::cd2 $frequency] / 20.0)}]
+            lappend residues [start_residues $units::numerator $units::cfs $units::cw $units::cd0 \
+                $cd1 $units::cd2 $frequency $count $last $centred]
+        }
+        set highest [tcl::mathfunc::max {*}$readings]
+        for {set skip 0} {$skip <= $last} {incr skip} {
+            set top 0.0
+            set floor 0.0
+            foreach reading $readings residue $residues {
+                set top [expr {max($top, $reading + [lindex $residue $skip])}]
+                set floor [expr {max($floor, $reading - [lindex $residue $skip])}]
+            }
+            if {$top > $highest * $up || $floor < $highest / $up} {
+                lset fits $skip 0
+            }
+        }
+    }
+    for {set skip 0} {$skip <= $last - 2} {incr skip} {
+        if {[lindex $fits $skip] && [lindex $fits $skip+1] && [lindex $fits $skip+2]} {
+            return $skip
+        }
+    }
+    error "the start error stays above $resolution_db dB for $last periods"
 }

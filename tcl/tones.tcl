@@ -144,28 +144,159 @@ proc tones::gain_db {samples rate frequency input_amplitude} {
     return [expr {20.0 * log10($amplitude / $input_amplitude)}]
 }
 
+# Return the output bin, 0 to samples/2, onto which a frequency folds in a record of
+# samples at rate, failing when it falls between bins
+proc tones::bin {frequency rate samples} {
+    set position [expr {[fold $frequency $rate] * $samples / double($rate)}]
+    set index [expr {round($position)}]
+    if {abs($position - $index) > 1e-6} {
+        error "tone at $frequency Hz falls between the bins of $samples samples at $rate Hz"
+    }
+    return $index
+}
+
 # Return {worst_db input_frequency} over alias tones, with the mean removed
 proc tones::worst_alias {samples rate input_frequencies input_amplitude} {
+    set count [llength $samples]
     set centred [remove_mean $samples]
-    set folded {}
+    set taken {}
     foreach frequency $input_frequencies {
-        set bin [fold $frequency $rate]
-        if {$bin < 1e-6 * $rate} {
+        set index [bin $frequency $rate $count]
+        if {$index == 0} {
             error "tone at $frequency Hz folds onto DC"
         }
-        if {[lsearch -real $folded $bin] >= 0} {
-            error "two tones fold onto $bin Hz"
+        if {[dict exists $taken $index]} {
+            error "two tones fold onto [fold $frequency $rate] Hz"
         }
-        lappend folded $bin
+        dict set taken $index $frequency
     }
     set worst -400.0
     set worst_frequency {}
-    foreach frequency $input_frequencies bin $folded {
-        set gain [gain_db $centred $rate $bin $input_amplitude]
+    foreach frequency $input_frequencies {
+        set gain [gain_db $centred $rate [fold $frequency $rate] $input_amplitude]
         if {$worst_frequency eq {} || $gain > $worst} {
             set worst $gain
             set worst_frequency $frequency
         }
     }
     return [list $worst $worst_frequency]
+}
+
+# Return the instants at which the ADC samples: the first count falling crossings of
+# threshold by the clock after the time after, each delayed by delay
+proc tones::adc_instants {times clock threshold after delay count} {
+    if {[llength $times] != [llength $clock] || [llength $times] < 2} {
+        error "clock times and values must be two equal lists of two or more points"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sample count $count is not a positive integer"
+    }
+    set instants {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $clock 0]
+    foreach time $times value $clock {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "clock point is not a number: $time $value"
+        }
+
+        # Interpolate each falling crossing between its two points
+        if {$previous >= $threshold && $value < $threshold} {
+            set crossing [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$crossing > $after} {
+                lappend instants [expr {$crossing + $delay}]
+                if {[llength $instants] == $count} {
+                    return $instants
+                }
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    error "the clock falls [llength $instants] times after $after s, $count needed"
+}
+
+# Return the input tones for an alias record of samples at rate: every frequency in
+# keep, then the peaks of the level command's response between low and high, each
+# moved to a neighbouring frequency of the record's grid where its own output bin is
+# DC, the Nyquist bin or taken by a tone already chosen. The level command takes a
+# frequency and returns a gain in dB.
+proc tones::stopband_tones {level low high rate samples keep} {
+    if {![string is integer -strict $samples] || $samples < 4} {
+        error "record length $samples is not an integer of 4 or more"
+    }
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "band $low to $high Hz is not a band"
+    }
+    set step [expr {double($rate) / $samples}]
+    set first [expr {int(ceil($low / $step - 1e-9))}]
+    set last [expr {int(floor($high / $step + 1e-9))}]
+    if {$last - $first < 2} {
+        error "the band holds fewer than three frequencies of the record's grid"
+    }
+
+    # Ideal level at every grid frequency in the band
+    set grid {}
+    set levels {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set frequency [expr {$k * $step}]
+        set value [{*}$level $frequency]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "level at $frequency Hz is not a number: $value"
+        }
+        lappend grid $frequency
+        lappend levels $value
+    }
+
+    # Tones that must be in the record
+    set taken {}
+    set tones {}
+    set nyquist [expr {$samples % 2 == 0 ? $samples / 2 : -1}]
+    foreach frequency $keep {
+        set index [bin $frequency $rate $samples]
+        if {$index == 0 || $index == $nyquist} {
+            error "kept tone at $frequency Hz folds onto DC or the Nyquist bin"
+        }
+        if {[dict exists $taken $index]} {
+            error "kept tones share the bin of $frequency Hz"
+        }
+        dict set taken $index $frequency
+        lappend tones [expr {double($frequency)}]
+    }
+
+    # Local maxima of the level, highest first
+    set size [llength $grid]
+    set peaks {}
+    for {set i 0} {$i < $size} {incr i} {
+        set here [lindex $levels $i]
+        if {($i == 0 || $here >= [lindex $levels $i-1]) && ($i == $size - 1 || $here >= [lindex $levels $i+1])} {
+            lappend peaks [list $i $here]
+        }
+    }
+    set peaks [lsort -real -decreasing -index 1 $peaks]
+
+    # Place each peak on its own bin, or on the higher free neighbour
+    foreach peak $peaks {
+        set i [lindex $peak 0]
+        set neighbours {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j >= 0 && $j < $size} {
+                lappend neighbours [list $j [lindex $levels $j]]
+            }
+        }
+        set choices [list $i]
+        foreach neighbour [lsort -real -decreasing -index 1 $neighbours] {
+            lappend choices [lindex $neighbour 0]
+        }
+        foreach j $choices {
+            set frequency [lindex $grid $j]
+            set index [bin $frequency $rate $samples]
+            if {$index == 0 || $index == $nyquist || [dict exists $taken $index]} {
+                continue
+            }
+            dict set taken $index $frequency
+            lappend tones $frequency
+            break
+        }
+    }
+    return [lsort -real $tones]
 }

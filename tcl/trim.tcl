@@ -118,16 +118,30 @@ proc trim::search {measure start slope {limit 3}} {
         note $note measured $measured runs $runs]
 }
 
-# Return the model's criterion slope in dB per code, from the ideal response of the
-# committed unit counts (response.tcl and units.tcl must be sourced)
+# Return the ideal criterion of the committed unit counts at every code, as a dict of
+# code and dB (response.tcl and units.tcl must be sourced)
+proc trim::model_criteria {} {
+    variable first
+    variable last
+    set criteria {}
+    for {set code $first} {$code <= $last} {incr code} {
+        set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+        dict set criteria $code [dict get [response::figures $units::numerator $units::cfs $units::cw \
+            $units::cd0 $cd1 $units::cd2] flat_db]
+    }
+    return $criteria
+}
+
+# Return the model's criterion slope in dB per code, from its end codes
 proc trim::model_slope {} {
     variable first
     variable last
-    set flat {}
-    foreach code [list $first $last] {
-        set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
-        lappend flat [dict get [response::figures $units::numerator $units::cfs $units::cw \
-            $units::cd0 $cd1 $units::cd2] flat_db]
-    }
-    return [expr {([lindex $flat 1] - [lindex $flat 0]) / double($last - $first)}]
+    set criteria [model_criteria]
+    return [expr {([dict get $criteria $last] - [dict get $criteria $first]) / double($last - $first)}]
+}
+
+# Return the code nearest the ideal criterion's zero crossing, where the search starts.
+# The committed counts are the same at every corner, so this is one code for all.
+proc trim::model_start {} {
+    return [lindex [next_code [model_criteria] [model_slope]] 0]
 }

@@ -125,4 +125,129 @@ test tones-sample-outside "a sample time beyond the waveform fails" -body {
     tones::sample_at {0 1e-9} {0 1} {2e-9}
 } -returnCodes error -match glob -result {*outside the waveform}
 
+test tones-alias-four "the worst of four unequal tones is found in either order" -body {
+    set samples [sines 36 10e6 {0.0020 2.5e6 0 0.0040 1.6666666666666667e6 20 0.0030 0.2777777777777778e6 40 0.0010 2.2222222222222222e6 60}]
+    set frequencies {7.5e6 8.333333333333334e6 9.722222222222222e6 12.222222222222222e6}
+    set forward [tones::worst_alias $samples 10e6 $frequencies 0.1]
+    set backward [tones::worst_alias $samples 10e6 [lreverse $frequencies] 0.1]
+    list [lindex $forward 1] [lindex $backward 1] [near [lindex $forward 0] [expr {20 * log10(0.04)}] 1e-9]
+} -result {8.333333333333334e6 8.333333333333334e6 1}
+
+test tones-alias-between-bins "a tone between the record's bins is refused" -body {
+    tones::worst_alias [sines 36 10e6 {0.001 2.5e6 0}] 10e6 {8.2e6} 0.1
+} -returnCodes error -match glob -result {*falls between the bins*}
+
+# Make a clock of period 100 ns that rises at 0 and falls at 33.3 ns, with 0.2 ns edges
+proc adc_clock {periods} {
+    set times {}
+    set values {}
+    for {set p 0} {$p < $periods} {incr p} {
+        set start [expr {$p * 100e-9}]
+        foreach offset {0 0.2e-9 33.3e-9 33.5e-9} level {0 1.8 1.8 0} {
+            lappend times [expr {$start + $offset}]
+            lappend values $level
+        }
+    }
+    return [list $times $values]
+}
+
+test tones-adc-falling "the ADC samples 10 ns after each falling edge past the start" -body {
+    lassign [adc_clock 6] times clock
+    set instants [tones::adc_instants $times $clock 0.9 150e-9 10e-9 3]
+    set errors {}
+    foreach instant $instants expected {243.4e-9 343.4e-9 443.4e-9} {
+        lappend errors [near $instant $expected 1e-15]
+    }
+    set errors
+} -result {1 1 1}
+
+test tones-adc-too-few "a clock with too few falling edges fails" -body {
+    lassign [adc_clock 3] times clock
+    tones::adc_instants $times $clock 0.9 150e-9 10e-9 3
+} -returnCodes error -match glob -result {the clock falls 1 times after*}
+
+test tones-adc-garbled "a clock value that is not a number fails" -body {
+    tones::adc_instants {0 1e-9 2e-9} {1.8 x 0} 0.9 0 1e-9 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test tones-adc-lengths "unequal clock lists fail" -body {
+    tones::adc_instants {0 1e-9 2e-9} {1.8 0} 0.9 0 1e-9 1
+} -returnCodes error -match glob -result {*equal lists*}
+
+# Return a level in dB from a table of frequencies in MHz, -60 dB elsewhere
+proc table_level {table frequency} {
+    set key [format %.1f [expr {$frequency / 1e6}]]
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
+    return -60.0
+}
+
+set peaks_table {7.5 -70 8.0 -40 8.5 -30 9.0 -38 9.5 -33 10.0 -32 10.5 -34 11.0 -45 12.0 -50 12.5 -31}
+
+test tones-stopband-peaks "peaks move off DC and off a kept tone's bin to their higher neighbour" -body {
+    tones::stopband_tones [list table_level $peaks_table] 7.5e6 12.5e6 10e6 20 {7.5e6}
+} -result {7500000.0 8500000.0 9500000.0 12000000.0}
+
+test tones-stopband-order "with the neighbours' levels swapped the other neighbour is taken" -body {
+    set swapped [dict merge $peaks_table {9.5 -34 10.5 -33}]
+    tones::stopband_tones [list table_level $swapped] 7.5e6 12.5e6 10e6 20 {7.5e6}
+} -result {7500000.0 8500000.0 10500000.0 12000000.0}
+
+test tones-stopband-keep-off-grid "a kept tone off the record's grid fails" -body {
+    tones::stopband_tones [list table_level $peaks_table] 7.5e6 12.5e6 10e6 36 {7.4e6}
+} -returnCodes error -match glob -result {*falls between the bins*}
+
+test tones-stopband-keep-dc "a kept tone on DC fails" -body {
+    tones::stopband_tones [list table_level $peaks_table] 7.5e6 12.5e6 10e6 20 {10e6}
+} -returnCodes error -match glob -result {*folds onto DC*}
+
+test tones-stopband-garbled "a level that is not a number fails" -body {
+    tones::stopband_tones {apply {{f} {return -40x}}} 7.5e6 12.5e6 10e6 20 {}
+} -returnCodes error -match glob -result {*not a number*}
+
+# Return the frequency of the highest ideal gain from 7.5 to 12.5 MHz at one code, in 5 kHz steps
+proc ideal_worst {code} {
+    set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+    set worst {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set frequency [expr {7.5e6 + 5e3 * $i}]
+        set gain [response::gain_db $units::numerator $units::cfs $units::cw $units::cd0 $cd1 $units::cd2 $frequency]
+        if {$worst eq {} || $gain > [lindex $worst 1]} {
+            set worst [list $frequency $gain]
+        }
+    }
+    return [lindex $worst 0]
+}
+
+source [file join $here .. tcl response.tcl]
+source [file join $here .. tcl units.tcl]
+set committed_tones [tones::stopband_tones response::committed_db 7.5e6 12.5e6 10e6 36 {7.5e6}]
+
+test tones-stopband-committed "the alias tones of the committed counts hold 7.5 and 8.33 MHz, none on DC" -body {
+    set bins {}
+    foreach frequency $committed_tones {
+        lappend bins [tones::bin $frequency 10e6 36]
+    }
+    set has_7500 0
+    set has_8333 0
+    foreach frequency $committed_tones {
+        set has_7500 [expr {$has_7500 || abs($frequency - 7.5e6) < 1}]
+        set has_8333 [expr {$has_8333 || abs($frequency - 25e6 / 3) < 1}]
+    }
+    list $has_7500 $has_8333 \
+        [expr {[lsearch $bins 0] < 0}] [llength [lsort -unique $bins]] [llength $bins]
+} -result [list 1 1 1 4 4]
+
+foreach code {0 1 2 3 4 5 6 7} {
+    test tones-stopband-worst-$code "a tone lies within one bin of the ideal worst alias at code $code" -body {
+        set worst [ideal_worst $code]
+        set nearest 1e12
+        foreach frequency $committed_tones {
+            set nearest [expr {min($nearest, abs($frequency - $worst))}]
+        }
+        expr {$nearest <= 10e6 / 36}
+    } -result 1
+}
+
 cleanupTests

@@ -99,6 +99,17 @@ test trim-model-slope "the committed counts move the ideal criterion up by 0.015
     expr {$slope > 0.015 && $slope < 0.025}
 } -result 1
 
+test trim-model-start "the search starts at code 1, nearest the ideal crossing at code 1.35" -body {
+    lassign [trim::next_code [trim::model_criteria] [trim::model_slope]] code crossing bracket
+    list [trim::model_start] [expr {abs($crossing - 1.347) < 0.005}] $bracket
+} -result {1 1 1}
+
+test trim-model-criteria "the ideal criterion rises with the code from -0.039 to +0.099 dB" -body {
+    set criteria [trim::model_criteria]
+    list [dict size $criteria] [expr {abs([dict get $criteria 0] + 0.0390) < 1e-4}] \
+        [expr {abs([dict get $criteria 7] - 0.0988) < 1e-4}]
+} -result {8 1 1}
+
 # Make output samples of a 2.5 MHz tone with a third harmonic folded onto it
 proc folded_record {amplitude harmonic_dbc} {
     set pi [expr {acos(-1.0)}]
