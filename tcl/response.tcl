@@ -171,7 +171,7 @@ proc response::settle_periods {code groups count resolution_db {centred 0} {last
             error "empty group of tones"
         }
 
-        # Highest steady reading of the group and the reach of each tone's start error
+        # Find the group's highest steady reading and each tone's start error
         set readings {}
         set residues {}
         foreach frequency $group {

@@ -112,7 +112,7 @@ proc settle::measure {times output w start stop code tolerance} {
     lassign [tones::sample_at $times $output [list $earlier_time $before_time]] earlier before
     lassign [tones::sample_at $times $w [list $before_time]] transferred
 
-    # Final value and the window judged against it
+    # Average the final value and cut the window judged against it
     set total 0.0
     set count 0
     set window_times {}

@@ -234,7 +234,7 @@ proc tones::stopband_tones {level low high rate samples keep} {
         error "the band holds fewer than three frequencies of the record's grid"
     }
 
-    # Ideal level at every grid frequency in the band
+    # Read the level at every grid frequency in the band
     set grid {}
     set levels {}
     for {set k $first} {$k <= $last} {incr k} {
@@ -247,7 +247,7 @@ proc tones::stopband_tones {level low high rate samples keep} {
         lappend levels $value
     }
 
-    # Tones that must be in the record
+    # Take the tones that must be in the record
     set taken {}
     set tones {}
     set nyquist [expr {$samples % 2 == 0 ? $samples / 2 : -1}]
@@ -263,7 +263,7 @@ proc tones::stopband_tones {level low high rate samples keep} {
         lappend tones [expr {double($frequency)}]
     }
 
-    # Local maxima of the level, highest first
+    # Find the local maxima of the level, highest first
     set size [llength $grid]
     set peaks {}
     for {set i 0} {$i < $size} {incr i} {
