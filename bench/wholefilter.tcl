@@ -48,7 +48,10 @@ proc settle_in {code groups count resolution_db {centred 0}} {
 # Return the deck of one run
 proc deck {name code components settle periods {waves {}}} {
     global root env clock_period reset_release delay_corner vddd
-    set stop [expr {$reset_release + $settle + ($periods + 2) * 100e-9}]
+
+    # End one period after the record, because clk_adc falls within a period of the
+    # settle-in and the last sample is read 10 ns after its own edge
+    set stop [expr {$reset_release + $settle + ($periods + 1) * 100e-9}]
     set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
     lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
     foreach level {numerator recursion decim} {
