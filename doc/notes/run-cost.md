@@ -36,3 +36,19 @@ The trim criterion moves steadily with the code, and its mean slope is known fro
 The third clean-clone CI run with this search took 43.4 minutes (270 CPU-minutes): the trim ran code 2 alone at tt (-0.002 dB) and at ss_cold (-0.009 dB), and codes 2 and 1 at ff_hot (+0.020 and -0.005 dB, crossing interpolated at code 1.21). Its last trim run set the end of the whole run.
 
 A later clean-clone CI run of the same benches, on a machine doing nothing else, took 28.8 minutes and gave the same figures to the last printed digit. The cause of the difference from the 43 minutes above was not measured.
+
+## Fourth pass: one alias run, a predicted trim start and a settle-in per figure
+
+The alias bench now puts four tones (7.5, 8.33, 9.72 and 12.22 MHz) on the peaks of the ideal stopband response in one 36-sample record, where it ran 20 and 8 samples in two runs. The trim starts at the code nearest the ideal criterion's zero crossing (code 1, crossing at 1.35), and each figure starts its record when the ideal filter's start transient has fallen under the figure's resolution, two periods of circuit delay added: 0.9 us for the filter, 0.9 to 1.1 us for the trim (by code) and 1.0 us for alias. Every whole-filter run now ends one period after its record, where it ended two periods after.
+
+The one whole-filter run made with these changes, `signoff sim signoff/decim.toml alias --corner tt` on the schematic, took 25.9 CPU-minutes for 5.0 us of simulated time. With the 2.2 minutes of model expansion measured in the second pass, that is 4.7 CPU-minutes per simulated microsecond. The table applies that rate to each run's length. It is an estimate at tt, and CI's corners and its seven parallel benches ran about 1.2 times slower than this basis in the 267 CPU-minute run.
+
+| Run | Simulated time before | CPU-minutes before | Simulated time now | CPU-minutes now |
+|---|---|---|---|---|
+| filter | 2.4 us | 13.6 | 2.2 us | 12.6 |
+| trim, per code run | 3.4 us | 18.3 | 3.2 to 3.4 us | 17.3 to 18.3 |
+| alias | 3.4 us and 2.2 us | 30.9 | 4.9 us | 25.4 |
+
+A corner with one trim run now costs about 56 CPU-minutes at tt, against 62 before, and each further trim run adds about 18. The 36-sample alias record is the largest single item, because 7.5 MHz and 8.33 MHz only share the bins of a record whose length is a multiple of 12. The `settle` deck runs 2.31 us where it ran 2.0 us, which adds about 0.4 CPU-minutes to each of its six runs.
+
+The estimate does not bring a whole CI run under 200 CPU-minutes. Scaled from the 267 CPU-minute run, the cuts above save about 25 CPU-minutes with the same four trim runs. The trim's run count now depends on how far the transistors' crossing lies from the ideal one. The last CI run crossed at codes 2.1 (tt), 2.4 (ss_cold) and 1.2 (ff_hot); started at code 1 the search would take three, three and one runs, seven in all, against four from code 2, and the whole run would come to about 280 CPU-minutes. Where the transistors cross within half a code of the ideal response, one run a corner does, and the whole run comes to about 220 CPU-minutes.
