@@ -51,4 +51,4 @@ The one whole-filter run made with these changes, `signoff sim signoff/decim.tom
 
 A corner with one trim run now costs about 56 CPU-minutes at tt, against 62 before, and each further trim run adds about 18. The 36-sample alias record is the largest single item, because 7.5 MHz and 8.33 MHz only share the bins of a record whose length is a multiple of 12. The `settle` deck runs 2.31 us where it ran 2.0 us, which adds about 0.4 CPU-minutes to each of its six runs.
 
-The estimate does not bring a whole CI run under 200 CPU-minutes. Scaled from the 267 CPU-minute run, the cuts above save about 25 CPU-minutes with the same four trim runs. The trim's run count now depends on how far the transistors' crossing lies from the ideal one. The last CI run crossed at codes 2.1 (tt), 2.4 (ss_cold) and 1.2 (ff_hot); started at code 1 the search would take three, three and one runs, seven in all, against four from code 2, and the whole run would come to about 280 CPU-minutes. Where the transistors cross within half a code of the ideal response, one run a corner does, and the whole run comes to about 220 CPU-minutes.
+The estimate does not bring a whole CI run under 200 CPU-minutes. Scaled from the 267 CPU-minute run, the cuts above save about 25 CPU-minutes with the same four trim runs. The trim's run count now depends on how far the transistors' crossing lies from the ideal one. The last CI run crossed at codes 2.1 (tt), 2.4 (ss_cold) and 1.2 (ff_hot); started at code 1 the search would take three, three and one runs, seven in all, against four from code 2, and the whole run would come to about 305 CPU-minutes. Where the transistors cross within half a code of the ideal response, one run a corner does, and the whole run comes to about 220 CPU-minutes.
