@@ -1,5 +1,4 @@
 * Recursion OTA noise in the phase A hold
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 .param cu_side = 5.3
@@ -18,8 +17,8 @@ Vcm vcm_src 0 dc 0.9 ac 1
 Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * C_D0 feedback with the summing node's wiring, C_E and C_D2 at code 7 (210 units) and the ADC at the output
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1

@@ -1,10 +1,9 @@
 * Recursion OTA noise in phase B
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Unit side and the C_W count
 .param cu_side = 5.3
-.param cw_units = 128
+.param cw_units = 180
 
 * Supplies and frozen phase B clocks
 Vdda vdda 0 {vdd}
@@ -20,8 +19,8 @@ Vcm vcm_src 0 dc 0.9 ac 1
 Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * C_D0 feedback, C_W with C_E and C_D2 at code 7 (210 units) at the input, the ADC at the output
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1

@@ -1,11 +1,10 @@
 * Summing OTA noise in phase A
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
-.param cfs_units = 64
-.param cw_units = 128
+.param cfs_units = 90
+.param cw_units = 180
 
 * Supplies and frozen phase A clocks
 Vdda vdda 0 {vdd}
@@ -21,8 +20,8 @@ Vcm vcm_src 0 dc 0.9 ac 1
 Rcm vcm_src vcm 50 noisy=0
 Ccm vcm 0 100p
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * C_FS feedback, dumping capacitors and C_W, switches left out because their noise is a kT/C term
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1

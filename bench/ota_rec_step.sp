@@ -1,10 +1,9 @@
 * Recursion OTA settling a 0.6 V step
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Unit side and the C_W count
 .param cu_side = 5.3
-.param cw_units = 128
+.param cw_units = 180
 
 * Supplies and reference
 Vdda vdda 0 {vdd}
@@ -36,8 +35,8 @@ Vwn wn_src 0 pwl(0 1.05 2110n 1.05 2111n 0.6 2210n 0.6 2211n 0.9)
 Rwp wp_src wp 100
 Rwn wn_src wn 100
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * C_D0 with its reset switch
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1

@@ -1,11 +1,10 @@
 * Summing OTA through phase A and phase B
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
-.param cfs_units = 64
-.param cw_units = 128
+.param cfs_units = 90
+.param cw_units = 180
 .csparam cfs_count = {cfs_units}
 
 * Supplies and reference
@@ -32,8 +31,8 @@ Vinn vinn_src 0 pulse(1.1 0.7 110n 1n 1n 99n 200n)
 Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * C_FS with its reset switch
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1

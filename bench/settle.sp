@@ -1,16 +1,15 @@
 * recursion section settling
 .include $ROOT/spice/recursion.spice
-.include $ROOT/bench/pins.spice
 
 * C_W and C_D0 counts, which set the summing output that makes each output step
-.param cw_units = 128
+.param cw_units = 180
 .param cd0_units = 128
 .param w_step = {0.4 * cd0_units / cw_units}
 .param w_back = {-0.2 * cd0_units / cw_units}
 
 xrec wp wn voutp voutn voutp voutn cm cm vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp rec_rst
-+ trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd recursion_pins
-xbias vdda vssa ibias vbp vbcp vbcn vbn vbs bias_pins
++ trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd recursion
+xbias vdda vssa ibias vbp vbcp vbcn vbn vbs bias
 
 * supplies and reference
 vdda vdda 0 {vdd}

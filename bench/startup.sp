@@ -1,11 +1,10 @@
 * OTA start-up on a supply ramp
-.include $ROOT/bench/pins.spice
 .options num_threads=1
 
 * Unit side and the C_FS and C_W counts
 .param cu_side = 5.3
-.param cfs_units = 64
-.param cw_units = 128
+.param cfs_units = 90
+.param cw_units = 180
 
 * Supplies ramp from zero in 1 us
 Vdda vdda 0 pwl(0 0 1u {vdd})
@@ -28,9 +27,9 @@ Rph1b ph1b_src ph1b 100
 Rph2 ph2_src ph2 100
 Rph2b ph2b_src ph2b 100
 
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias_pins
+Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
 * The reset preset stays off, so the CMFB starts from the supply ramp on its own: the slower case
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota_pins
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
 * Summing network with its reset switch closed in phase B
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
