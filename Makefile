@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells
 
 all: netlists seq
 
@@ -54,3 +54,13 @@ filter: all
 # Every check of the sign-off configuration
 signoff: all
 	signoff run signoff/decim.toml
+
+# Recursion section transistor cells, as .mag and .gds under build/layout.
+# CELLS="sw_l swdrv" draws only those.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-cells: SHELL := /bin/bash
+layout-cells:
+	@mkdir -p build/layout
+	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/build_cells.tcl </dev/null 2>&1 \
+	  | grep --line-buffered '^layout-cells:'
