@@ -93,6 +93,30 @@ proc gate_bar {gates l first last bottom pad_left pad_right} {
     rect mcon [expr {$left + 0.07}] [expr {$bottom + 0.1}] [expr {$right - 0.07}] [expr {$top - 0.1}]
 }
 
+# Metal1 strap with contacts down to the local interconnect columns at centres
+proc strap {x1 y1 x2 y2 centres} {
+    rect m1 $x1 $y1 $x2 $y2
+    foreach centre $centres {
+        rect mcon [expr {$centre - 0.085}] [expr {$y1 + 0.06}] [expr {$centre + 0.085}] [expr {$y2 - 0.06}]
+    }
+}
+
+# Substrate tap under a ground rail at the bottom and n-well tap under a
+# power rail at the top. The rails are metal1, 0.48 um wide, 0.07 um inside the
+# top and bottom edges, and run to both sides of the cell.
+proc rails {width height ground power ground_index power_index} {
+    rect psd 0 0.175 $width 0.445
+    rect psc 0.2 0.225 [expr {$width - 0.2}] 0.395
+    rect li 0.12 0.225 [expr {$width - 0.12}] 0.395
+    rect mcon 0.25 0.225 [expr {$width - 0.25}] 0.395
+    pin $ground m1 0 0.07 $width 0.55 $ground_index
+    rect nsd 0.2 [expr {$height - 0.455}] [expr {$width - 0.2}] [expr {$height - 0.185}]
+    rect nsc 0.35 [expr {$height - 0.405}] [expr {$width - 0.35}] [expr {$height - 0.235}]
+    rect li 0.27 [expr {$height - 0.405}] [expr {$width - 0.27}] [expr {$height - 0.235}]
+    rect mcon 0.4 [expr {$height - 0.405}] [expr {$width - 0.4}] [expr {$height - 0.235}]
+    pin $power m1 0 [expr {$height - 0.55}] $width [expr {$height - 0.07}] $power_index
+}
+
 # Via1 from a metal1 strap or pad onto a vertical metal2 pin stripe
 proc stripe_via {stripe_left y1 y2} {
     rect via1 [expr {$stripe_left + 0.03}] [expr {$y1 + 0.015}] \
@@ -117,18 +141,8 @@ proc switch_cell {name wn wp nmain ndummy directory} {
     set pbottom [expr {$ntop + 1.45}]
     set height 12.0
 
-    # Supplies: substrate tap and vssa rail, n-well tap and vdda rail
-    rect psd 0 0.175 $width 0.445
-    rect psc 0.2 0.225 [expr {$width - 0.2}] 0.395
-    rect li 0.12 0.225 [expr {$width - 0.12}] 0.395
-    rect mcon 0.25 0.225 [expr {$width - 0.25}] 0.395
-    pin vssa m1 0 0.07 $width 0.55 6
+    rails $width $height vssa vdda 6 5
     rect nwell 0 [expr {$ntop + 0.7}] $width $height
-    rect nsd 0.2 [expr {$height - 0.455}] [expr {$width - 0.2}] [expr {$height - 0.185}]
-    rect nsc 0.35 [expr {$height - 0.405}] [expr {$width - 0.35}] [expr {$height - 0.235}]
-    rect li 0.27 [expr {$height - 0.405}] [expr {$width - 0.27}] [expr {$height - 0.235}]
-    rect mcon 0.4 [expr {$height - 0.405}] [expr {$width - 0.4}] [expr {$height - 0.235}]
-    pin vdda m1 0 [expr {$height - 0.55}] $width [expr {$height - 0.07}] 5
 
     set edge [expr {$width - 0.1}]
 
@@ -190,13 +204,13 @@ proc switch_cell {name wn wp nmain ndummy directory} {
         set middle [expr {$bottom + $w / 2}]
         set spans [list c $bottom [expr {$middle - 0.1}] x [expr {$middle + 0.1}] [expr {$bottom + $w}]]
         foreach {net y1 y2} $spans {
-            rect m1 0.1 [expr {$y1 + 0.06}] [expr {$width - 0.1}] [expr {$y2 - 0.06}]
+            set centres {}
             foreach centre $columns column_net $nets {
                 if {$column_net eq $net} {
-                    rect mcon [expr {$centre - 0.085}] [expr {$y1 + 0.12}] \
-                        [expr {$centre + 0.085}] [expr {$y2 - 0.12}]
+                    lappend centres $centre
                 }
             }
+            strap 0.1 [expr {$y1 + 0.06}] [expr {$width - 0.1}] [expr {$y2 - 0.06}] $centres
             stripe_via [set ${net}_left] [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]
         }
     }
@@ -219,4 +233,71 @@ proc sw_m {{directory build/layout}} {
 
 proc sw_s {{directory build/layout}} {
     switch_cell sw_s 2.5 5 2 1 $directory
+}
+
+# Switch driver: NAND2 of en and ph, then an inverter. The NAND's devices
+# are split in two fingers each, ordered so that equal gates sit side by
+# side, and the two halves of its stack node n1 are joined by a strap.
+proc swdrv {{directory build/layout}} {
+    set name swdrv
+    new_cell $name
+    set l 0.15
+    set width 3.45
+    set height 10.4
+    rails $width $height vssd vddd 6 5
+
+    # Drive in the NMOS row and gates en en ph ph, then the inverter
+    lassign [mos nfet 0.2 0.75 4 $l 4] nand_n gates
+    lassign [mos nfet 2.52 0.75 2 $l 1] inverter_n inverter_gate
+    lappend gates {*}$inverter_gate
+    lassign [mos pfet 0.2 6.62 3 $l 4] nand_p
+    lassign [mos pfet 2.52 5.62 4 $l 1] inverter_p
+    rect nwell 0 5.2 $width $height
+
+    # Gate columns run from the NMOS row through the gate bars to the PMOS row
+    foreach left $gates nmos_top {4.75 4.75 4.75 4.75 2.75} pmos_bottom {6.62 6.62 6.62 6.62 5.62} \
+        pmos_top {9.62 9.62 9.62 9.62 9.62} {
+        set right [expr {$left + $l}]
+        rect poly $left 0.62 $right 0.75
+        rect poly $left $nmos_top $right $pmos_bottom
+        rect poly $left $pmos_top $right [expr {$pmos_top + 0.13}]
+    }
+    set bar 5.0
+    set stripe 0.32
+    set en_left 0.1
+    set ph_left 1.505
+    set onb_left 2.2
+    set on_left 3.03
+    gate_bar $gates $l 0 1 $bar $en_left $en_left
+    gate_bar $gates $l 2 3 $bar $ph_left $ph_left
+    gate_bar $gates $l 4 4 $bar $onb_left $onb_left
+    foreach left [list $en_left $ph_left $onb_left] {
+        stripe_via $left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
+    }
+
+    # Tie the sources to the rails through the local interconnect
+    foreach centre [list [lindex $nand_n 3] [lindex $inverter_n 0]] {
+        rect li [expr {$centre - 0.13}] 0.3 [expr {$centre + 0.13}] 0.75
+    }
+    foreach centre [list [lindex $nand_p 0] [lindex $nand_p 2] [lindex $nand_p 4] [lindex $inverter_p 0]] {
+        rect li [expr {$centre - 0.13}] 9.62 [expr {$centre + 0.13}] [expr {$height - 0.3}]
+    }
+
+    # Straps for n1, onb and on
+    strap 0.2 0.81 2.25 2.69 [list [lindex $nand_n 0] [lindex $nand_n 2] [lindex $nand_n 4]]
+    strap 0.1 2.85 2.52 4.69 [list [lindex $nand_n 1]]
+    stripe_via $onb_left 2.85 4.69
+    strap 2.975 0.81 3.35 2.69 [list [lindex $inverter_n 1]]
+    stripe_via $on_left 0.81 2.69
+    strap 0.1 6.68 2.52 9.56 [list [lindex $nand_p 1] [lindex $nand_p 3]]
+    stripe_via $onb_left 6.68 9.56
+    strap 2.975 5.68 3.35 9.56 [list [lindex $inverter_p 1]]
+    stripe_via $on_left 5.68 9.56
+
+    foreach {net index} {en 1 ph 2 on 3 onb 4} {
+        set left [set ${net}_left]
+        pin $net m2 $left 0.07 [expr {$left + $stripe}] [expr {$height - 0.07}] $index
+    }
+    end_cell $name $width $height $directory
+    return [list $width $height]
 }
