@@ -125,10 +125,14 @@ proc stripe_via {stripe_left y1 y2} {
         [expr {$stripe_left + 0.29}] [expr {$y2 - 0.015}]
 }
 
-# Transmission gate with half-size dummies on the capacitor side.
-# Every cell of this family has the same height and rails, so sw_l, sw_m and
-# sw_s abut in one row. Fingers are at most 3 um (NMOS) and 6 um (PMOS) wide,
-# which keeps the local interconnect columns short and their resistance low.
+# Transmission gate with half-size dummies on the capacitor side, or none
+# where ndummy is 0. Every cell of this family is 12 um tall with the same
+# rails, so sw_l, sw_m and sw_s abut in one row. Fingers are at most 3 um
+# (NMOS) and 6 um (PMOS) wide, which keeps the local interconnect columns
+# short and their resistance low.
+# Pins: en, c, x and enb, left to right, are metal2 stripes 0.32 um wide from
+# y 0.07 to 11.93. vssa and vdda are metal1 rails 0.48 um wide over the full
+# width, 0.07 um inside the bottom and top edges.
 proc switch_cell {name wn wp nmain ndummy directory} {
     new_cell $name
     set ln 0.15
@@ -136,15 +140,15 @@ proc switch_cell {name wn wp nmain ndummy directory} {
     set gap 0.29
     set margin 0.2
     set gates [expr {$nmain + $ndummy}]
-    set nlength [expr {$gates * ($ln + $gap) + $gap}]
-    set plength [expr {$gates * ($lp + $gap) + $gap}]
-    set width [expr {ceil(($plength + 2 * $margin) * 100) / 100.0}]
-    set ntop 3.75
-    set pbottom [expr {$ntop + 1.45}]
+    set nmos_length [expr {$gates * ($ln + $gap) + $gap}]
+    set pmos_length [expr {$gates * ($lp + $gap) + $gap}]
+    set width [expr {max(ceil(($pmos_length + 2 * $margin) * 100) / 100.0, 2.61)}]
+    set nmos_top 3.75
+    set pmos_bottom [expr {$nmos_top + 1.45}]
     set height 12.0
 
     rails $width $height vssa vdda 6 5
-    rect nwell 0 [expr {$ntop + 0.7}] $width $height
+    rect nwell 0 [expr {$nmos_top + 0.7}] $width $height
 
     set edge [expr {$width - 0.1}]
 
@@ -157,54 +161,58 @@ proc switch_cell {name wn wp nmain ndummy directory} {
     set x_left [expr {round(($enb_left - $spacing - $stripe) * 200) / 200.0}]
 
     # NMOS row: main fingers (gate en) then dummies (gate enb), all on one strip
-    set nx [expr {($width - $nlength) / 2}]
-    lassign [mos nfetlvt $nx [expr {$ntop - $wn}] $wn $ln $gates] ncolumns ngates
-    foreach left $ngates {
-        rect poly $left [expr {$ntop - $wn - 0.13}] [expr {$left + $ln}] $ntop
-        rect poly $left $ntop [expr {$left + $ln}] [expr {$ntop + 0.25}]
+    set nmos_left [expr {round(($width - $nmos_length) * 100) / 200.0}]
+    lassign [mos nfetlvt $nmos_left [expr {$nmos_top - $wn}] $wn $ln $gates] nmos_columns nmos_gates
+    foreach left $nmos_gates {
+        rect poly $left [expr {$nmos_top - $wn - 0.13}] [expr {$left + $ln}] $nmos_top
+        rect poly $left $nmos_top [expr {$left + $ln}] [expr {$nmos_top + 0.25}]
     }
-    set bar [expr {$ntop + 0.25}]
-    gate_bar $ngates $ln 0 [expr {$nmain - 1}] $bar 0.1 0.1
-    gate_bar $ngates $ln $nmain [expr {$gates - 1}] $bar $edge $edge
+    set bar [expr {$nmos_top + 0.25}]
+    gate_bar $nmos_gates $ln 0 [expr {$nmain - 1}] $bar 0.1 0.1
     stripe_via $en_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
-    stripe_via $enb_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
+    if {$ndummy > 0} {
+        gate_bar $nmos_gates $ln $nmain [expr {$gates - 1}] $bar $edge $edge
+        stripe_via $enb_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
+    }
 
     # PMOS row: dummies (gate en) then main fingers (gate enb)
-    set px $margin
-    lassign [mos pfetlvt $px $pbottom $wp $lp $gates] pcolumns pgates
-    foreach left $pgates {
-        rect poly $left [expr {$pbottom - 0.25}] [expr {$left + $lp}] $pbottom
-        rect poly $left [expr {$pbottom + $wp}] [expr {$left + $lp}] [expr {$pbottom + $wp + 0.13}]
+    set pmos_left $margin
+    lassign [mos pfetlvt $pmos_left $pmos_bottom $wp $lp $gates] pmos_columns pmos_gates
+    foreach left $pmos_gates {
+        rect poly $left [expr {$pmos_bottom - 0.25}] [expr {$left + $lp}] $pmos_bottom
+        rect poly $left [expr {$pmos_bottom + $wp}] [expr {$left + $lp}] [expr {$pmos_bottom + $wp + 0.13}]
     }
-    set bar [expr {$pbottom - 0.62}]
-    gate_bar $pgates $lp 0 [expr {$ndummy - 1}] $bar 0.1 0.1
-    gate_bar $pgates $lp $ndummy [expr {$gates - 1}] $bar $edge $edge
-    stripe_via $en_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
+    set bar [expr {$pmos_bottom - 0.62}]
+    if {$ndummy > 0} {
+        gate_bar $pmos_gates $lp 0 [expr {$ndummy - 1}] $bar 0.1 0.1
+        stripe_via $en_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
+    }
+    gate_bar $pmos_gates $lp $ndummy [expr {$gates - 1}] $bar $edge $edge
     stripe_via $enb_left [expr {$bar + 0.04}] [expr {$bar + 0.33}]
 
     # Source and drain straps on metal1, c in the lower half of each row
-    set nnet {}
+    set nmos_nets {}
     for {set i 0} {$i <= $gates} {incr i} {
-        lappend nnet [expr {$i % 2 == 1 && $i < $nmain ? "x" : "c"}]
+        lappend nmos_nets [expr {$i % 2 == 1 && ($i < $nmain || $ndummy == 0) ? "x" : "c"}]
     }
-    set pnet {}
+    set pmos_nets {}
     for {set i 0} {$i <= $gates} {incr i} {
-        lappend pnet [expr {$i > $ndummy && ($i - $ndummy) % 2 == 1 ? "x" : "c"}]
+        lappend pmos_nets [expr {$i > $ndummy && ($i - $ndummy) % 2 == 1 ? "x" : "c"}]
     }
     foreach row {n p} {
         if {$row eq "n"} {
-            set bottom [expr {$ntop - $wn}]
+            set bottom [expr {$nmos_top - $wn}]
             set w $wn
-            set columns $ncolumns
-            set nets $nnet
+            set columns $nmos_columns
+            set nets $nmos_nets
         } else {
-            set bottom $pbottom
+            set bottom $pmos_bottom
             set w $wp
-            set columns $pcolumns
-            set nets $pnet
+            set columns $pmos_columns
+            set nets $pmos_nets
         }
-        set middle [expr {$bottom + $w / 2}]
-        set spans [list c $bottom [expr {$middle - 0.1}] x [expr {$middle + 0.1}] [expr {$bottom + $w}]]
+        set middle [expr {$bottom + $w / 2.0}]
+        set spans [list c $bottom [expr {$middle - 0.01}] x [expr {$middle + 0.01}] [expr {$bottom + $w}]]
         foreach {net y1 y2} $spans {
             set centres {}
             foreach centre $columns column_net $nets {
@@ -222,24 +230,32 @@ proc switch_cell {name wn wp nmain ndummy directory} {
         pin $net m2 $left 0.07 [expr {$left + $stripe}] [expr {$height - 0.07}] $index
     }
     end_cell $name $width $height $directory
-    return [list $width $height]
+    return [list $width $height [dict create en $en_left c $c_left x $x_left enb $enb_left]]
 }
 
+# sw_l: 6.45 um wide, stripes at x 0.1 (en), 2.075 (c), 4.055 (x), 6.03 (enb)
 proc sw_l {{directory build/layout}} {
     switch_cell sw_l 3 6 6 3 $directory
 }
 
+# sw_m: 4.53 um wide, stripes at x 0.1 (en), 1.435 (c), 2.775 (x), 4.11 (enb)
 proc sw_m {{directory build/layout}} {
     switch_cell sw_m 2.5 5 4 2 $directory
 }
 
+# sw_s: 2.61 um wide, stripes at x 0.1 (en), 0.795 (c), 1.495 (x), 2.19 (enb)
 proc sw_s {{directory build/layout}} {
     switch_cell sw_s 2.5 5 2 1 $directory
 }
 
-# Switch driver: NAND2 of en and ph, then an inverter. The NAND's devices
-# are split in two fingers each, ordered so that equal gates sit side by
-# side, and the two halves of its stack node n1 are joined by a strap.
+# Switch driver, 3.45 um x 10.4 um: NAND2 of en and ph, then an inverter.
+# The NAND's devices have two fingers each, ordered so that equal gates sit
+# side by side, and the two halves of its stack node n1 are joined by a strap.
+# Pins: metal2 stripes 0.32 um wide from y 0.07 to 10.33 at x 0.1 (en),
+# 1.505 (ph), 2.2 (onb) and 3.03 (on). vssd and vddd are metal1 rails 0.48 um
+# wide over the full width, 0.07 um inside the bottom and top edges. The
+# n-well reaches both sides, so drivers abut, but keep 1.27 um from any vdda
+# well.
 proc swdrv {{directory build/layout}} {
     set name swdrv
     new_cell $name
@@ -248,7 +264,11 @@ proc swdrv {{directory build/layout}} {
     set height 10.4
     rails $width $height vssd vddd 6 5
 
-    # Drive in the NMOS row and gates en en ph ph, then the inverter
+    # Mark the cell's substrate as its own, so that vssd stays apart from
+    # vssa in an extraction of the level above
+    rect isosub 0 0 $width $height
+
+    # NAND with gates en en ph ph, then the inverter
     lassign [mos nfet 0.2 0.75 4 $l 4] nand_n gates
     lassign [mos nfet 2.52 0.75 2 $l 1] inverter_n inverter_gate
     lappend gates {*}$inverter_gate
@@ -319,6 +339,13 @@ proc wiring::reset {} {
 }
 
 proc wiring::add {layer net x1 y1 x2 y2} {
+    wiring::note $layer $net $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# Record a shape, also one drawn inside a subcell, so that it gets vias and
+# checks without being painted again
+proc wiring::note {layer net x1 y1 x2 y2} {
     variable shapes
     set wide [expr {min($x2 - $x1, $y2 - $y1) > 3}]
     foreach shape $shapes {
@@ -333,18 +360,19 @@ proc wiring::add {layer net x1 y1 x2 y2} {
         }
     }
     lappend shapes [list $layer $net $x1 $y1 $x2 $y2]
-    rect $layer $x1 $y1 $x2 $y2
 }
 
-# Fill the overlap of each same-net pair on adjacent metals with a via,
-# trying the margins that meet the enclosure rules in either orientation
+# Fill the overlap of each same-net pair on adjacent metals with a via. The
+# via is the largest rectangle in the overlap that both metals enclose by the
+# kit's margins, all round and on two opposite sides.
 proc wiring::vias {} {
     variable shapes
     set count 0
-    foreach {lower upper via wide narrow minimum} {
-        m1 m2 via1 0.03 0.015 0.26
-        m2 m3 via2 0.045 0.025 0.28
-        m3 m4 via3 0.03 0.005 0.32
+    set margins {0 0.005 0.015 0.025 0.03 0.045}
+    foreach {lower upper via minimum lower_all lower_sides upper_all upper_sides} {
+        m1 m2 via1 0.26 0 0.03 0 0.03
+        m2 m3 via2 0.28 0 0.045 0.025 0.025
+        m3 m4 via3 0.32 0 0.03 0.005 0.005
     } {
         foreach low $shapes {
             lassign $low layer net a1 b1 a2 b2
@@ -358,13 +386,18 @@ proc wiring::vias {} {
                 set y2 [expr {min($b2, $d2)}]
                 if {$x2 <= $x1 || $y2 <= $y1} continue
                 set placed 0
-                foreach {dx dy} [list $wide $wide $wide $narrow $narrow $wide] {
-                    if {$x2 - $x1 - 2 * $dx > $minimum - 0.001 && $y2 - $y1 - 2 * $dy > $minimum - 0.001} {
-                        rect $via [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
-                        set placed 1
-                        incr count
-                        break
+                foreach dx $margins {
+                    foreach dy $margins {
+                        set v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]]
+                        if {[wiring::fits $v $minimum [list $a1 $b1 $a2 $b2] $lower_all $lower_sides]
+                                && [wiring::fits $v $minimum [list $c1 $d1 $c2 $d2] $upper_all $upper_sides]} {
+                            rect $via {*}$v
+                            set placed 1
+                            incr count
+                            break
+                        }
                     }
+                    if {$placed} break
                 }
                 if {!$placed} {
                     error "no room for $via of $net in $x1 $y1 $x2 $y2"
@@ -373,6 +406,24 @@ proc wiring::vias {} {
         }
     }
     return $count
+}
+
+# Whether a metal shape encloses a via rectangle by the given margins
+proc wiring::fits {via minimum metal all sides} {
+    lassign $via x1 y1 x2 y2
+    lassign $metal a1 b1 a2 b2
+    set tolerance 0.0001
+    if {$x2 - $x1 < $minimum - $tolerance || $y2 - $y1 < $minimum - $tolerance} {
+        return 0
+    }
+    set left [expr {$x1 - $a1 + $tolerance}]
+    set right [expr {$a2 - $x2 + $tolerance}]
+    set bottom [expr {$y1 - $b1 + $tolerance}]
+    set top [expr {$b2 - $y2 + $tolerance}]
+    if {min($left, $right, $bottom, $top) < $all} {
+        return 0
+    }
+    return [expr {min($left, $right) >= $sides || min($bottom, $top) >= $sides}]
 }
 
 # Metal2 pad that joins a metal1 shape to a metal3 line above it
@@ -399,7 +450,7 @@ proc strip {type x y w l nets} {
 proc strip_strap {strips net slot count {x1 ""} {x2 ""}} {
     set first [lindex $strips 0]
     set last [lindex $strips end]
-    set pitch [expr {[dict get $first w] / $count}]
+    set pitch [expr {double([dict get $first w]) / $count}]
     set bottom [expr {[dict get $first y] + $slot * $pitch + 0.14}]
     set top [expr {[dict get $first y] + ($slot + 1) * $pitch - 0.14}]
     if {$x1 eq ""} {
@@ -453,7 +504,7 @@ proc strip_bar {net side pairs} {
     return [list $left [expr {$bar + 0.04}] $right [expr {$bar + 0.33}]]
 }
 
-# Gate indices of a strip, all of them or those whose index is in a list
+# Every gate of a strip, as strip and index pairs
 proc all_gates {strip} {
     set pairs {}
     for {set i 0} {$i < [llength [dict get $strip gates]]} {incr i} {
@@ -530,19 +581,35 @@ proc alternate {first second count} {
     return $nets
 }
 
-# Folded-cascode OTA. The p and n halves mirror each other about the vertical
-# centre line, with the n half (foldn, outn) on the left. From the bottom:
-# vssa rail, NMOS cascodes and sinks, PMOS cascodes, input pair and tail,
-# PMOS folding sources, vdda rail.
+# Folded-cascode OTA, 119 um x 108.85 um. The p and n halves mirror each
+# other about the vertical centre line, with the n half (foldn, outn) on the
+# left. From the bottom: vssa rail, NMOS cascodes and sinks, PMOS cascodes,
+# input pair and tail, PMOS folding sources with the CMFB capacitors above
+# them, CMFB and reset switches, vdda rail.
+# Pins are metal3 lines that end at a side, given by the y of their centre.
+# Left side: cmg 6.2, outn 8.65, vbcn 10.725, vbcp 22.625, vbn 41.95,
+# inp 48.385, vbp 61.125, and over the switches ph1 96.95, ph1b 97.65,
+# ph2 98.35, ph2b 99.05, rst 99.75, rstb 100.45, vcm 101.15, vbs 101.85,
+# cms 102.55. Right side: outp 8.65, inn 35.335. vssa (y 0.1 to 1.6) and
+# vdda (y 107.2 to 108.75) are metal1 rails over the full width, joined by
+# metal2 spines along both sides.
 proc ota {{directory build/layout}} {
     set name ota
+    set widths {}
+    set stripe_sets {}
+    foreach {cell wn wp fingers} {ota_tg 1 2 1 ota_reset 2 4 8 ota_reset_cm 2 4 2} {
+        lassign [switch_cell $cell $wn $wp $fingers 0 $directory] cell_width cell_height stripes
+        dict set widths $cell $cell_width
+        dict set stripe_sets $cell $stripes
+    }
     new_cell $name
     wiring::reset
     set width 119.0
-    set c 59.5
-    set wiring::centre $c
-    set height 95.55
-    set index [dict create vdda 1 vssa 2 inp 3 inn 4 outp 5 outn 6 vcm 7 vbp 8 vbcp 9 vbcn 10 \
+    set centre 59.5
+    set wiring::centre $centre
+    set switches 95.75
+    set height [expr {$switches + 13.1}]
+    set ports [dict create vdda 1 vssa 2 inp 3 inn 4 outp 5 outn 6 vcm 7 vbp 8 vbcp 9 vbcn 10 \
         vbn 11 vbs 12 ph1 13 ph1b 14 ph2 15 ph2b 16 rst 17 rstb 18 cms 19 cmg 20]
 
     # Supply rails and spines
@@ -550,20 +617,21 @@ proc ota {{directory build/layout}} {
     rect psc 3.12 0.765 [expr {$width - 3.12}] 0.935
     rect li 3.04 0.765 [expr {$width - 3.04}] 0.935
     rect mcon 3.2 0.765 [expr {$width - 3.2}] 0.935
-    wiring::pin vssa m1 0 0.1 $width 1.6 [dict get $index vssa]
+    wiring::pin vssa m1 0 0.1 $width 1.6 [dict get $ports vssa]
     rect nsd 3.0 94.1 [expr {$width - 3.0}] 94.6
     rect nsc 3.12 94.265 [expr {$width - 3.12}] 94.435
     rect li 3.04 94.265 [expr {$width - 3.04}] 94.435
     rect mcon 3.2 94.265 [expr {$width - 3.2}] 94.435
-    wiring::pin vdda m1 0 93.95 $width [expr {$height - 0.1}] [dict get $index vdda]
+    wiring::add m1 vdda 0 93.95 $width 95.45
+    wiring::pin vdda m1 0 [expr {$switches + 11.45}] $width [expr {$height - 0.1}] [dict get $ports vdda]
     both m2 vssa 0.3 0.1 1.3 [expr {$height - 0.1}]
     both m2 vdda 1.6 0.1 2.6 [expr {$height - 0.1}]
 
     # NMOS cascodes M7 and M8 at the centre, sinks M9 and M10 outside them
-    set m7 [strip nfetlvt [expr {$c - 8.69}] 2.2 8 0.5 [alternate sinkn outn 11]]
-    set m9 [strip nfet [expr {$c - 28.3}] 2.2 8 2 [alternate vssa sinkn 9]]
-    set m8 [mirrored_strip nfetlvt $m7 $c]
-    set m10 [mirrored_strip nfet $m9 $c]
+    set m7 [strip nfetlvt [expr {$centre - 8.69}] 2.2 8 0.5 [alternate sinkn outn 11]]
+    set m9 [strip nfet [expr {$centre - 28.3}] 2.2 8 2 [alternate vssa sinkn 9]]
+    set m8 [mirrored_strip nfetlvt $m7 $centre]
+    set m10 [mirrored_strip nfet $m9 $centre]
     strip_strap [list $m9] vssa 0 3
     strip_strap [list $m10] vssa 0 3
     strip_strap [list $m9 $m7] sinkn 1 3
@@ -583,8 +651,8 @@ proc ota {{directory build/layout}} {
     rect nwell 2.7 11.1 [expr {$width - 2.7}] 34.2
     set cascodes {}
     foreach y {12.1 23.15} {
-        set m5 [strip pfetlvt [expr {$c - 52.39}] $y 10 1 [alternate foldn outn 41]]
-        set m6 [mirrored_strip pfetlvt $m5 $c]
+        set m5 [strip pfetlvt [expr {$centre - 52.39}] $y 10 1 [alternate foldn outn 41]]
+        set m6 [mirrored_strip pfetlvt $m5 $centre]
         strip_strap [list $m5] foldn 0 2
         strip_strap [list $m5] outn 1 2
         strip_strap [list $m6] foldp 0 2
@@ -598,19 +666,20 @@ proc ota {{directory build/layout}} {
         both m2 outn $x 7.6 [expr {$x + 0.4}] 33.15
     }
 
-    # Input pair: pairs of fingers sharing a drain in the order ABBA, two
-    # dummies tied to the tail at each end, tail halves M0 at the sides
+    # Input pair: pairs of fingers sharing a drain in the order ABBA, tail
+    # halves M0 at the sides. The two dummies at each end have gate, source
+    # and drain on tail, so they stay off and LVS drops them as shorted.
     set nets {tail tail tail}
     set gates {}
     for {set k 0} {$k < 24} {incr k} {
-        set a [expr {$k % 4 == 0 || $k % 4 == 3}]
-        lappend nets [expr {$a ? "foldn" : "foldp"}] tail
-        lappend gates [expr {$a ? "inp" : "inn"}] [expr {$a ? "inp" : "inn"}]
+        set m1_pair [expr {$k % 4 == 0 || $k % 4 == 3}]
+        lappend nets [expr {$m1_pair ? "foldn" : "foldp"}] tail
+        lappend gates [expr {$m1_pair ? "inp" : "inn"}] [expr {$m1_pair ? "inp" : "inn"}]
     }
     lappend nets tail tail
-    set pair [strip nfetlvt [expr {$c - 20.685}] 35.86 12 0.5 $nets]
-    set m0l [strip nfet [expr {$c - 36.165}] 35.86 12 1 [alternate vssa tail 12]]
-    set m0r [mirrored_strip nfet $m0l $c]
+    set pair [strip nfetlvt [expr {$centre - 20.685}] 35.86 12 0.5 $nets]
+    set m0l [strip nfet [expr {$centre - 36.165}] 35.86 12 1 [alternate vssa tail 12]]
+    set m0r [mirrored_strip nfet $m0l $centre]
     strip_strap [list $m0l $pair $m0r] tail 0 3
     strip_strap [list $pair] foldn 1 3
     strip_strap [list $pair] foldp 2 3
@@ -633,16 +702,16 @@ proc ota {{directory build/layout}} {
     strip_bar tail bottom [list $pair 50 $pair 51]
     tap_strip vssa 3.0 [expr {$width - 3.0}] 34.4 0.3 [expr {$width - 0.3}]
     tap_strip vssa 3.0 [expr {$width - 3.0}] 48.9 0.3 [expr {$width - 0.3}]
-    both m2 tail [expr {$c - 19.95}] 35.15 [expr {$c - 19.63}] 39.0
+    both m2 tail [expr {$centre - 19.95}] 35.15 [expr {$centre - 19.63}] 39.0
 
-    # PMOS folding sources M3 and M4 in four rows, gate bars between pairs of rows
+    # PMOS folding sources M3 and M4 in four rows, bars between row pairs
     tap_strip vdda 3.0 [expr {$width - 3.0}] 49.8 0.3 [expr {$width - 0.3}]
     tap_strip vdda 3.0 [expr {$width - 3.0}] 71.95 0.3 [expr {$width - 0.3}]
-    rect nwell 2.7 49.6 [expr {$width - 2.7}] $height
+    rect nwell 2.7 49.6 [expr {$width - 2.7}] 95.55
     set sources {}
     foreach y {50.6 61.65 72.75 83.8} {
-        set m3 [strip pfet [expr {$c - 55.75}] $y 10 2 [alternate vdda foldn 25]]
-        set m4 [mirrored_strip pfet $m3 $c]
+        set m3 [strip pfet [expr {$centre - 55.75}] $y 10 2 [alternate vdda foldn 25]]
+        set m4 [mirrored_strip pfet $m3 $centre]
         strip_strap [list $m3] vdda 0 2
         strip_strap [list $m3] foldn 1 2
         strip_strap [list $m4] vdda 0 2
@@ -654,31 +723,139 @@ proc ota {{directory build/layout}} {
     strip_bar vbp top [lindex $sources 2]
     strip_bar vbp bottom [lindex $sources 3]
     foreach x {6 10 14 18 22 26 30 34 38} {
-        both m2 vdda $x 49.8 [expr {$x + 0.4}] [expr {$height - 0.1}]
+        both m2 vdda $x 49.8 [expr {$x + 0.4}] 95.45
     }
-    foreach x [list [expr {$c - 16}] [expr {$c - 14}] [expr {$c - 12}] [expr {$c - 10}]] {
+    foreach x [list [expr {$centre - 16}] [expr {$centre - 14}] [expr {$centre - 12}] [expr {$centre - 10}]] {
         both m2 foldn $x 12.1 [expr {$x + 0.4}] 93.8
     }
 
     # Gate and output pins on metal3 at the sides
     wiring::add m2 vbp 4.05 60.94 4.45 83.46
-    edge_pin vbp 0 60.875 4.45 61.375 [dict get $index vbp]
+    edge_pin vbp 0 60.875 4.45 61.375 [dict get $ports vbp]
     wiring::stack vbcp 7.65 22.625
-    edge_pin vbcp 0 22.375 7.85 22.875 [dict get $index vbcp]
+    edge_pin vbcp 0 22.375 7.85 22.875 [dict get $ports vbcp]
     both m2 vbn 30.0 41.7 30.4 48.6
-    edge_pin vbn 0 41.7 [expr {2 * $c - 30.0}] 42.2 [dict get $index vbn]
-    wiring::stack inp [expr {$c - 18.6}] 48.385
-    edge_pin inp 0 48.135 [expr {$c - 18.4}] 48.635 [dict get $index inp]
-    wiring::stack inn [expr {$c + 17.0}] 35.335
-    edge_pin inn [expr {$c + 16.8}] 35.085 $width 35.585 [dict get $index inn]
+    edge_pin vbn 0 41.7 [expr {2 * $centre - 30.0}] 42.2 [dict get $ports vbn]
+    wiring::stack inp [expr {$centre - 18.6}] 48.385
+    edge_pin inp 0 48.135 [expr {$centre - 18.4}] 48.635 [dict get $ports inp]
+    wiring::stack inn [expr {$centre + 17.0}] 35.335
+    edge_pin inn [expr {$centre + 16.8}] 35.085 $width 35.585 [dict get $ports inn]
     wiring::stack vbcn 51.3 10.725
-    edge_pin vbcn 0 10.475 51.5 10.975 [dict get $index vbcn]
+    edge_pin vbcn 0 10.475 51.5 10.975 [dict get $ports vbcn]
     both m2 cmg 33.0 5.95 33.4 10.9
-    edge_pin cmg 0 5.95 [expr {2 * $c - 33.0}] 6.45 [dict get $index cmg]
-    edge_pin outn 0 8.4 [expr {$c - 1.1}] 8.9 [dict get $index outn]
-    edge_pin outp [expr {$c + 1.1}] 8.4 $width 8.9 [dict get $index outp]
+    edge_pin cmg 0 5.95 [expr {2 * $centre - 33.0}] 6.45 [dict get $ports cmg]
+    edge_pin outn 0 8.4 [expr {$centre - 1.1}] 8.9 [dict get $ports outn]
+    edge_pin outp [expr {$centre + 1.1}] 8.4 $width 8.9 [dict get $ports outp]
 
-    puts "ota: [wiring::vias] vias"
+    # CMFB and reset switches, the right-hand ones mirrored
+    set row {
+        MR2 ota_reset {outn vcm rst rstb}
+        MB5 ota_tg {outb_n vcm ph1 ph1b}
+        MB2 ota_tg {outb_n outn ph2 ph2b}
+        MA5 ota_tg {outa_n vcm ph2 ph2b}
+        MA2 ota_tg {outa_n outn ph1 ph1b}
+        MA3 ota_tg {cmfsa cms ph1 ph1b}
+        MB6 ota_tg {cmfsb vbs ph1 ph1b}
+        MR3 ota_reset_cm {cms vbs rst rstb}
+        MA6 ota_tg {cmfsa vbs ph2 ph2b}
+        MB3 ota_tg {cmfsb cms ph2 ph2b}
+        MA1 ota_tg {outa_p outp ph1 ph1b}
+        MA4 ota_tg {outa_p vcm ph2 ph2b}
+        MB1 ota_tg {outb_p outp ph2 ph2b}
+        MB4 ota_tg {outb_p vcm ph1 ph1b}
+        MR1 ota_reset {outp vcm rst rstb}
+    }
+    set total 0
+    foreach {instance cell nets} $row {
+        set total [expr {$total + [dict get $widths $cell]}]
+    }
+    set x [expr {round(($centre - $total / 2) * 100) / 100.0}]
+    set row_left $x
+    set reach {}
+    foreach {instance cell nets} $row {
+        set cell_width [dict get $widths $cell]
+        set flip [expr {$x + $cell_width / 2 > $centre}]
+        box values [um $x] [um $switches] [um $x] [um $switches]
+        if {$flip} {
+            getcell $cell h
+        } else {
+            getcell $cell
+        }
+        identify $instance
+        foreach net $nets role {c x en enb} {
+            set left [dict get $stripe_sets $cell $role]
+            if {$flip} {
+                set left [expr {$cell_width - $left - 0.32}]
+            }
+            set x1 [expr {$x + $left}]
+            wiring::note m2 $net $x1 [expr {$switches + 0.07}] [expr {$x1 + 0.32}] [expr {$switches + 11.93}]
+            dict lappend reach $net $x1 [expr {$x1 + 0.32}]
+        }
+        wiring::note m1 vssa $x [expr {$switches + 0.07}] [expr {$x + $cell_width}] [expr {$switches + 0.55}]
+        wiring::note m1 vdda $x [expr {$switches + 11.45}] [expr {$x + $cell_width}] [expr {$switches + 11.93}]
+        set x [expr {$x + $cell_width}]
+    }
+    wiring::add m1 vssa 0.3 [expr {$switches + 0.07}] $row_left [expr {$switches + 0.55}]
+    wiring::add m1 vssa $x [expr {$switches + 0.07}] [expr {$width - 0.3}] [expr {$switches + 0.55}]
+
+    # CMFB capacitors over the folding sources: metal3 bottom plate reaching
+    # 1.4 um above the cap for its via, top plate contact and metal4 over it
+    set stubs {}
+    foreach {top bottom left y size bottom_stub top_stub} {
+        cms outn 42.5 76.2 15.5 44.0 56.0
+        cmfsa outa_n 29.0 80.7 11 30.5 38.0
+        cmfsb outb_n 15.5 80.7 11 17.0 24.5
+    } {
+        set right [expr {$left + $size}]
+        foreach side {left right} {
+            if {$side eq "left"} {
+                set x1 $left
+                set net $bottom
+                set stub $bottom_stub
+                set plate_stub $top_stub
+            } else {
+                set x1 [expr {2 * $centre - $right}]
+                set net [mirror_net $bottom]
+                set stub [expr {2 * $centre - $bottom_stub - 0.4}]
+                set plate_stub [expr {2 * $centre - $top_stub - 0.4}]
+            }
+            set x2 [expr {$x1 + $size}]
+            set y2 [expr {$y + $size}]
+            wiring::add m3 $net [expr {$x1 - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 1.4}]
+            wiring::add m4 $top [expr {$x1 + 0.9}] [expr {$y + 0.9}] [expr {$x2 - 0.9}] [expr {$y2 - 0.9}]
+            rect mimcap $x1 $y $x2 $y2
+            rect mimcc [expr {$x1 + 1}] [expr {$y + 1}] [expr {$x2 - 1}] [expr {$y2 - 1}]
+            dict lappend reach $net $stub [expr {$stub + 0.4}]
+            dict lappend reach $top $plate_stub [expr {$plate_stub + 0.4}]
+            lappend stubs $net $stub [expr {$y2 + 0.3}] $top $plate_stub [expr {$y2 - 2}]
+        }
+    }
+
+    # Metal3 tracks over the switch row, metal4 stubs down to the caps, and
+    # the outputs brought up from the bottom on metal4
+    dict lappend reach outn 10.0 10.4
+    dict lappend reach outp [expr {$width - 10.4}] [expr {$width - 10.0}]
+    set tracks {ph1 0 ph1b 1 ph2 2 ph2b 3 rst 4 rstb 5 vcm 6 vbs 7 cms 8 cmfsa 9 cmfsb 10
+        outn 11 outp 11 outa_n 12 outa_p 12 outb_n 13 outb_p 13}
+    set pins {ph1 ph1b ph2 ph2b rst rstb vcm vbs cms}
+    set track_top {}
+    foreach {net track} $tracks {
+        set y [expr {$switches + 1.0 + 0.7 * $track}]
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.1}]
+        set x2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.1}]
+        dict set track_top $net [expr {$y + 0.4}]
+        if {$net in $pins} {
+            edge_pin $net 0 $y $x2 [expr {$y + 0.4}] [dict get $ports $net]
+        } else {
+            wiring::add m3 $net $x1 $y $x2 [expr {$y + 0.4}]
+        }
+    }
+    foreach {net x y} $stubs {
+        wiring::add m4 $net $x $y [expr {$x + 0.4}] [dict get $track_top $net]
+    }
+    both m4 outn 10.0 8.4 10.4 [dict get $track_top outn]
+
+    wiring::vias
     end_cell $name $width $height $directory
     return [list $width $height]
 }
