@@ -61,6 +61,12 @@ Run the measurement and trim tests (CI runs this command):
 
 `make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes 29 to 45 minutes on 8 cores (28.8 minutes on an otherwise idle machine, 43 minutes in the earlier runs). It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
 
+Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swdrv` and `ota`) with Magic under the kit's magicrc:
+
+    make layout-cells
+
+Each cell is written to `build/layout/` as `.mag` and `.gds`, and its Magic DRC count (full rule set) is printed. `CELLS="sw_l ota"` draws only the cells named. The procedures are in `layout/cells.tcl`, which the script of the `recursion` cell sources. The comment above each procedure gives the cell's size and the position and metal of every pin.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -71,5 +77,6 @@ Run the measurement and trim tests (CI runs this command):
 | `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
 | `tcl/` | response, coefficient search, tone, settling, kT/C, trim and Liberty code |
 | `tests/` | tcltest suite; `tests/cases/` holds inputs written for it |
+| `layout/` | Magic Tcl procedures that draw the recursion section's transistor cells, and their build driver |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
