@@ -20,8 +20,10 @@ proc build {names directory} {
         drc check
         drc catchup
         set errors [drc list count total]
-        if {$errors eq ""} {
-            set errors 0
+        if {![string is integer -strict $errors]} {
+            puts "layout-cells: $name gave no Magic DRC count"
+            set failed 1
+            continue
         }
         puts "layout-cells: $name is $width um x $height um, $errors Magic DRC errors"
         foreach {why boxes} [drc listall why] {
