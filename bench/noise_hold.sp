@@ -33,7 +33,7 @@ XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} M
 * Bench-only DC paths, noiseless
 Rfp outp inn 1g noisy=0
 Rfn outn inp 1g noisy=0
-Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbn)'
+Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbs)'
 Rcmset cmset cm 1g noisy=0
 
 .control

@@ -37,7 +37,7 @@ Eheldn heldn 0 outn inp 1
 * Bench-only DC paths, noiseless
 Rfp outp inn 1g noisy=0
 Rfn outn inp 1g noisy=0
-Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbn)'
+Ecmset cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbs)'
 Rcmset cmset cm 1g noisy=0
 
 .control
