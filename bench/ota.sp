@@ -100,6 +100,14 @@ noise v(noutp,noutn) Vcmn dec 20 1 10g 10000
 setplot noise2
 let pair = onoise_total.m.xnoise.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xnoise.xm2.msky130_fd_pr__nfet_01v8_lvt^2
 let nf = onoise_total^2 / pair
+
+* Print each group's share of the output noise power
+let share_pair = 100 * pair / onoise_total^2
+let share_sources = 100 * (onoise_total.m.xnoise.xm3.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xnoise.xm4.msky130_fd_pr__pfet_01v8^2) / onoise_total^2
+let share_cascodes = 100 * (onoise_total.m.xnoise.xm5.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xnoise.xm6.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xnoise.xm7.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xnoise.xm8.msky130_fd_pr__nfet_01v8_lvt^2) / onoise_total^2
+let share_sinks = 100 * (onoise_total.m.xnoise.xm9.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xnoise.xm10.msky130_fd_pr__nfet_01v8^2) / onoise_total^2
+let total_uv = 1e6 * onoise_total
+echo "noise shares in percent: input pair $&share_pair, folding sources $&share_sources, cascodes $&share_cascodes, sinks $&share_sinks; total $&total_uv uVrms"
 if $opfail = 0
   echo "noise_factor = $&nf"
 end

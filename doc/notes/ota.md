@@ -1,22 +1,70 @@
-# OTA and loop bench failures
+# OTA design notes
 
-## Standard PMOS threshold near 1 V
+Both integrators use one `ota`: an NMOS-input folded cascode with switched-capacitor common-mode feedback, biased by `bias` from the 20 uA ibias. The second design, described first below, replaced the first whole filter's OTA, whose sinks set half its noise and whose PMOS cascodes fell into triode at 1.62 V.
+
+## Swing and headroom at 1.62 V
+
+At 1.62 V the summing OTA's old full-scale swing (0.63 V differential, an output at 0.9 + 0.315 V) left about 0.40 V for the PMOS folding source and its cascode. Two ways out were weighed with the OTA gain bench at the swing edge.
+
+A PMOS input pair, which would give the larger headroom to the NMOS stack carrying the larger current, does not fit the 0.9 V input common mode: a 200/0.5 lvt PMOS needs 0.73 V of source-gate voltage for 0.26 mA at ss, -40 C, which puts its tail node above a 1.62 V supply. The summing swing was therefore brought to 0.45 V differential by raising C_FS from 64 to 90 units and C_W from 128 to 180 units together, which keeps C_W/C_FS and so the passband gain. Both OTAs now swing at most 0.45 V differential, so the PMOS stack has 0.495 V at 1.62 V.
+
+## Sizes
+
+| Devices | Size | Current | Reason |
+|---|---|---|---|
+| M1, M2 input pair | lvt 288/0.5, 24 fingers | 0.63 mA each | gm near 8.5 mS at ss, 1.62 V, 85 C |
+| M0 tail | 264/1 | 1.27 mA | density of its bias replica, 0.23 V at ss, -40 C |
+| M3, M4 folding sources | 960/2, 48 fingers | 0.91 mA | gm/Id near 6, so the sources add about 21 % of the noise |
+| M5, M6 PMOS cascodes | lvt 800/1 | 0.28 mA | Vdsat near 0.13 V, saturated at the swing edge at 1.62 V |
+| M7, M8 NMOS cascodes | lvt 80/0.5 | 0.28 mA | |
+| M9, M10 sinks | 64/2 | 0.28 mA | gm/Id near 6, driven by the CMFB |
+| C1, C2 sense | 15.5 x 15.5 um MIM, 0.5 pF | | halved from 1 pF, which was 12 % of the recursion's output load |
+
+In `bias`, each gate voltage comes from a replica at its device's own current density. vbcp is a 60/1 lvt diode at the PMOS cascodes' density below a 0.35 x 13.7 um res_high_po that sets the folding sources' Vsd to about 0.3 V, 0.07 V above their Vdsat. vbcn is the same arrangement for the NMOS side. The CMFB reference vbs is a sink replica fed with a folding-source replica's current less a half-tail replica's, so it is the sink gate voltage at balance. The output common mode at the operating point is within 11 mV of vcm at every corner (`ota` bench copies).
+
+## Noise factor before and after
+
+The table gives each group's share of the OTA's output noise power in the recursion's phase B loop (C_D0 feedback, 390 units at the input), from the noise copy of `bench/ota.sp` at ff_hot, 85 C, schematic. The first column is the same deck run on the OTA of the first whole filter (commit a1e26a7), the second is `signoff sim signoff/decim.toml ota --corner ff_hot`.
+
+| Group | First OTA | Second OTA |
+|---|---|---|
+| input pair | 27.0 % | 55.9 % |
+| folding sources | 20.3 % | 20.5 % |
+| cascodes | 1.0 % | 4.1 % |
+| sinks | 51.5 % | 19.2 % |
+| noise factor | 3.70 | 1.79 |
+| total output noise | 200.4 uVrms | 141.5 uVrms |
+
+The project row `ota_noise_factor` holds the noise factor at 2 or less at every corner and at -40 and 85 C (1.73 to 1.90).
+
+## Gain at the swing edge
+
+The project row `ota_gain_edge` holds the open-loop gain at 0.45 V differential output at 55 dB or more at every corner, at -40 and 85 C, and at 1.62 and 1.98 V, which includes ff at 1.62 V and 85 C. The worst figures are 56.3 dB at ff, 1.62 V, 85 C and 57.0 dB at ss, 1.62 V, 85 C (`signoff sim ... ota`, schematic). The gain at the output common mode is 63 to 73 dB. The margin is set by the folding-source resistor: a longer one starves the cascode at ss, where the resistor is high, and a shorter one starves the source at ff, where it is low.
+
+## Failures met
+
+### Reset loop of the summing OTA at 16 degrees
+With the second OTA the summing loop in phase B, where the reset switch closes the loop at unity feedback, kept only 16 degrees at ff_hot, 85 C with the 8-unit output load of the first design. The 800/1 cascodes put about 3 pF on each folding node, and the unity-feedback crossover moved above that pole. Holding the output at vcm through the OTA's reset preset in phase B was tried and dropped, because the loop gain then hovers near 0 dB and its margin depends on the corner. A load of 128 units (one 59.8 um MIM plate) on each summing output gives 49.5 degrees at ff_hot, 85 C and at least 54 degrees elsewhere. The plan allows for such a load, and it also lowers the summing OTA's noise term.
+
+### Common mode of the recursion loop copies 31 mV off at 85 C
+The loop bench's recursion copies, probed on the whole recursion cell, showed an output common mode 31 mV above vcm at ss, 85 C. Their summing nodes were held only by 1 Gohm DC aids, and switch leakage pulled them 0.11 V low, which moved the input pair's current. The aids are now 10 Mohm, which leaves the common mode within 9 mV and drops out of the loop above 3 kHz.
+
+### Sink reference
+The first cut of vbs copied a folding source at 1/24 of its width, and the replica's larger Vsd made its current 4.7 % high. The sink replica carries the difference of two larger currents, so that error became 12 % there, and the output common mode sat 30 mV low. The source replica is now 38/2, which centres the common mode within 11 mV.
+
+## First design
+
+### Standard PMOS threshold near 1 V
 The standard pfet_01v8 measured a threshold of about 1 V at L of 0.25 um or more, which left no headroom for the PMOS cascodes at 1.62 V. The cascodes use pfet_01v8_lvt, and the folding current sources keep the standard device, which only needs more gate drive.
 
-## LVT cascodes with low drain voltage
-Below 0.5 V across it the LVT PMOS has a large output conductance, and the first cut had 37 dB of open-loop gain. Standard folding sources and 1 um cascodes raised it to about 60 dB at vcm, still short of the 70 dB budget. Gain boosting of the PMOS cascodes is the next step and has not been tried.
-
-## Shared reference in the loop bench
+### Shared reference in the loop bench
 With one vcm node for every copy of the loop, the common-mode injections coupled through it and the common-mode loop gain read 0 dB. Each copy now has its own 0.9 V reference through 50 ohm and 100 pF.
 
-## ngspice control language
-A vector made with `let` before `ac` is lost after it, so the bench keeps its failure count in a `set` variable. A name built as `pm_cm_{$c}` does not expand inside `if`, so the value passes through a temporary.
+### ngspice control language
+A vector made with `let` before `ac` is lost after it, so the bench keeps its failure count in a `set` variable. A name built as `pm_cm_{$c}` does not expand inside `if`, so the value passes through a temporary. Vectors made in one plot are not seen after `setplot`, so `bench/ota.sp` prints its gains before its noise analysis.
 
-## .noise stopped with too many iterations
+### .noise stopped with too many iterations
 The analysis aborted until its input source was given an `ac` value.
 
-## Bench switch far weaker than intended
-The first bench transmission gate was 4 to 10 kohm, not 300 ohm, which hid most of C_W from the summing loop and put its crossover three times too high. With the project's sw_l in its place the reset-phase margin fell to 45.1 degrees at ff_hot, 85 C. An 8 Cu load on each summing output brings it to 49.8 degrees, and the filter netlist carries the same load.
-
-## Common-mode loop broken at a resistor link
-The common-mode loop lies inside the cell, so the bench breaks it at a poly link between the sense node and the sink gates. The first link was 184 ohm, enough to hide up to 30 degrees of common-mode phase. It is now a 5.6 ohm link.
+### Bench switch far weaker than intended
+The first bench transmission gate was 4 to 10 kohm, not 300 ohm, which hid most of C_W from the summing loop and put its crossover three times too high. The project's sw_l now stands in it.
