@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2). The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2), and a third round read the first whole filter's netlists, benches and measurement code and ran short block benches at the failing corners (D1 to D13). The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,73 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - minor
      - Sample sets may hold 32 to 35 units (under 20 ps of extra skew). The search returns 1 4 9 14 17 16 14 10 7 4 2.
      - tcltest ``coefficients-*``; the design note "Numerator set over the ripple rule at code 0".
+   * - D1
+     - ``settle`` took the output at the end of the same 48 ns phase B as the final value. At ss, 1.62 V, 85 C it read 44.5 ns while the true 0.1 % time was 52.0 ns; the loop time constant was 7.2 ns.
+     - serious
+     - ``settle`` holds phase B for 400 ns on each measured step and judges against its end, printing the static step error. The OTA's input pair gives 8.5 mS at ss, 1.62 V, 85 C, and the phase B transfer switches of C_W and C_E are twice as wide.
+     - ``settle`` at every corner and temperature, on the extracted recursion section in both configurations; tcltest ``settle-past-window``.
+   * - D2
+     - The OTA's sinks set 50 % of its noise (noise factor 3.6), and ``noise`` read 296 uVrms at ff_hot, 85 C.
+     - serious
+     - Folding sources and sinks at gm/Id near 6 and L = 2 um; noise factor 1.73 to 1.90. The estimate reads 243 uVrms at ff_hot, 85 C, short of the 225 uVrms target; the numerator at 128ths was not tried.
+     - ``noise`` at every corner and temperature; project row ``ota_noise_factor``; the per-group table in the design note "OTA design notes".
+   * - D3
+     - At ff, 1.62 V, 85 C the PMOS cascodes sat in triode and the open-loop gain fell from 45.9 dB at vcm to 36 dB at the swing edge.
+     - serious
+     - Cascodes at about 0.13 V Vdsat with vbcp and vbcn from replicas at their own density, and the folding sources' Vsd set by a resistor in the replica.
+     - Project row ``ota_gain_edge`` at every corner, temperature and supply (56.3 dB worst).
+   * - D4
+     - Five planted changes to the benches' measurement steps passed the whole tcltest suite.
+     - serious
+     - Every measurement step is a procedure in ``tcl/`` with known-answer, worst-of and garbled-input tests. Each of the five changes, applied by hand to a copy, makes ``make test`` fail.
+     - tcltest ``tones-adc-falling``, ``power-sum``, ``tones-alias-order``, ``settle-step-from-previous``, ``noise-estimate-total`` and their neighbours.
+   * - D5
+     - The alias tones sat 1 dB or more below the ideal stopband's peak at 8.34 MHz, and one in a notch.
+     - serious
+     - The tones sit on the ideal stopband's peaks of the committed counts, 8.33 MHz among them, on distinct bins.
+     - ``alias`` at every corner; tcltest that the tones include the ideal worst frequency within one bin.
+   * - D6
+     - The vcm reference's power was left out of ``power_mw``.
+     - minor
+     - The power sum includes the vcm source.
+     - ``filter`` (power row); tcltest ``power-reference-sign``.
+   * - D7
+     - Block benches included the schematic netlists themselves, so a drawn cell would still be simulated as a schematic.
+     - minor
+     - No deck includes ``build/xschem/``; every cell comes from the sign-off configuration.
+     - Every block bench.
+   * - D8
+     - ``startup`` printed 0 when its crossing was missed, and ``loop`` printed margins after a failed operating-point check.
+     - minor
+     - Neither prints a figure then, so the run fails.
+     - ``startup``, ``loop``.
+   * - D9
+     - The noise estimate counted the recursion OTA's whole phase B output noise and missed its phase A hold.
+     - minor
+     - Phase B counts the voltage left across C_D0; the hold counts what the ADC, C_E and C_D2 sample.
+     - ``noise``; the design note "Output noise estimate"; tcltest ``noise-estimate-hold-counts``.
+   * - D10
+     - ``make filter`` ended with make's error because the model's agreement has no figure yet.
+     - minor
+     - Waits for the model.
+     - Not built (pending under the key ``model``).
+   * - D11
+     - At 1.62 V the summing swing left about 0.40 V for the PMOS folding source and cascode.
+     - serious
+     - A PMOS input pair does not fit the 0.9 V input common mode at ss, -40 C, so the summing swing is 0.45 V: C_FS = 90 and C_W = 180 units, gain kept.
+     - Project row ``ota_gain_edge``; the design note "OTA design notes".
+   * - D12
+     - Raising C_FS alone leaves the numerator's 108 uVrms kT/C term unchanged.
+     - minor
+     - The lever is the total tap capacitance. It was not used: the noise row is met on the schematic without it.
+     - tcltest ``ktc-*``; ``noise``.
+   * - D13
+     - Once drawn, the recursion section would hide its loops' break points, and its SPICE level was no xschem leaf.
+     - serious
+     - ``recursion`` is an xschem leaf and the LVS reference; the OTA outputs and the network's output, and the CMFB sense node and sink gates, are separate pins joined above.
+     - ``loop`` probes the recursion section's loops on the cell itself (the extraction once drawn).
 
 Not changed
 -----------
 
-One reviewer asked for a second locked limits file of kind analog for the drawn recursion section. The locked settling row already simulates the extracted netlists once the recursion cells carry their layout key, so the analog configuration only adds DRC, LVS and extraction with one project row.
+The first round kept the drawn recursion section's settling row out of the lock. That was reversed: the recursion section's own analog configuration includes locked limits with the three corners and the settling row, so its corners cannot drift from those of the whole filter.
