@@ -71,14 +71,14 @@ foreach c mid high low
   let ocm = (v({$c}p) + v({$c}n))/2 - v(vcm)
   echo "$c copy: output common mode $&ocm V from vcm"
   if abs(ocm) > 0.05
-    echo "Error: the $c copy's output common mode is $&ocm V from vcm"
+    echo "gain copy $c off its operating point, no gain figure: the $c copy's output common mode is $&ocm V from vcm"
     set gainfail = 1
   end
 end
 let ocm = (v(noutp) + v(noutn))/2 - v(ncm)
 let odm = v(noutp) - v(noutn)
 if abs(ocm) > 0.02 or abs(odm) > 0.005
-  echo "Error: the noise copy sits at $&ocm V common mode and $&odm V differential"
+  echo "noise copy off its operating point, no noise figure: it sits at $&ocm V common mode and $&odm V differential"
   set noisefail = 1
 end
 let dm_high = v(highp) - v(highn)
