@@ -51,7 +51,7 @@ test coefficients-trim-span "the trim criterion changes sign between codes 0 and
 
 test coefficients-recursion "C_D2 is 36 units and C_D1 is 32 + 2 code of 128" -body {
     list $units::cd0 $units::cw $units::cd2 $units::cd1_fixed $units::cd1_step $units::cfs
-} -result {128 128 36 32 2 64}
+} -result {128 180 36 32 2 90}
 
 
 cleanupTests

@@ -15,13 +15,15 @@ test ktc-power-gain-d2-sign "a negative d2 gives the closed-form power gain of 1
     list [expr {abs([ktc::recursion_gain $a1 $a2] - $expected) < 1e-9}] [expr {abs($expected - 1.412) < 1e-3}]
 } -result {1 1}
 
-test ktc-hand-value "100 numerator units of 48 fF at 85 C and code 7 give 160 uVrms" -setup {
-    set saved $units::numerator
+test ktc-hand-value "100 numerator units of 48 fF at 85 C and code 7 give 160 uVrms with C_FS 64 and C_W 128" -setup {
+    set saved [list $units::numerator $units::cfs $units::cw]
     set units::numerator {2 5 11 14 17 16 14 10 7 3 1}
+    set units::cfs 64
+    set units::cw 128
 } -body {
     expr {abs([ktc::total_uvrms 85 48e-15 7] - 160.2) < 0.5}
 } -cleanup {
-    set units::numerator $saved
+    lassign $saved units::numerator units::cfs units::cw
 } -result 1
 
 test ktc-low-capacitance "14.5 % less capacitance raises the kT/C noise by 8.1 %" -body {

@@ -37,14 +37,14 @@ set hold_gain [expr {1 + [closed_gain [expr {1 + $d1}] $d2 $d1 $d2]}]
 
 test noise-estimate-terms "each OTA term is its .noise figure times its own gain" -body {
     set terms [noise::estimate 100.0 50e-6 80e-6 40e-6 7]
-    list [near [dict get $terms summing_uv] [expr {sqrt($recursion_gain) * 50}] 1e-6] \
+    list [near [dict get $terms summing_uv] [expr {sqrt($recursion_gain) * 180 / 128.0 * 50}] 1e-6] \
         [near [dict get $terms recursion_transfer_uv] [expr {sqrt($recursion_gain) * 80}] 1e-6] \
         [near [dict get $terms recursion_hold_uv] [expr {sqrt($hold_gain) * 40}] 1e-6] \
         [near $hold_gain 3.0184 1e-4]
 } -result {1 1 1 1}
 
 test noise-estimate-total "the total adds kT/C, summing and both recursion phases in power" -body {
-    set expected [expr {sqrt(100.0 ** 2 + $recursion_gain * (50 ** 2 + 80 ** 2) + $hold_gain * 40 ** 2)}]
+    set expected [expr {sqrt(100.0 ** 2 + $recursion_gain * ((180 / 128.0 * 50) ** 2 + 80 ** 2) + $hold_gain * 40 ** 2)}]
     near [dict get [noise::estimate 100.0 50e-6 80e-6 40e-6 7] total_uv] $expected 1e-6
 } -result 1
 
