@@ -18,6 +18,17 @@ set folder $env(SIGNOFF_DIR)
 set vddd $env(SIGNOFF_VDDD)
 set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)]
 
+# Take the clock duty in percent from the corner's duty parameter, 50 without one
+set clock_duty 50
+if {[info exists env(SIGNOFF_DUTY)]} {
+    set clock_duty $env(SIGNOFF_DUTY)
+    if {![string is double -strict $clock_duty] || $clock_duty <= 0 || $clock_duty >= 100} {
+        puts stderr "clock duty '$clock_duty' is not a percentage"
+        exit 2
+    }
+}
+puts "clock duty $clock_duty %"
+
 # Timing of every run
 set clock_period [expr {100e-9 / 3}]
 set output_rate 10e6
@@ -86,7 +97,7 @@ proc deck {name code components settle periods {waves {}}} {
     lappend lines "rinp $node_p vinp 100" "cinp vinp 0 1p" "rinn $node_n vinn 100" "cinn vinn 0 1p"
 
     # Clock, reset and trim code
-    set high [expr {$clock_period / 2 - 0.2e-9}]
+    set high [expr {$clock_period * $::clock_duty / 100.0 - 0.2e-9}]
     lappend lines "vclk clk 0 pulse(0 {vddd} 10n 0.2n 0.2n $high $clock_period)"
     lappend lines "vrst rst_n 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 0.2e-9}] {vddd})"
     foreach bit {0 1 2} {
