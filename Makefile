@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff layout-cells
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings
 
 all: netlists seq
 
@@ -54,6 +54,18 @@ filter: all
 # Every check of the sign-off configuration
 signoff: all
 	signoff run signoff/decim.toml
+
+# Each block's shortest bench at the crossing corners, then the filter at 45 and 55 % clock
+# duty, one run at a time with a log each under build/crossings. A missed limit is printed
+# and kept; a run that gives no figures fails the target once every run has been made.
+# CROSSING_RUNS="loop@ff_cold" repeats one run.
+CROSSING_CORNERS := ff_low_supply_hot ff_cold ss_low_rc ff_high_rc
+CROSSING_BENCHES := ota startup loop noise settle
+CROSSING_RUNS ?= $(foreach corner,$(CROSSING_CORNERS),$(addsuffix @$(corner),$(CROSSING_BENCHES))) \
+  filter@ss_hot_duty45 filter@ss_hot_duty55
+
+crossings: all
+	tclsh crossings/run.tcl $(CROSSING_RUNS)
 
 # Recursion section transistor cells, as .mag and .gds under build/layout.
 # CELLS="sw_l swdrv" draws only those.
