@@ -55,10 +55,8 @@ filter: all
 signoff: all
 	signoff run signoff/decim.toml
 
-# Each block's shortest bench at the crossing corners, then the filter at 45 and 55 % clock
-# duty, one run at a time with a log each under build/crossings. A missed limit is printed
-# and kept; a run that gives no figures fails the target once every run has been made.
-# CROSSING_RUNS="loop@ff_cold" repeats one run.
+# Block benches at the crossing corners and the filter at 45 and 55 % clock duty, outside
+# CI. CROSSING_RUNS="loop@ff_cold" repeats one run.
 CROSSING_CORNERS := ff_low_supply_hot ff_cold ss_low_rc ff_high_rc
 CROSSING_BENCHES := ota startup loop noise settle
 CROSSING_RUNS ?= $(foreach corner,$(CROSSING_CORNERS),$(addsuffix @$(corner),$(CROSSING_BENCHES))) \
