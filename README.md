@@ -61,6 +61,12 @@ Run the measurement and trim tests (CI runs this command):
 
 `make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes 29 to 45 minutes on 8 cores (28.8 minutes on an otherwise idle machine, 43 minutes in the earlier runs). It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
 
+Run each block's shortest bench at the crossing corners (ff at 1.62 V and 85 C, ff at -40 C, and each process against the opposite passives), and the whole filter at ss, 1.62 V and 85 C with 45 % and 55 % clock duty:
+
+    make crossings
+
+These runs take about 50 minutes one after another and are not part of CI. Their configuration is `crossings/crossings.toml`, their logs go to `build/crossings/`, and their figures are kept in the design note "Crossing corners" (`doc/notes/crossings.md`).
+
 Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swdrv` and `ota`) with Magic under the kit's magicrc:
 
     make layout-cells
