@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists seq test clean coefficients filter signoff
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch >/dev/null
 	@tail -n 1 $@ | grep -qx '.end' || tail -n 2 $@ | grep -q '^.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
+
+# Recursion section layout, drawn by one Magic script with the transistor
+# cells of layout/cells.tcl. The script exits 1 on any error, and the GDS is
+# checked because Magic itself exits 0 when a script stops.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/recursion.gds
+
+build/layout/recursion.gds: SHELL := /bin/bash
+build/layout/recursion.gds: layout/recursion.tcl layout/cells.tcl tcl/units.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/recursion.tcl </dev/null 2>&1 \
+	  | grep --line-buffered '^recursion:'
+	@test -s $@ || { echo "recursion: no GDS written"; exit 1; }
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
 SEQ_SOURCES := rtl/decim_seq.sv tb/seq_dly_model.sv
