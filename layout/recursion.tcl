@@ -1,42 +1,17 @@
 # Recursion section layout
 
-# Array pattern
-#
-# The D(z) array is drawn from cap_mim_m3_1 units of one size. Active units
-# sit on a grid of 2h rows by 2w columns inside a ring of dummy units, whose
-# plates are both tied to vssa. Each cell (i, j) of one quarter of the grid
-# carries one capacitor and gives it four units, at (i, j), (2h-1-i, j),
-# (i, 2w-1-j) and (2h-1-i, 2w-1-j). A unit belongs to the p side when its row
-# and column indices add up to an even number. The left-right mirror then
-# turns every p unit into an n unit of the same capacitor, while the point
-# reflection through the array centre keeps a unit on its own side. Every
-# capacitor of either side is therefore symmetric about the array centre, so
-# a linear gradient in any direction moves all ratios (C_W, C_E, the trim
-# units and C_D2 against C_D0) by zero to first order. The quarter is filled
-# column by column. The large capacitors take whole columns, interleaved in
-# proportion to their size so that second-order gradients also average out,
-# and the remainders and the small capacitors share the columns next to the
-# vertical axis, where the trim units end up at the centre.
-#
-# Each column routes its units to vertical metal3 tracks in the channel on
-# its right: the top plate through a metal4 strap, the bottom plate through a
-# tab, a via3 and a metal4 strap, so that no strap crosses a track of its own
-# layer. Top-plate tracks leave the array at the top and bottom-plate tracks
-# at the bottom. The C_D0 top plates are the summing nodes xs_p and xs_n.
-# Their tracks and lines run between vssa tracks and lines, and every channel
-# ends in a vssa track that also ties the dummy units.
-
 namespace eval rec {
     variable unit 5.15
     variable row_pitch 6.65
     variable track_pitch 0.8
     variable line_pitch 0.8
-    variable wire 0.4
     variable mim_space 1.35
     variable segment_gap 2.0
     variable cells {}
     variable top_nets {cwt cet tr0t tr1t tr2t d2at d2bt}
     variable bottom_nets {cwb ceb d2ab d2bb}
+    variable ports {wp wn voutp voutn yp yn cms cmg vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp
+        d2b_trk d2b_dmp rec_rst trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd}
 }
 
 # Snap a length in um to the 5 nm grid, in a form every Magic command reads
@@ -154,7 +129,26 @@ proc rec::unit_nets {type side} {
     error "unknown unit type $type"
 }
 
-# Fill the quarter grid and unfold it into the whole array with its ring
+# Common-centroid pattern
+#
+# Active units sit on a grid of 2h rows by 2w columns inside a ring of dummy
+# units whose plates are both tied to vssa. Each cell (i, j) of one quarter of
+# the grid carries one capacitor and gives it four units, at (i, j),
+# (2h-1-i, j), (i, 2w-1-j) and (2h-1-i, 2w-1-j). A unit belongs to the p side
+# when its row and column indices add up to an even number. The left-right
+# mirror then turns every p unit into an n unit of the same capacitor, while
+# the point reflection through the array centre keeps a unit on its side.
+# Every capacitor of either side is therefore symmetric about the array
+# centre, and a linear gradient in any direction moves all ratios (C_W, C_E,
+# the trim units and C_D2 against C_D0) by zero to first order.
+#
+# The quarter is filled column by column. The large capacitors take whole
+# columns, interleaved in proportion to their size, which spreads each of
+# them across the width. Their remainders and the small capacitors share the
+# columns next to the vertical axis, filled from the horizontal axis
+# outwards, so that the trim units sit at the centre. Every unit is drawn
+# alike, with the same plate, tab and strap starts, so that the fringe
+# between its plates is the same and scales all capacitors together.
 proc rec::pattern {} {
     variable rows
     variable columns
@@ -239,10 +233,102 @@ proc rec::pattern {} {
         }
     }
     puts "recursion: array of [expr {2 * $height}] x [expr {2 * $width}] units with a dummy ring"
+    check_centroids
 }
 
 proc rec::side {r c} {
     return [expr {($r + $c) % 2 ? "n" : "p"}]
+}
+
+
+# Check that every capacitor of either side is centred on the array
+proc rec::check_centroids {} {
+    variable rows
+    variable columns
+    variable type
+    set centre_r [expr {($rows - 1) / 2.0}]
+    set centre_c [expr {($columns - 1) / 2.0}]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set key "$type($r,$c) [side $r $c]"
+            dict lappend sums $key [list $r $c]
+        }
+    }
+    dict for {key units} $sums {
+        set sum_r 0.0
+        set sum_c 0.0
+        foreach unit $units {
+            set sum_r [expr {$sum_r + [lindex $unit 0]}]
+            set sum_c [expr {$sum_c + [lindex $unit 1]}]
+        }
+        set count [llength $units]
+        if {abs($sum_r / $count - $centre_r) > 1e-9 || abs($sum_c / $count - $centre_c) > 1e-9} {
+            error "capacitor $key is not centred"
+        }
+    }
+    puts "recursion: every capacitor of both sides is centred on the array"
+}
+
+# Array routing
+#
+# Each column routes its units to vertical metal3 tracks in the channel on
+# its right: the top plate through a metal4 strap, the bottom plate through a
+# tab, a via3 and a metal4 strap, so that no strap crosses a track of its own
+# layer. Tracks keep 1.35 um from every MIM plate of another net. Top-plate
+# tracks leave the array at the top and bottom-plate tracks at the bottom.
+# The C_D0 top plates are the summing nodes. Tracks alternate with vssa
+# shields, and the last shield of a channel also ties the dummy units.
+# Note that the straps all run to the right, so the wiring of the n units is
+# not the mirror image of the p wiring: an n track sits one pitch further out
+# than its p track, which lengthens each n strap by 0.8 um.
+
+# Tracks of one column, from the column outwards
+proc rec::column_tracks {c} {
+    variable rows
+    variable type
+    set nets {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend nets {*}[unit_nets $type($r,$c) [side $r $c]]
+    }
+    return [track_order [lsort -unique $nets]]
+}
+
+# Order nets side by side with vssa shields where coupling would matter. A
+# top plate beside another capacitor's bottom plate changes the ratios, and
+# a p net beside an n net of the summing nodes (every top plate joins them in
+# phase B) or of the outputs loads them twice, differentially. The nets form
+# groups, each followed by a shield: bottom plates with vcm, inputs, drives
+# and supplies, which only load their drivers, then yp, yn, the p top plates
+# with xs_p, and the n top plates with xs_n.
+proc rec::shielded {nets} {
+    variable top_nets
+    set others {}
+    set outputs_p {}
+    set outputs_n {}
+    set summing_p {}
+    set summing_n {}
+    foreach net $nets {
+        if {$net eq "vssa"} {
+            continue
+        }
+        if {$net in {yp yn}} {
+            lappend outputs_[string index $net 1] $net
+        } elseif {[regexp {^(\w+)_([pn])$} $net -> base side] && $base in [concat $top_nets xs]} {
+            lappend summing_$side $net
+        } else {
+            lappend others $net
+        }
+    }
+    set order {}
+    foreach group [list $others $outputs_p $outputs_n $summing_p $summing_n] {
+        if {$group ne ""} {
+            lappend order {*}$group vssa
+        }
+    }
+    if {$order eq "" && "vssa" in $nets} {
+        return vssa
+    }
+    return $order
 }
 
 # Order of the tracks in a channel, from the column outwards
@@ -250,7 +336,7 @@ proc rec::track_order {nets} {
     variable top_nets
     variable bottom_nets
     set order {}
-    foreach base [concat $bottom_nets y $top_nets] {
+    foreach base [concat $bottom_nets y $top_nets xs] {
         foreach side {p n} {
             set net [expr {$base eq "y" ? "y$side" : "${base}_$side"}]
             if {$net in $nets} {
@@ -258,11 +344,7 @@ proc rec::track_order {nets} {
             }
         }
     }
-    if {"xs_p" in $nets || "xs_n" in $nets} {
-        lappend order vssa xs_p vssa xs_n
-    }
-    lappend order vssa
-    return $order
+    return [shielded [concat $order vssa]]
 }
 
 # Draw one unit: plates, top contact and the bottom plate's via3 tab
@@ -280,7 +362,21 @@ proc rec::draw_unit {} {
     save
 }
 
-# Place the array with its tracks; return the nets that leave at each end
+# Metal4 strap from a unit to its track, with a via3 onto the track
+proc rec::strap {x y track} {
+    draw m4 $x [expr {$y - 0.2}] [expr {$track + 0.4}] [expr {$y + 0.2}]
+    via via3 [expr {$track + 0.2}] $y 0.32
+}
+
+# Dummy units use the last vssa track of their channel
+proc rec::track_index {order net} {
+    if {$net eq "vssa"} {
+        return [expr {[llength $order] - 1}]
+    }
+    return [lsearch $order $net]
+}
+
+# Place the units with their straps, and note the tracks
 proc rec::draw_array {x0 y0} {
     variable rows
     variable columns
@@ -293,31 +389,23 @@ proc rec::draw_array {x0 y0} {
     variable array_box
 
     set x $x0
-    set bottom [expr {$y0 - 1.0}]
-    set top [expr {$y0 + ($rows - 1) * $row_pitch + $unit + 1.0}]
     for {set c 0} {$c < $columns} {incr c} {
-        set nets {}
-        for {set r 0} {$r < $rows} {incr r} {
-            lappend nets {*}[unit_nets $type($r,$c) [side $r $c]]
-        }
-        set order [track_order [lsort -unique $nets]]
+        set order [column_tracks $c]
         set first [expr {$x + $unit + $mim_space}]
 
-        # Units and their straps
+        # Place the units and strap them to their tracks
         for {set r 0} {$r < $rows} {incr r} {
             set y [expr {$y0 + $r * $row_pitch}]
             getcell dz_unit child 0 0 parent [grid $x] [grid $y]
             identify unit_${r}_$c
             lassign [unit_nets $type($r,$c) [side $r $c]] top_net bottom_net
-            foreach net [list $top_net $bottom_net] strap_y {1.2 3.95} strap_x [list [expr {$unit - 0.5}] [expr {$unit + 0.26}]] {
-                set index [expr {$net eq "vssa" ? [llength $order] - 1 : [lsearch $order $net]}]
-                set track_x [expr {$first + $index * $track_pitch}]
-                draw m4 [expr {$x + $strap_x}] [expr {$y + $strap_y - 0.2}] [expr {$track_x + 0.4}] [expr {$y + $strap_y + 0.2}]
-                via via3 [expr {$track_x + 0.2}] [expr {$y + $strap_y}] 0.32
-            }
+            set top_track [expr {$first + [track_index $order $top_net] * $track_pitch}]
+            set bottom_track [expr {$first + [track_index $order $bottom_net] * $track_pitch}]
+            strap [expr {$x + $unit - 0.5}] [expr {$y + 1.2}] $top_track
+            strap [expr {$x + $unit + 0.26}] [expr {$y + 3.95}] $bottom_track
         }
 
-        # Tracks, noted for the channels above and below
+        # Note the tracks for the channels above and below
         set index 0
         foreach net $order {
             lappend tracks [list $net [expr {$first + $index * $track_pitch + 0.2}]]
@@ -329,19 +417,13 @@ proc rec::draw_array {x0 y0} {
 }
 
 proc rec::array_width {} {
-    variable rows
     variable columns
-    variable type
     variable unit
     variable track_pitch
     variable mim_space
     set x 0
     for {set c 0} {$c < $columns} {incr c} {
-        set nets {}
-        for {set r 0} {$r < $rows} {incr r} {
-            lappend nets {*}[unit_nets $type($r,$c) [side $r $c]]
-        }
-        set count [llength [track_order [lsort -unique $nets]]]
+        set count [llength [column_tracks $c]]
         set x [expr {$x + $unit + 2 * $mim_space + ($count - 1) * $track_pitch + 0.4}]
     }
     return [expr {$x - $mim_space}]
@@ -416,8 +498,9 @@ proc rec::trim_segments {} {
     return [list [list digital $digital] [list analog $analog]]
 }
 
-# Amplifier alone in its row. The summing nodes cross over at its inputs so
-# that the loop through C_D0 is negative.
+# Amplifier, first in its row so that its left pins face the spines. The
+# summing nodes cross over at its inputs so that the loop through C_D0 is
+# negative.
 proc rec::amplifier_segments {} {
     return [list [list analog [list [item ota xota 0 {vdda vdda vssa vssa inp xs_n inn xs_p
         outp voutp outn voutn vcm vcm vbp vbp vbcp vbcp vbcn vbcn vbn vbn vbs vbs
@@ -662,12 +745,7 @@ proc rec::place_row {element segments x0 y0} {
 # Contact at the pin end of a drop
 proc rec::drop_contact {x y kind} {
     switch -- $kind {
-        rail {
-            draw m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            via via1 $x $y 0.26
-            via via2 $x $y 0.28
-        }
-        m1 {
+        rail - m1 {
             draw m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             via via1 $x $y 0.26
             via via2 $x $y 0.28
@@ -675,141 +753,118 @@ proc rec::drop_contact {x y kind} {
         m2 {
             via via2 $x $y 0.28
         }
-        m3 {}
+        m3 - track {}
         default {
             error "no drop from a pin on $kind"
         }
     }
 }
 
-# Order the lines of a band: xs between vssa shields next to the element
+# Order the lines of a band, the summing nodes next to the element
 proc rec::band_order {nets} {
     set order {}
-    if {"xs_p" in $nets || "xs_n" in $nets} {
-        set order {vssa xs_p vssa xs_n vssa}
+    foreach net {xs_p xs_n} {
+        if {$net in $nets} {
+            lappend order $net
+        }
     }
     foreach net [lsort -dictionary [lsort -unique $nets]] {
         if {$net ni {xs_p xs_n vssa}} {
             lappend order $net
         }
     }
-    if {"vssa" in $nets && "vssa" ni $order} {
-        lappend order vssa
+    if {$order eq "" && "vssa" in $nets} {
+        return vssa
     }
-    return $order
+    return [concat vssa [shielded $order]]
 }
 
-proc rec::main {} {
+# Channels and spines
+#
+# The array and the rows of cells are stacked from south to north with a
+# channel between neighbours. A channel's lower band holds metal2 lines for
+# the pins on the top side of the element below it, and its upper band those
+# for the bottom side of the element above, so that metal3 drops from below
+# and from above never meet. Nets that reach more than one band, the ports
+# and the side pins get a vertical metal3 spine west of everything, which the
+# lines run to. Lines and spines alternate with vssa shields.
+
+# Nets that an element brings to its top and bottom channels, and its side pins
+proc rec::element_nets {kind content} {
     variable cells
-    variable drops
-    variable tracks
-    variable array_box
-    variable wire
-    variable line_pitch
-    variable track_pitch
-    variable side_runs
-
-    # Draw the transistor cells and read their ports
-    foreach cell {sw_l sw_m swdrv ota} {
-        if {[info procs ::$cell] eq ""} {
-            error "layout/cells.tcl has no procedure for $cell"
-        }
-        ::$cell build/layout
-        dict set cells $cell [read_cell $cell]
-    }
-    draw_unit
-
-    pattern
-    set array_width [array_width]
-    set array_height [array_height]
-
-    # Group the switch roles by bank
-    set north [list [control_segments]]
-    set south {}
-    foreach {name bank drivers en ph cell count cp xp cn xn} [roles] {
-        lappend $bank [role_segments $name $drivers $en $ph $cell $count $cp $xp $cn $xn]
-    }
-    lappend north [trim_segments]
-    set north_rows [pack_rows $north $array_width]
-    set south_rows [pack_rows $south $array_width]
-
-    # Elements from south to north, with a channel between neighbours
-    set elements {}
-    foreach row [lreverse $south_rows] {
-        lappend elements [list row $row]
-    }
-    lappend elements [list array {}]
-    lappend elements [list row [amplifier_segments]]
-    foreach row $north_rows {
-        lappend elements [list row $row]
-    }
-
-    load recursion -silent
-    set count [llength $elements]
-
-    # Place everything at a trial height to learn the nets of each side
-    set heights {}
-    for {set e 0} {$e < $count} {incr e} {
-        lassign [lindex $elements $e] kind content
-        if {$kind eq "array"} {
-            lappend heights $array_height
-        } else {
-            set height 0
-            foreach segment $content {
-                foreach item [lindex $segment 1] {
-                    set height [expr {max($height, [dict get $cells [lindex $item 0] height])}]
-                }
+    variable rows
+    variable columns
+    variable type
+    set top {}
+    set bottom {}
+    set side {}
+    if {$kind eq "array"} {
+        lappend top vssa
+        lappend bottom vssa
+        for {set r 0} {$r < $rows} {incr r} {
+            for {set c 0} {$c < $columns} {incr c} {
+                lassign [unit_nets $type($r,$c) [side $r $c]] top_net bottom_net
+                lappend top $top_net
+                lappend bottom $bottom_net
             }
-            lappend heights $height
         }
-    }
-    set band_nets {}
-    set side_nets {}
-    for {set e 0} {$e < $count} {incr e} {
-        lassign [lindex $elements $e] kind content
-        if {$kind eq "array"} {
-            set top {vssa}
-            set bottom {vssa}
-            for {set r 0} {$r < $::rec::rows} {incr r} {
-                for {set c 0} {$c < $::rec::columns} {incr c} {
-                    lassign [unit_nets $::rec::type($r,$c) [side $r $c]] top_net bottom_net
-                    lappend top $top_net
-                    lappend bottom $bottom_net
-                }
-            }
-            dict set band_nets $e top [band_order $top]
-            dict set band_nets $e bottom [band_order $bottom]
-        } else {
-            set top {}
-            set bottom {}
-            foreach segment $content {
-                foreach item [lindex $segment 1] {
-                    lassign $item cell instance flip nets
-                    dict for {pin shape} [dict get $cells $cell pins] {
-                        set net [dict get $nets $pin]
-                        switch -- [pin_kind $cell $pin] {
-                            rail_top - top {lappend top $net}
-                            rail_bottom - bottom - right {lappend bottom $net}
-                            left {lappend side_nets $net}
-                        }
+    } else {
+        foreach segment $content {
+            foreach item [lindex $segment 1] {
+                lassign $item cell instance flip nets
+                dict for {pin shape} [dict get $cells $cell pins] {
+                    set net [dict get $nets $pin]
+                    switch -- [pin_kind $cell $pin] {
+                        rail_top - top {lappend top $net}
+                        rail_bottom - bottom - right {lappend bottom $net}
+                        left {lappend side $net}
                     }
                 }
             }
-            dict set band_nets $e top [band_order $top]
-            dict set band_nets $e bottom [band_order $bottom]
         }
     }
+    return [list [band_order $top] [band_order $bottom] $side]
+}
 
-    # Channel c lies below element c; its lower band serves element c - 1
+proc rec::element_height {kind content} {
+    variable cells
+    if {$kind eq "array"} {
+        return [array_height]
+    }
+    set height 0
+    foreach segment $content {
+        foreach item [lindex $segment 1] {
+            set height [expr {max($height, [dict get $cells [lindex $item 0] height])}]
+        }
+    }
+    return $height
+}
+
+# Give each channel its bands and each spine net its x
+proc rec::plan_channels {} {
+    variable elements
+    variable bands
+    variable channel
+    variable spine_x
+    variable track_pitch
+    variable ports
+    variable x0
+
+    set count [llength $elements]
+    set side_nets {}
+    for {set e 0} {$e < $count} {incr e} {
+        lassign [element_nets {*}[lindex $elements $e]] top bottom side
+        dict set bands $e top $top
+        dict set bands $e bottom $bottom
+        lappend side_nets {*}$side
+    }
     for {set c 0} {$c <= $count} {incr c} {
-        set lower [expr {$c > 0 ? [dict get $band_nets [expr {$c - 1}] top] : {}}]
-        set upper [expr {$c < $count ? [dict get $band_nets $c bottom] : {}}]
+        set lower [expr {$c > 0 ? [dict get $bands [expr {$c - 1}] top] : {}}]
+        set upper [expr {$c < $count ? [dict get $bands $c bottom] : {}}]
         set channel($c) [list $lower $upper]
     }
 
-    # Spines: every port, and every net with lines in two bands
-    set ports {wp wn voutp voutn yp yn cms cmg vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp
-        rec_rst trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd}
+    # Count the bands that each net reaches
     set seen {}
     for {set c 0} {$c <= $count} {incr c} {
         foreach band $channel($c) {
@@ -832,117 +887,127 @@ proc rec::main {} {
             error "port $net reaches no pin"
         }
     }
-    set spine_order {}
+
+    # Order the spines with the summing nodes nearest the cells
+    set order {}
     foreach net [lsort -dictionary $spine_nets] {
         if {$net ni {xs_p xs_n vssa}} {
-            lappend spine_order $net
+            lappend order $net
         }
     }
-    lappend spine_order vssa xs_p vssa xs_n vssa
+    set order [concat vssa [shielded [concat $order xs_p xs_n]]]
     set spine_x {}
     set x 1.0
-    foreach net $spine_order {
+    foreach net $order {
         dict lappend spine_x $net [expr {$x + 0.2}]
         set x [expr {$x + $track_pitch}]
     }
     set x0 [expr {$x + 3.0}]
+}
 
-    # Stack elements and channels from south to north
+# Stack channels and elements from south to north
+proc rec::stack {} {
+    variable elements
+    variable channel
+    variable line_y
+    variable element_y
+    variable line_pitch
+    set count [llength $elements]
     set y 0.0
     for {set c 0} {$c <= $count} {incr c} {
         lassign $channel($c) lower upper
-        set lines [concat $lower $upper]
-        set channel_bottom($c) $y
         set y [expr {$y + 0.8}]
-        set index 0
         set line_y($c) {}
-        foreach net $lower {
-            lappend line_y($c) [list lower $net [expr {$y + $index * $line_pitch}]]
-            incr index
+        foreach band {lower upper} nets [list $lower $upper] {
+            foreach net $nets {
+                lappend line_y($c) [list $band $net $y]
+                set y [expr {$y + $line_pitch}]
+            }
         }
-        set y [expr {$y + [llength $lower] * $line_pitch}]
-        set index 0
-        foreach net $upper {
-            lappend line_y($c) [list upper $net [expr {$y + $index * $line_pitch}]]
-            incr index
-        }
-        set y [expr {$y + [llength $upper] * $line_pitch + 0.4}]
+        set y [expr {$y + 0.4}]
         if {$c < $count} {
             set element_y($c) $y
-            set y [expr {$y + [lindex $heights $c]}]
+            set y [expr {$y + [element_height {*}[lindex $elements $c]]}]
         }
     }
-    set total_height $y
+    return $y
+}
 
-    # Place the rows and the array
+# Place the array and the rows, noting every drop into a channel
+proc rec::place {} {
+    variable elements
+    variable element_y
+    variable drops
+    variable side_runs
+    variable tracks
+    variable array_box
+    variable x0
     array unset drops
-    set ::rec::side_runs {}
+    set side_runs {}
     set right $x0
-    for {set e 0} {$e < $count} {incr e} {
+    for {set e 0} {$e < [llength $elements]} {incr e} {
         lassign [lindex $elements $e] kind content
         if {$kind eq "array"} {
             draw_array $x0 $element_y($e)
-            lassign $array_box ax1 ay1 ax2 ay2
-            set right [expr {max($right, $ax2)}]
+            set right [expr {max($right, [lindex $array_box 2])}]
             foreach track $tracks {
-                lassign $track net tx
-                note_drop $e track $net $tx 0 m3
+                lassign $track net x
+                note_drop $e top $net $x [expr {[lindex $array_box 1] - 0.5}] track
+                note_drop $e bottom $net $x [expr {[lindex $array_box 3] + 0.5}] track
             }
         } else {
             set right [expr {max($right, [place_row $e $content $x0 $element_y($e)])}]
         }
     }
+    return $right
+}
 
-    # Draw the channels: lines, drops and their vias
+# Draw the drops into each band and the lines that join them
+proc rec::draw_channels {} {
+    variable elements
+    variable bands
+    variable channel
+    variable line_y
+    variable drops
+    variable spine_x
+    variable spine_span {}
+    set count [llength $elements]
     for {set c 0} {$c <= $count} {incr c} {
-        set segments {}
+        set ends {}
         foreach band {lower upper} element [list [expr {$c - 1}] $c] end {top bottom} {
-            if {$element < 0 || $element >= $count} {
+            if {$element < 0 || $element >= $count || ![info exists drops($element,$end)]} {
                 continue
             }
-            set list [expr {[info exists drops($element,$end)] ? $drops($element,$end) : {}}]
-            if {[lindex $elements $element 0] eq "array"} {
-                set list {}
-                foreach drop $drops($element,track) {
-                    lassign $drop net tx
-                    if {$net in [dict get $band_nets $element $end]} {
-                        set ty [expr {$end eq "top" ? [lindex $array_box 3] + 0.5 : [lindex $array_box 1] - 0.5}]
-                        lappend list [list $net $tx $ty track]
-                    }
-                }
-            }
-            foreach drop $list {
+            foreach drop $drops($element,$end) {
                 lassign $drop net dx dy kind
-                set lines [lsearch -all -inline -index 0 $line_y($c) $band]
-                set match [lsearch -inline -index 1 $lines $net]
-                if {$match eq ""} {
+
+                # Array tracks of the other end stop at the array
+                if {$net ni [dict get $bands $element $end]} {
+                    continue
+                }
+                set line [lsearch -inline -index 1 [lsearch -all -inline -index 0 $line_y($c) $band] $net]
+                if {$line eq ""} {
                     error "no line for $net in channel $c"
                 }
-                set ly [lindex $match 2]
-                if {$kind eq "track"} {
-                    # Run the array track on to its line
-                    set from [expr {$end eq "top" ? [lindex $array_box 1] - 0.5 : [lindex $array_box 3] + 0.5}]
-                    draw m3 [expr {$dx - 0.2}] [expr {min($from, $ly - 0.2)}] [expr {$dx + 0.2}] [expr {max($from, $ly + 0.2)}]
-                } else {
-                    drop_contact $dx $dy $kind
-                    set low [expr {min($dy, $ly) - 0.2}]
-                    set high [expr {max([expr {max($dy, $ly) + 0.2}], $low + 0.8)}]
-                    draw m3 [expr {$dx - 0.2}] $low [expr {$dx + 0.2}] $high
-                }
+                set ly [lindex $line 2]
+                drop_contact $dx $dy $kind
+                set low [expr {min($dy, $ly) - 0.2}]
+                set high [expr {max(max($dy, $ly) + 0.2, $low + 0.8)}]
+                draw m3 [expr {$dx - 0.2}] $low [expr {$dx + 0.2}] $high
                 via via2 $dx $ly 0.28
-                dict lappend segments "$band $net" $dx
+                dict lappend ends "$band $net" $dx
             }
         }
 
-        # Lines run from the spine, or between their own drops. Shields
-        # follow the summing node lines of their band.
+        # Run each line from its spine past its last drop. Shields run the
+        # length of their band.
         foreach entry $line_y($c) {
             lassign $entry band net ly
-            set xs [expr {[dict exists $segments "$band $net"] ? [dict get $segments "$band $net"] : {}}]
+            set xs [expr {[dict exists $ends "$band $net"] ? [dict get $ends "$band $net"] : {}}]
             if {$net eq "vssa"} {
-                foreach node {xs_p xs_n} {
-                    if {[dict exists $segments "$band $node"]} {
-                        lappend xs {*}[dict get $segments "$band $node"]
+                dict for {key positions} $ends {
+                    if {[lindex $key 0] eq $band} {
+                        lappend xs {*}$positions
                     }
                 }
             }
@@ -960,8 +1025,16 @@ proc rec::main {} {
             dict lappend spine_span $net $ly
         }
     }
+}
 
-    # Side pins run straight to their spines on metal2
+# Draw the side pin runs and the spines, and label the ports on the spines
+proc rec::draw_spines {} {
+    variable spine_x
+    variable spine_span
+    variable side_runs
+    variable ports
+
+    # Run side pins straight west on metal2
     foreach run $side_runs {
         lassign $run net rx ry
         set sx [lindex [dict get $spine_x $net] end]
@@ -970,8 +1043,6 @@ proc rec::main {} {
         dict lappend spine_span $net $ry
     }
 
-    # Spines, with the ports labelled on them
-    set index 1
     dict for {net xs} $spine_x {
         if {![dict exists $spine_span $net]} {
             error "spine $net meets no line"
@@ -983,17 +1054,62 @@ proc rec::main {} {
             draw m3 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] $high
         }
     }
+
+    # Label each port at the south end of its spine
+    set index 1
     foreach net $ports {
         set sx [lindex [dict get $spine_x $net] 0]
-        set ys [lsort -real [dict get $spine_span $net]]
-        set ly [lindex $ys 0]
+        set ly [lindex [lsort -real [dict get $spine_span $net]] 0]
         box values [grid [expr {$sx - 0.2}]] [grid [expr {$ly - 0.2}]] [grid [expr {$sx + 0.2}]] [grid [expr {$ly + 0.2}]]
         label $net c m3
         port make $index
         incr index
     }
+}
 
-    puts [format "recursion: %.2f um x %.2f um" [expr {$right + 1.0}] $total_height]
+proc rec::main {} {
+    variable cells
+    variable elements
+
+    # Draw the transistor cells and read their ports
+    foreach cell {sw_l sw_m swdrv ota} {
+        if {[info procs ::$cell] eq ""} {
+            error "layout/cells.tcl has no procedure for $cell"
+        }
+        ::$cell build/layout
+        dict set cells $cell [read_cell $cell]
+    }
+    draw_unit
+    pattern
+
+    # Group the switch roles by bank, in rows no wider than the array
+    set north {}
+    set south {}
+    foreach {name bank drivers en ph cell count cp xp cn xn} [roles] {
+        lappend $bank [role_segments $name $drivers $en $ph $cell $count $cp $xp $cn $xn]
+    }
+    lappend north [trim_segments]
+    set width [array_width]
+
+    # List the elements from south to north
+    set elements {}
+    foreach row [lreverse [pack_rows $south $width]] {
+        lappend elements [list row $row]
+    }
+    lappend elements [list array {}]
+    lappend elements [list row [concat [amplifier_segments] [control_segments]]]
+    foreach row [pack_rows $north $width] {
+        lappend elements [list row $row]
+    }
+
+    load recursion -silent
+    plan_channels
+    set height [stack]
+    set right [place]
+    draw_channels
+    draw_spines
+
+    puts [format "recursion: cell of %.2f um x %.2f um" [expr {$right + 1.0}] $height]
     cellname filepath recursion build/layout
     save
 }
