@@ -20,21 +20,35 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@tail -n 1 $@ | grep -qx '.end' || tail -n 2 $@ | grep -q '^.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
 # Recursion section layout, drawn by one Magic script with the transistor
-# cells of layout/cells.tcl. The script exits 1 on any error, and the GDS is
+# cells of layout/cells.tcl, and its extraction with the fingers of each
+# MOSFET merged. The scripts exit 1 on any error, and their outputs are
 # checked because Magic itself exits 0 when a script stops.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 
-layout: build/layout/recursion.gds
+layout: build/layout/recursion.gds build/layout/recursion_extracted.spice
 
 build/layout/recursion.gds: SHELL := /bin/bash
 build/layout/recursion.gds: layout/recursion.tcl layout/cells.tcl tcl/units.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/recursion.tcl </dev/null 2>&1 \
-	  | grep --line-buffered '^recursion:'
+	  | grep --line-buffered '^recursion: [^0-9]'
 	@test -s $@ || { echo "recursion: no GDS written"; exit 1; }
+
+build/layout/recursion_extracted.spice: SHELL := /bin/bash
+build/layout/recursion_extracted.spice: build/layout/recursion.gds layout/extract.tcl layout/fingers.tcl
+	@rm -f $@
+	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null 2>&1 \
+	  | grep --line-buffered '^recursion: [^0-9]'
+	@test -s $@ || { echo "recursion: no extracted netlist written"; exit 1; }
+
+# Plot of the recursion section for the documents, committed with its script
+.PHONY: layout-plot
+
+layout-plot: build/layout/recursion.gds
+	klayout -zz -r layout/plot.rb -rd gds=build/layout/recursion.gds -rd png=doc/recursion_layout.png
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
 SEQ_SOURCES := rtl/decim_seq.sv tb/seq_dly_model.sv
