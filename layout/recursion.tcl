@@ -276,11 +276,12 @@ proc rec::check_centroids {} {
 # tab, a via3 and a metal4 strap, so that no strap crosses a track of its own
 # layer. Tracks keep 1.35 um from every MIM plate of another net. Top-plate
 # tracks leave the array at the top and bottom-plate tracks at the bottom.
-# The C_D0 top plates are the summing nodes. Tracks alternate with vssa
-# shields, and the last shield of a channel also ties the dummy units.
-# Note that the straps all run to the right, so the wiring of the n units is
-# not the mirror image of the p wiring: an n track sits one pitch further out
-# than its p track, which lengthens each n strap by 0.8 um.
+# The C_D0 top plates are the summing nodes. Tracks are grouped between vssa
+# shields as rec::shielded describes, and the last shield of a channel also
+# ties the dummy units. Note that the straps all run to the right, so the
+# wiring of the n units is not the mirror image of the p wiring: an n top
+# track sits one group further out than its p track, and each n top strap is
+# a little longer.
 
 # Tracks of one column, from the column outwards
 proc rec::column_tracks {c} {
@@ -760,7 +761,7 @@ proc rec::drop_contact {x y kind} {
     }
 }
 
-# Order the lines of a band, the summing nodes next to the element
+# Order the lines of a band between vssa shields
 proc rec::band_order {nets} {
     set order {}
     foreach net {xs_p xs_n} {
@@ -787,7 +788,7 @@ proc rec::band_order {nets} {
 # for the bottom side of the element above, so that metal3 drops from below
 # and from above never meet. Nets that reach more than one band, the ports
 # and the side pins get a vertical metal3 spine west of everything, which the
-# lines run to. Lines and spines alternate with vssa shields.
+# lines run to. Lines and spines are shielded in groups like the tracks.
 
 # Nets that an element brings to its top and bottom channels, and its side pins
 proc rec::element_nets {kind content} {
@@ -888,7 +889,7 @@ proc rec::plan_channels {} {
         }
     }
 
-    # Order the spines with the summing nodes nearest the cells
+    # Order the spines, shielded, with the summing nodes nearest the cells
     set order {}
     foreach net [lsort -dictionary $spine_nets] {
         if {$net ni {xs_p xs_n vssa}} {
