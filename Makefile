@@ -98,7 +98,6 @@ crossings: all
 
 # Recursion section transistor cells, as .mag and .gds under build/layout.
 # CELLS="sw_l swdrv" draws only those.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout-cells: SHELL := /bin/bash
 layout-cells:

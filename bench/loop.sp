@@ -1,5 +1,4 @@
 * OTA loop gain in every phase
-.include $ROOT/spice/recursion.spice
 .options num_threads=1
 
 * Unit side and the C_FS and C_W counts

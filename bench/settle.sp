@@ -1,5 +1,4 @@
 * recursion section settling
-.include $ROOT/spice/recursion.spice
 
 * C_W and C_D0 counts, which set the summing output that makes each output step
 .param cw_units = 180

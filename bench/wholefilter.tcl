@@ -65,7 +65,7 @@ proc deck {name code components settle periods {waves {}}} {
     set stop [expr {$reset_release + $settle + ($periods + 1) * 100e-9}]
     set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
     lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
-    foreach level {numerator recursion decim} {
+    foreach level {numerator decim} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
     # ngspice lowers the case of a .model line, so the compiled sequencer is copied
