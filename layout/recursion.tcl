@@ -971,7 +971,9 @@ proc rec::draw_channels {} {
     variable line_y
     variable drops
     variable spine_x
+    variable ports
     variable spine_span {}
+    set named {}
     set count [llength $elements]
     for {set c 0} {$c <= $count} {incr c} {
         set ends {}
@@ -1024,6 +1026,15 @@ proc rec::draw_channels {} {
             set xs [lsort -real $xs]
             draw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ly - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$ly + 0.2}]
             dict lappend spine_span $net $ly
+
+            # Name each inner net once, so that the extraction keeps the schematic's
+            # names (xs_p, cwt_p and so on) that benches probe
+            if {$net ne "vssa" && $net ni $ports && ![dict exists $named $net]} {
+                set lx [lindex $xs 0]
+                box values [grid [expr {$lx - 0.2}]] [grid [expr {$ly - 0.2}]] [grid [expr {$lx + 0.2}]] [grid [expr {$ly + 0.2}]]
+                label $net c m2
+                dict set named $net 1
+            }
         }
     }
 }

@@ -29,7 +29,7 @@ T {20 uA into 4.8/1, the
 tail density, so the
 4.8/1 mirrors copy ibias} -60 230 0 0 0.2 0.2 {}
 T {Folding source gate} 260 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB4 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB4 W=19.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,14 +50,14 @@ N 280 -140 320 -140 {}
 T {21/2 diode at 20 uA: the
 960/2 sources carry 0.91 mA} 340 -290 0 0 0.2 0.2 {}
 T {Tail gate} 560 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MB10 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MB10 W=19.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 580 -200 0 1 {name=l12 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MB11 W=4.17 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MB11 W=3.62 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ the folding sources Vsd, 0.07 V above Vdsat} 940 -300 0 0 0.2 0.2 {}
 T {lvt 60/1 at 20 uA, the density
 of the 800/1 cascodes} 960 -90 0 0 0.2 0.2 {}
 T {NMOS cascode gate} 1160 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MB6 W=21 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MB6 W=19.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
