@@ -66,8 +66,8 @@ XCwp wp vcm units n={cw_units}
 XCwn wn vcm units n={cw_units}
 XCpp rp vcm units n=5.4
 XCpn rn vcm units n=5.4
-XClp rp vcm units n=128
-XCln rn vcm units n=128
+XClp rp vcm units n=176
+XCln rn vcm units n=176
 .ends
 
 * Summing OTA in phase B, C_FS shorted by its reset switch
@@ -82,10 +82,10 @@ XCpn rn vcm units n=9
 XCip inp vcm units n=2
 XCin inn vcm units n=2
 
-* Load of 128 units kept on each summing output, as in the top level. With 8 units
+* Load of 176 units kept on each summing output, as in the top level. With 8 units
 * the reset loop keeps only 16 degrees at ff_hot, 85 C.
-XClp rp vcm units n=128
-XCln rn vcm units n=128
+XClp rp vcm units n=176
+XCln rn vcm units n=176
 .ends
 
 * Recursion section frozen in one phase, with its own bias and reference. The loop
@@ -128,26 +128,27 @@ Ecmset cmset 0 vol='(v(op)+v(on))/2 - v(vcm) + v(vbs)'
 Rcmset cmset cms 1g
 
 * Bench-only DC paths across C_D0 and from every capacitor plate to vcm. They are
-* 10 Mohm, not 1 Gohm, because at 85 C the switch leakage on the summing nodes pulls
-* them 0.1 V through 1 Gohm; 10 Mohm with 7 pF drops out of the loop above 3 kHz.
-Rfp rp xr.xs_p 10meg
-Rfn rn xr.xs_n 10meg
-Rd_cwt_p xr.cwt_p vcm 10meg
-Rd_cwt_n xr.cwt_n vcm 10meg
-Rd_cwb_p xr.cwb_p vcm 10meg
-Rd_cwb_n xr.cwb_n vcm 10meg
-Rd_cet_p xr.cet_p vcm 10meg
-Rd_cet_n xr.cet_n vcm 10meg
-Rd_ceb_p xr.ceb_p vcm 10meg
-Rd_ceb_n xr.ceb_n vcm 10meg
-Rd_d2at_p xr.d2at_p vcm 10meg
-Rd_d2at_n xr.d2at_n vcm 10meg
-Rd_d2ab_p xr.d2ab_p vcm 10meg
-Rd_d2ab_n xr.d2ab_n vcm 10meg
-Rd_d2bt_p xr.d2bt_p vcm 10meg
-Rd_d2bt_n xr.d2bt_n vcm 10meg
-Rd_d2bb_p xr.d2bb_p vcm 10meg
-Rd_d2bb_n xr.d2bb_n vcm 10meg
+* 1 Mohm, not 1 Gohm, because at 85 C the switch leakage on the summing nodes pulls
+* them 0.1 V through 1 Gohm. With 7 pF they drop out of the loop above 30 kHz, so
+* the sweep starts at 100 kHz.
+Rfp rp xr.xs_p 1meg
+Rfn rn xr.xs_n 1meg
+Rd_cwt_p xr.cwt_p vcm 1meg
+Rd_cwt_n xr.cwt_n vcm 1meg
+Rd_cwb_p xr.cwb_p vcm 1meg
+Rd_cwb_n xr.cwb_n vcm 1meg
+Rd_cet_p xr.cet_p vcm 1meg
+Rd_cet_n xr.cet_n vcm 1meg
+Rd_ceb_p xr.ceb_p vcm 1meg
+Rd_ceb_n xr.ceb_n vcm 1meg
+Rd_d2at_p xr.d2at_p vcm 1meg
+Rd_d2at_n xr.d2at_n vcm 1meg
+Rd_d2ab_p xr.d2ab_p vcm 1meg
+Rd_d2ab_n xr.d2ab_n vcm 1meg
+Rd_d2bt_p xr.d2bt_p vcm 1meg
+Rd_d2bt_n xr.d2bt_n vcm 1meg
+Rd_d2bb_p xr.d2bb_p vcm 1meg
+Rd_d2bb_n xr.d2bb_n vcm 1meg
 .ends
 
 * Recursion in phase B, in phase A holding its output, and held in reset in phase A
@@ -194,7 +195,7 @@ foreach c sum_a sum_b rec_b rec_a rec_r
   end
 end
 
-ac dec 40 1k 10g
+ac dec 40 100k 10g
 let bad = $opfail
 
 * Combine both injections into the loop gain (Middlebrook)
@@ -209,13 +210,13 @@ foreach c sum_a sum_b rec_b rec_a rec_r
   if vecmax(tdb) > 0
     meas ac fu when tdb=0 fall=1
     meas ac phu find tph at=fu
-    let pm_dm_{$c} = 180 + phu
+    let pm_dm_{$c} = 180 + phu - 360 * floor((360 + phu) / 360)
   else
     echo "$c differential loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
   end
   let g0 = tdb[0]
   let pmx = pm_dm_{$c}
-  echo "$c differential: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pmx deg"
+  echo "$c differential: loop gain $&g0 dB at 100 kHz, crossover $&fu Hz, margin $&pmx deg"
 
   let tv = -v(x{$c}_v.xp.cms)/v(x{$c}_v.xp.cmg)
   let ti = i(v.x{$c}_i.xp.vca)/i(v.x{$c}_i.xp.vcb)
@@ -227,13 +228,13 @@ foreach c sum_a sum_b rec_b rec_a rec_r
   if vecmax(tdb) > 0
     meas ac fu when tdb=0 fall=1
     meas ac phu find tph at=fu
-    let pm_cm_{$c} = 180 + phu
+    let pm_cm_{$c} = 180 + phu - 360 * floor((360 + phu) / 360)
   else
     echo "$c common-mode loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
   end
   let g0 = tdb[0]
   let pmx = pm_cm_{$c}
-  echo "$c common mode: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pmx deg"
+  echo "$c common mode: loop gain $&g0 dB at 100 kHz, crossover $&fu Hz, margin $&pmx deg"
 end
 
 * Report the worst case of each row

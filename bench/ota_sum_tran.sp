@@ -60,11 +60,11 @@ XSwn1 wn outn ph1 ph1b vdda 0 sw_l
 XSwp2 wp vcm ph2 ph2b vdda 0 sw_l
 XSwn2 wn vcm ph2 ph2b vdda 0 sw_l
 
-* Wire and switch parasitics and the 128-unit load kept at the output
+* Wire and switch parasitics and the 176-unit load kept at the output
 XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
 XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
-XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
-XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
+XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
 
 .control
 set num_threads=1

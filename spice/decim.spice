@@ -54,11 +54,11 @@ xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
 * The OTA holds its outputs and CMFB at their operating point while the recursion is reset
 xsum_pre vddd rec_rst sum_pre sum_preb vddd vssd swdrv
 
-* Summing output load of 128 Cu a side, one plate each
+* Summing output load of 176 Cu a side, one plate each
 * In phase B the reset switch closes the loop at unity feedback, and the OTA's folding
-* pole then needs about 7 pF on each output for 45 degrees at ff_hot, 85 C.
-xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=59.8 L=59.8 MF=1
-xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=59.8 L=59.8 MF=1
+* pole then needs about 10 pF on each output for 50 degrees at ff_hot, 85 C.
+xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
+xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
 
 * Recursion section
 * The OTA outputs and the network's output join here, and so do the CMFB sense and sink-gate nodes

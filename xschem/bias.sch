@@ -47,8 +47,8 @@ N 320 -20 320 120 {}
 C {devices/lab_pin.sym} 320 -20 0 0 {name=l9 sig_type=std_logic lab=vbp}
 N 280 -200 280 -140 {}
 N 280 -140 320 -140 {}
-T {21/2 diode at 20 uA: the
-960/2 sources carry 0.91 mA} 340 -290 0 0 0.2 0.2 {}
+T {19.6/2 diode at 20 uA: the
+960/2 sources carry 0.93 mA} 340 -290 0 0 0.2 0.2 {}
 T {Tail gate} 560 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MB10 W=19.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,8 +68,8 @@ N 620 -20 620 120 {}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l15 sig_type=std_logic lab=vbn}
 N 580 150 580 90 {}
 N 580 90 620 90 {}
-T {4.17/1 diode at 20 uA:
-the 264/1 tail carries 1.27 mA} 640 230 0 0 0.2 0.2 {}
+T {3.62/1 diode at 20 uA:
+the 264/1 tail carries 1.44 mA} 640 230 0 0 0.2 0.2 {}
 T {PMOS cascode gate} 860 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 920 -220 0 0 {name=R1 W=0.35 L=13.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l16 sig_type=std_logic lab=vdda}
@@ -127,7 +127,7 @@ of the 80/0.5 cascodes} 1260 10 0 0 0.2 0.2 {}
 T {0.35 x 18.7, 0.38 V at 20 uA:
 the sinks Vds} 1260 150 0 0 0.2 0.2 {}
 T {Sink reference for the CMFB} 1460 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MB7 W=38 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MB7 W=38.8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,7 +154,7 @@ N 1770 20 1770 120 {}
 C {devices/lab_pin.sym} 1640 20 0 0 {name=l40 sig_type=std_logic lab=vbs}
 N 1730 150 1730 90 {}
 N 1730 90 1770 90 {}
-T {38/2 copies a folding source at 1/25, 5.5/1 takes
+T {38.8/2 copies a folding source at 1/25, 5.5/1 takes
 1/24 of a half tail, and the 2.67/2 diode carries
 the difference at 1/24 of a sink: vbs is the sink
 gate voltage at balance, the reference of the CMFB} 1540 -300 0 0 0.2 0.2 {}

@@ -98,12 +98,12 @@ N 980 -375 1100 -375 {}
 C {devices/lab_pin.sym} 1100 -375 0 1 {name=l23 sig_type=std_logic lab=outp}
 N 980 -225 1040 -225 {}
 C {devices/lab_pin.sym} 1040 -225 0 1 {name=l24 sig_type=std_logic lab=sinkp}
-T {M3, M4: 0.91 mA, 960/2 in 48 fingers, gm/Id near 6 so that
-the sources add about 22 % of the noise; long L for flicker} 80 -660 0 0 0.2 0.2 {}
+T {M3, M4: 0.93 mA, 960/2 in 48 fingers, gm/Id near 7 so that
+the sources add about 21 % of the noise, long L for flicker} 80 -660 0 0 0.2 0.2 {}
 T {M5, M6: lvt 800/1 at 0.35 uA/um, Vdsat near 0.13 V, so they
 stay saturated at 1.125 V out on 1.62 V (0.45 V swing edge)} 80 -510 0 0 0.2 0.2 {}
-T {M7, M8: lvt 80/0.5, 0.28 mA, Vdsat 0.12 V} 80 -360 0 0 0.2 0.2 {}
-T {M9, M10: 0.28 mA, 64/2 at gm/Id near 6 for low noise;
+T {M7, M8: lvt 80/0.5, 0.21 mA, Vdsat 0.12 V} 80 -360 0 0 0.2 0.2 {}
+T {M9, M10: 0.21 mA, 64/2 at gm/Id near 7.5 for low noise,
 gates from the CMFB, Vds set to 0.35 V by vbcn} 80 -210 0 0 0.2 0.2 {}
 T {Input pair} 330 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=M1 W=288 L=0.5 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -136,10 +136,10 @@ C {devices/lab_pin.sym} 580 -50 0 1 {name=l31 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l32 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l34 sig_type=std_logic lab=vssa}
-T {M1, M2: lvt 288/0.5 in 24 fingers, 0.63 mA each near
-2.2 uA/um: gm 8.5 mS at ss, 1.62 V, 85 C} 640 -20 0 0 0.2 0.2 {}
-T {M0: tail 1.27 mA, 264/1 at the vbn replica density;
-Vdsat 0.13 V at ss, -40 C where the tail node is 0.23 V} 560 120 0 0 0.2 0.2 {}
+T {M1, M2: lvt 288/0.5 in 24 fingers, 0.72 mA each near
+2.5 uA/um: gm 10.7 mS at ss, 1.62 V, 85 C} 640 -20 0 0 0.2 0.2 {}
+T {M0: tail 1.44 mA, 264/1 at the vbn replica density,
+Vdsat 0.15 V at ss, -40 C where the tail node is 0.22 V} 560 120 0 0 0.2 0.2 {}
 T {CMFB} 1500 -760 0 0 0.4 0.4 {}
 T {The sense capacitors hold cms at vbs plus the output common mode less vcm.
 Each refresh pair is charged to vcm and vbs in one phase and shares its
