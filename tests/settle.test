@@ -76,9 +76,12 @@ proc flat {list value} {
     lrepeat [llength $list] $value
 }
 
+# Summing output that C_W of 180 units on C_D0 of 128 turns into a 0.4 V step from rest
+set w_step [expr {0.4 * 128 / 180.0}]
+
 test settle-past-window "an 8 ns time constant settles to 0.1 % in 55.3 ns, past a 48 ns window" -body {
     lassign [long_step 0.0 0.4 8e-9 200e-9 650e-9] times output
-    set result [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3]
+    set result [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3]
     list [near [dict get $result settle_s] [expr {8e-9 * log(1000)}] 0.1e-9] \
         [near [dict get $result step] 0.4 1e-9] [near [dict get $result error_pct] 0.0 1e-6]
 } -result {1 1 1}
@@ -91,15 +94,15 @@ test settle-step-from-previous "a step from a held output is measured from that 
 
 test settle-static-error "a step 0.4 mV short of the capacitor ratios reads -0.1 %" -body {
     lassign [long_step 0.0 0.3996 5e-9 200e-9 650e-9] times output
-    near [dict get [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
+    near [dict get [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
 } -result 1
 
-test settle-predicted-rest "w of 0.4 V from rest predicts a 0.4 V step at every code" -body {
+test settle-predicted-rest "w of 0.4 V from rest predicts a 0.5625 V step at every code" -body {
     list [settle::predicted_step 0.4 0 0 0] [settle::predicted_step 0.4 0 0 7]
-} -result {0.4 0.4}
+} -result {0.5625 0.5625}
 
 test settle-predicted-recursion "C_E and C_D2 take out the previous outputs at code 7" -body {
-    near [settle::predicted_step -0.2 0.25 0.2 7] [expr {(128 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12
+    near [settle::predicted_step -0.2 0.25 0.2 7] [expr {(180 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12
 } -result 1
 
 test settle-predicted-code "code 7 takes out 14 units more of the previous output than code 0" -body {
