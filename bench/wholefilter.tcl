@@ -254,16 +254,10 @@ switch -- $mode {
         puts [format "flat_db = %.4f" [dict get $result flat_db]]
     }
     alias {
-        # Put the tones on the peaks of the ideal stopband response in one record of 36
-        # samples, the shortest of 30 or more whose bins hold both 8.33 MHz (folding onto
-        # 5/3 MHz, a multiple of 6 samples) and 7.5 MHz (onto 2.5 MHz, a multiple of 4).
-        # 7.5 and 12.5 MHz fold onto the same bin. 7.5 MHz is kept because it sits on a
-        # zero of the ideal response, which only mismatch, skew and charge injection fill,
-        # while 12.5 MHz sits 0.26 to 0.49 dB under the 8.33 MHz peak over the codes and
-        # a tone one bin below it covers the upper edge's slope.
+        # Put the tones on the peaks of the ideal stopband response in one short record
         set code 2
-        set samples_count 36
-        set spread [tones::stopband_tones response::committed_db 7.5e6 12.5e6 $output_rate $samples_count {7.5e6}]
+        set samples_count $response::alias_samples
+        set spread [response::alias_tones]
         set amplitude [expr {$full_scale / [llength $spread]}]
         set components {}
         foreach frequency $spread {

@@ -5,6 +5,15 @@ source [file join [file dirname [info script]] tones.tcl]
 namespace eval response {
     variable fs 30e6
     variable pi [expr {acos(-1.0)}]
+
+    # Alias record length in output samples. 8.33 MHz folds onto 1.67 MHz and 7.5 MHz onto
+    # 2.5 MHz, so their bins need a multiple of 6 and of 4 samples, and 12 is the shortest.
+    # Its bins are 0.833 MHz apart, and the band holds three tones at most (bins 1 to 3):
+    # 8.33 MHz on the ideal peak at every code, 9.17 MHz for the 10 MHz peak that folds
+    # onto DC, and 7.5 MHz on the response's zero, which only mismatch, skew and charge
+    # injection fill. The upper edge at 12.5 MHz, 0.3 to 0.5 dB under the 8.34 MHz peak,
+    # shares the bin of 7.5 MHz and gets no tone.
+    variable alias_samples 12
 }
 
 # Return {re im} of a polynomial in z^-1 with the given coefficients at z = e^(j*omega)
@@ -199,4 +208,11 @@ proc response::settle_periods {code groups count resolution_db {centred 0} {last
         }
     }
     error "the start error stays above $resolution_db dB for $last periods"
+}
+
+# Return the alias tones of the committed counts for the alias record, 7.5 MHz among them
+proc response::alias_tones {} {
+    variable fs
+    variable alias_samples
+    return [tones::stopband_tones response::committed_db 7.5e6 12.5e6 [expr {$fs / 3.0}] $alias_samples {7.5e6}]
 }

@@ -48,11 +48,10 @@ test response-start-short "a record of three samples fails" -body {
     response::start_residues {64} 64 128 128 64 0 1e6 3 5
 } -returnCodes error -match glob -result {*too short}
 
-test response-settle-committed "the committed counts at code 2 wait 7 periods for gain and trim and 8 for alias" -body {
-    set alias [tones::stopband_tones response::committed_db 7.5e6 12.5e6 10e6 36 {7.5e6}]
+test response-settle-committed "the committed counts at code 2 wait 7 periods for gain and trim and 9 for alias" -body {
     list [response::settle_periods 2 {{1e6}} 10 0.01] [response::settle_periods 2 {{0.5e6} {2.5e6}} 20 0.005] \
-        [response::settle_periods 2 [list $alias] 36 0.1 1]
-} -result {7 7 8}
+        [response::settle_periods 2 [list [response::alias_tones]] $response::alias_samples 0.1 1]
+} -result {7 7 9}
 
 test response-settle-finer "a tenth of the resolution takes longer" -body {
     expr {[response::settle_periods 2 {{1e6}} 10 0.001] > [response::settle_periods 2 {{1e6}} 10 0.01]}

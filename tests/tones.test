@@ -222,12 +222,13 @@ proc ideal_worst {code} {
 
 source [file join $here .. tcl response.tcl]
 source [file join $here .. tcl units.tcl]
-set committed_tones [tones::stopband_tones response::committed_db 7.5e6 12.5e6 10e6 36 {7.5e6}]
+set committed_tones [response::alias_tones]
+set record $response::alias_samples
 
 test tones-stopband-committed "the alias tones of the committed counts hold 7.5 and 8.33 MHz, none on DC" -body {
     set bins {}
     foreach frequency $committed_tones {
-        lappend bins [tones::bin $frequency 10e6 36]
+        lappend bins [tones::bin $frequency 10e6 $record]
     }
     set has_7500 0
     set has_8333 0
@@ -237,7 +238,7 @@ test tones-stopband-committed "the alias tones of the committed counts hold 7.5 
     }
     list $has_7500 $has_8333 \
         [expr {[lsearch $bins 0] < 0}] [llength [lsort -unique $bins]] [llength $bins]
-} -result [list 1 1 1 4 4]
+} -result [list 1 1 1 3 3]
 
 foreach code {0 1 2 3 4 5 6 7} {
     test tones-stopband-worst-$code "a tone lies within one bin of the ideal worst alias at code $code" -body {
@@ -246,7 +247,7 @@ foreach code {0 1 2 3 4 5 6 7} {
         foreach frequency $committed_tones {
             set nearest [expr {min($nearest, abs($frequency - $worst))}]
         }
-        expr {$nearest <= 10e6 / 36}
+        expr {$nearest <= 10e6 / $record}
     } -result 1
 }
 
