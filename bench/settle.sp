@@ -1,11 +1,18 @@
 * recursion section settling
 .include $ROOT/spice/recursion.spice
 
-* C_W and C_D0 counts, which set the summing output that makes each output step
+* C_W, C_D0, C_D1 at code 7 and C_D2 counts, which set the summing output that makes
+* each output step
 .param cw_units = 180
 .param cd0_units = 128
+.param cd1_units = 46
+.param cd2_units = 36
 .param w_step = {0.4 * cd0_units / cw_units}
-.param w_back = {-0.2 * cd0_units / cw_units}
+
+* One period at the first step's input runs between the two steps. It leaves the output
+* at 0.4 V less its C_D1 share, with C_D2 holding the held 0.4 V.
+.param y_between = {0.4 * (1 - cd1_units / cd0_units)}
+.param w_back = {(y_between - 0.6 + (cd1_units * y_between + cd2_units * 0.4) / cd0_units) * cd0_units / cw_units}
 
 xrec wp wn voutp voutn voutp voutn cm cm vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp rec_rst
 + trim0 trim1 trim2 vbp vbcp vbcn vbn vbs vdda vssa vddd vssd recursion
@@ -21,11 +28,14 @@ vcm_source vcm_source 0 0.9
 rcm vcm_source vcm 50
 ccm vcm 0 100p
 
-* summing output steps, each in the phase B before the period that transfers it: the
-* first makes a 0.4 V output step from rest, and the second, once the output has come
-* back near its steady 0.244 V, a -0.6 V step
-vwp wp_source 0 pwl(0 0.9 590n 0.9 590.5n {0.9 + w_step / 2} 1790n {0.9 + w_step / 2} 1790.5n {0.9 + w_back / 2})
-vwn wn_source 0 pwl(0 0.9 590n 0.9 590.5n {0.9 - w_step / 2} 1790n {0.9 - w_step / 2} 1790.5n {0.9 - w_back / 2})
+* Summing output steps, each in the phase B before the period that transfers it: a 0.4 V
+* output step from rest, and a -0.6 V step in the second period after the first long
+* phase B. The first step comes eight outputs after reset release, because the zero-input
+* offset is the mean of the last four. The recursion's start error falls by its pole
+* radius, sqrt(C_D2/C_D0) = 0.53, a period, so the mean of the fifth to eighth outputs
+* lies within 0.4 % of the offset.
+vwp wp_source 0 pwl(0 0.9 990n 0.9 990.5n {0.9 + w_step / 2} 1590n {0.9 + w_step / 2} 1590.5n {0.9 + w_back / 2})
+vwn wn_source 0 pwl(0 0.9 990n 0.9 990.5n {0.9 - w_step / 2} 1590n {0.9 - w_step / 2} 1590.5n {0.9 - w_back / 2})
 rwp wp_source wp 50
 rwn wn_source wn 50
 
@@ -47,7 +57,7 @@ vrec_rst rec_rst 0 pwl(0 {vddd} 233.3n {vddd} 233.5n 0)
 * multiple of 200 ns and lasts two C_D2 periods, and changes only while phase B is
 * high and phase A, the C_D2 copy due next and the ADC are off. Every edge therefore
 * stays that of the free-running sources, and the ping-pong resumes in step.
-vhold hold 0 pwl(0 0 660n 0 660.2n {vddd} 1060n {vddd} 1060.2n 0 1860n 0 1860.2n {vddd} 2260n {vddd} 2260.2n 0)
+vhold hold 0 pwl(0 0 1060n 0 1060.2n {vddd} 1460n {vddd} 1460.2n 0 1660n 0 1660.2n {vddd} 2060n {vddd} 2060.2n 0)
 bpa_e pa_e 0 v = min(v(pa_e_run), v(vddd) - v(hold))
 bpa_l pa_l 0 v = min(v(pa_l_run), v(vddd) - v(hold))
 bpb_e pb_e 0 v = max(v(pb_e_run), v(hold))
@@ -73,8 +83,8 @@ xadc_pn hold_n adc_off voutn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=
 xadc_cn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 
 .control
-save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd)
-tran 0.2n 2310n
-wrdata settle.txt v(voutp)-v(voutn) (v(voutp)+v(voutn))/2 v(pb_e) v(wp)-v(wn) (v(trim0)+2*v(trim1)+4*v(trim2))/v(vddd)
+save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd) v(adc_on)
+tran 0.2n 2110n
+wrdata settle.txt v(voutp)-v(voutn) (v(voutp)+v(voutn))/2 v(pb_e) v(wp)-v(wn) (v(trim0)+2*v(trim1)+4*v(trim2))/v(vddd) v(adc_on)
 .endc
 .end

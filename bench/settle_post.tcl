@@ -4,9 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl settle.tcl]
 source [file join $root tcl units.tcl]
 
-# Read the output, the phase B enable, the summing output and the trim code
+# Read the output, the phase B enable, the summing output, the trim code and the ADC clock
 set path [file join $env(SIGNOFF_DIR) settle.txt]
-lassign [tones::read_wrdata $path {1 3 4 5}] times output phase w code_wave
+lassign [tones::read_wrdata $path {1 3 4 5 6}] times output phase w code_wave adc
 set code [expr {round([lindex $code_wave 0])}]
 if {abs([lindex $code_wave 0] - $code) > 0.05 || $code < 0 || $code > 7} {
     puts stderr "trim pins read [lindex $code_wave 0], not a code"
@@ -19,6 +19,14 @@ if {[llength $phases] != 2} {
     puts stderr "[llength $phases] long phases B found in $path, 2 driven"
     exit 1
 }
+
+# Average the output at the ADC instants of the last four periods before the first step
+set offset [settle::mean_before $times $output $adc [lindex $phases 0 0] 4]
+puts [format "zero-input output at the ADC over the four periods before the first step: %.4f mV" [expr {$offset * 1e3}]]
+puts [format "offset_mv = %.3f" [expr {$offset * 1e3}]]
+
+# Judge each step against the end of its long phase B
+
 foreach {name size} {settle 0.4 settle_06 0.6} interval $phases {
     lassign $interval start stop
     set result [settle::measure $times $output $w $start $stop $code 1e-3]

@@ -140,3 +140,49 @@ proc settle::measure {times output w start stop code tolerance} {
     return [dict create settle_s $seconds final $final step $step predicted $predicted \
         error_pct [expr {($step - $predicted) / $predicted * 100.0}]]
 }
+
+# Return the mean of a waveform at the last count sample instants before the time
+# before. An instant is a falling crossing of the clock through the level halfway
+# between its low and high, interpolated between points.
+proc settle::mean_before {times values clock before count} {
+    if {[llength $times] != [llength $values] || [llength $times] != [llength $clock] || [llength $times] < 2} {
+        error "times, values and clock must be three equal lists of two or more points"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sample count $count is not a positive integer"
+    }
+    foreach time $times level $clock value $values {
+        if {![string is double -strict $time] || ![string is double -strict $level]} {
+            error "clock point is not a number: $time $level"
+        }
+        if {![string is double -strict $value]} {
+            error "value at $time is not a number: $value"
+        }
+    }
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low < 0.1} {
+        error "sample clock never switches"
+    }
+    set threshold [expr {($low + $high) / 2.0}]
+
+    # Find every falling crossing before the limit
+    set instants {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $clock 0]
+    foreach time $times value $clock {
+        if {$time >= $before} break
+        if {$previous >= $threshold && $value < $threshold} {
+            lappend instants [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {[llength $instants] < $count} {
+        error "the sample clock falls [llength $instants] times before $before s, $count needed"
+    }
+
+    # Average the waveform at the last ones
+    set samples [tones::sample_at $times $values [lrange $instants end-[expr {$count - 1}] end]]
+    return [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+}

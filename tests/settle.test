@@ -154,6 +154,60 @@ test settle-long-phases "one phase held to 1099.2 ns is found from its mid-edges
     list [llength $intervals] [near $start 651.1e-9 1e-15] [near $stop 1099.3e-9 1e-15]
 } -result {1 1 1}
 
+# Make a sample clock of 100 ns periods, high from 0.2 to 33.3 ns, and an output held at
+# one value from 5 to 45 ns of each period and at -20 mV from 55 to 95 ns
+proc sampled {held} {
+    set times {}
+    set clock {}
+    set output {}
+    set period 0
+    foreach value $held {
+        set start [expr {$period * 100e-9}]
+        foreach offset {0 0.2e-9 0.4e-9 5e-9 33.3e-9 33.5e-9 45e-9 55e-9 95e-9} \
+                level {0 0 1.8 1.8 1.8 0 0 0 0} \
+                out [list -0.02 -0.02 -0.02 $value $value $value $value -0.02 -0.02] {
+            lappend times [expr {$start + $offset}]
+            lappend clock $level
+            lappend output $out
+        }
+        incr period
+    }
+    return [list $times $output $clock]
+}
+
+set held {0.05 0.05 0.05 0.05 0.05 0.001 0.003 0.002 0.006 0.4}
+
+test settle-mean-before "the last four falling-edge samples before 851 ns average 3 mV" -body {
+    lassign [sampled $held] times output clock
+    near [settle::mean_before $times $output $clock 851e-9 4] 0.003 1e-12
+} -result 1
+
+test settle-mean-before-limit "a limit just before the edge at 833.4 ns moves the window back one period" -body {
+    lassign [sampled $held] times output clock
+    near [settle::mean_before $times $output $clock 832e-9 4] [expr {(0.05 + 0.001 + 0.003 + 0.002) / 4}] 1e-12
+} -result 1
+
+test settle-mean-before-short "a clock that falls three times before the limit fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output $clock 300e-9 4
+} -returnCodes error -match glob -result {the sample clock falls 3 times before*}
+
+test settle-mean-before-garbled "a garbled output value fails" -body {
+    lassign [sampled $held] times output clock
+    lset output 50 0.002x
+    settle::mean_before $times $output $clock 851e-9 4
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-mean-before-flat "a sample clock that never switches fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output [lrepeat [llength $times] 0.0] 851e-9 4
+} -returnCodes error -match glob -result {*never switches}
+
+test settle-mean-before-lengths "a clock list of another length fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output [lrange $clock 1 end] 851e-9 4
+} -returnCodes error -match glob -result {*equal lists*}
+
 test settle-long-phases-flat "a phase waveform that never switches fails" -body {
     settle::long_phases {0 1e-9 2e-9} {0 0 0} 200e-9
 } -returnCodes error -match glob -result {*never switches*}
