@@ -151,93 +151,133 @@ Rd_d2bb_p xr.d2bb_p vcm 10meg
 Rd_d2bb_n xr.d2bb_n vcm 10meg
 .ends
 
-* Recursion in phase B, in phase A holding its output, and held in reset in phase A
-.subckt rec_b vdda vddd inj=0
-Xp vdda vddd vcm rp rn recprobe inj={inj} pb=1
-.ends
-.subckt rec_a vdda vddd inj=0
-Xp vdda vddd vcm rp rn recprobe inj={inj} pa=1
-.ends
-.subckt rec_r vdda vddd inj=0
-Xp vdda vddd vcm rp rn recprobe inj={inj} pa=1 rr=1
+* Recursion in the phase that the control block sets: phase B, phase A holding its
+* output, or phase A held in reset
+.subckt rec vdda vddd inj=0 pa=0 pb=0 rr=0
+Xp vdda vddd vcm rp rn recprobe inj={inj} pa={pa} pb={pb} rr={rr}
 .ends
 
-* Voltage and current injection copies of each loop
-Xsum_a_v vdda ph1on ph1off ph2on ph2off sum_a inj=0
-Xsum_a_i vdda ph1on ph1off ph2on ph2off sum_a inj=1
-Xsum_b_v vdda ph1on ph1off ph2on ph2off sum_b inj=0
-Xsum_b_i vdda ph1on ph1off ph2on ph2off sum_b inj=1
+* Recursion phase and injection, stepped from the control block
+.param rec_pa = 0
+.param rec_pb = 1
+.param rec_rr = 0
+.param inj = 0
+
+* One copy of each network. The summing networks stay in every step and are judged in
+* the first only, because an .if that leaves them out makes ngspice lose the kit's
+* parameters.
+Xsum_a vdda ph1on ph1off ph2on ph2off sum_a inj={inj}
+Xsum_b vdda ph1on ph1off ph2on ph2off sum_b inj={inj}
 Vddd vddd 0 {vddd}
-Xrec_b_v vdda vddd rec_b inj=0
-Xrec_b_i vdda vddd rec_b inj=1
-Xrec_a_v vdda vddd rec_a inj=0
-Xrec_a_i vdda vddd rec_a inj=1
-Xrec_r_v vdda vddd rec_r inj=0
-Xrec_r_i vdda vddd rec_r inj=1
+Xrec vdda vddd rec inj={inj} pa={rec_pa} pb={rec_pb} rr={rec_rr}
 
 .control
 set num_threads=1
-op
-
-* Check the operating point of every loop
+setplot new
+set results = $curplot
 set opfail = 0
-foreach c sum_a sum_b rec_b rec_a rec_r
-  let ocm = (v(x{$c}_v.xp.op) + v(x{$c}_v.xp.on))/2 - v(x{$c}_v.vcm)
-  let odm = v(x{$c}_v.xp.op) - v(x{$c}_v.xp.on)
-  echo "op_$c: common mode $&ocm V from vcm, differential $&odm V"
-  if abs(ocm) > 0.02
-    echo "Error: $c output common mode is $&ocm V from vcm"
-    set opfail = 1
-  end
-  if abs(odm) > 0.005
-    echo "Error: $c differential output is $&odm V"
-    set opfail = 1
-  end
-end
+foreach step 1 2 3
 
-ac dec 40 1k 10g
-let bad = $opfail
-
-* Combine both injections into the loop gain (Middlebrook)
-foreach c sum_a sum_b rec_b rec_a rec_r
-  let tv = -(v(x{$c}_v.xp.op) - v(x{$c}_v.xp.on))/(v(x{$c}_v.rp) - v(x{$c}_v.rn))
-  let ti = (i(v.x{$c}_i.xp.vap) - i(v.x{$c}_i.xp.van))/(i(v.x{$c}_i.xp.vbp) - i(v.x{$c}_i.xp.vbn))
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let fu = 0
-  let pm_dm_{$c} = 180
-  if vecmax(tdb) > 0
-    meas ac fu when tdb=0 fall=1
-    meas ac phu find tph at=fu
-    let pm_dm_{$c} = 180 + phu
-  else
-    echo "$c differential loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
+  * Set the recursion's phase and the loops judged in it
+  if $step = 1
+    set instances = ( sum_a sum_b rec )
+    set labels = ( sum_a sum_b rec_b )
   end
-  let g0 = tdb[0]
-  let pmx = pm_dm_{$c}
-  echo "$c differential: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pmx deg"
-
-  let tv = -v(x{$c}_v.xp.cms)/v(x{$c}_v.xp.cmg)
-  let ti = i(v.x{$c}_i.xp.vca)/i(v.x{$c}_i.xp.vcb)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let fu = 0
-  let pm_cm_{$c} = 180
-  if vecmax(tdb) > 0
-    meas ac fu when tdb=0 fall=1
-    meas ac phu find tph at=fu
-    let pm_cm_{$c} = 180 + phu
-  else
-    echo "$c common-mode loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
+  if $step = 2
+    alterparam rec_pa = 1
+    alterparam rec_pb = 0
+    set instances = ( rec )
+    set labels = ( rec_a )
   end
-  let g0 = tdb[0]
-  let pmx = pm_cm_{$c}
-  echo "$c common mode: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pmx deg"
+  if $step = 3
+    alterparam rec_rr = 1
+    set instances = ( rec )
+    set labels = ( rec_r )
+  end
+
+  * Check the operating point of every loop
+  alterparam inj = 0
+  reset
+  op
+  let k = 0
+  foreach c $instances
+    let k = k + 1
+    set label = $labels[$&k]
+    let ocm = (v(x{$c}.xp.op) + v(x{$c}.xp.on))/2 - v(x{$c}.vcm)
+    let odm = v(x{$c}.xp.op) - v(x{$c}.xp.on)
+    echo "op_$label: common mode $&ocm V from vcm, differential $&odm V"
+    if abs(ocm) > 0.02
+      echo "Error: $label output common mode is $&ocm V from vcm"
+      set opfail = 1
+    end
+    if abs(odm) > 0.005
+      echo "Error: $label differential output is $&odm V"
+      set opfail = 1
+    end
+  end
+
+  * Inject a voltage, then a current
+  ac dec 40 1k 10g
+  foreach c $instances
+    let tv_dm_{$c} = -(v(x{$c}.xp.op) - v(x{$c}.xp.on))/(v(x{$c}.rp) - v(x{$c}.rn))
+    let tv_cm_{$c} = -v(x{$c}.xp.cms)/v(x{$c}.xp.cmg)
+  end
+  set voltage_plot = $curplot
+  alterparam inj = 1
+  reset
+  ac dec 40 1k 10g
+  set current_plot = $curplot
+
+  * Combine both injections into the loop gain (Middlebrook)
+  let k = 0
+  foreach c $instances
+    let k = k + 1
+    set label = $labels[$&k]
+    let tv = {$voltage_plot}.tv_dm_{$c}
+    let ti = (i(v.x{$c}.xp.vap) - i(v.x{$c}.xp.van))/(i(v.x{$c}.xp.vbp) - i(v.x{$c}.xp.vbn))
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fu = 0
+    let pm_dm = 180
+    if vecmax(tdb) > 0
+      meas ac fu when tdb=0 fall=1
+      meas ac phu find tph at=fu
+      let pm_dm = 180 + phu
+    else
+      echo "$label differential loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
+    end
+    let g0 = tdb[0]
+    echo "$label differential: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pm_dm deg"
+
+    let tv = {$voltage_plot}.tv_cm_{$c}
+    let ti = i(v.x{$c}.xp.vca)/i(v.x{$c}.xp.vcb)
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fu = 0
+    let pm_cm = 180
+    if vecmax(tdb) > 0
+      meas ac fu when tdb=0 fall=1
+      meas ac phu find tph at=fu
+      let pm_cm = 180 + phu
+    else
+      echo "$label common-mode loop gain stays below 0 dB at every frequency, so it cannot oscillate: margin taken as 180 deg"
+    end
+    let g0 = tdb[0]
+    echo "$label common mode: loop gain $&g0 dB at 1 kHz, crossover $&fu Hz, margin $&pm_cm deg"
+
+    * Keep both margins in the results plot
+    setplot $results
+    let pm_dm_{$label} = {$current_plot}.pm_dm
+    let pm_cm_{$label} = {$current_plot}.pm_cm
+    setplot $current_plot
+  end
 end
 
 * Report the worst case of each row
+setplot $results
+let bad = $opfail
 let pm_hold = pm_dm_rec_a
 if pm_dm_rec_r < pm_hold
   let pm_hold = pm_dm_rec_r
