@@ -26,17 +26,16 @@ set sample_delay 10e-9
 set full_scale 0.4
 
 # Settle-in from reset release to the first held sample, per figure. Every tone starts
-# at reset release and its start transient dies with the recursion's poles, by 0.54
-# (-5.4 dB) a period. Each figure waits until the ideal filter's start error, read over
+# at reset release and its start transient dies with the recursion's poles, by 0.53
+# (-5.5 dB) a period. Each figure waits until the ideal filter's start error, read over
 # the figure's own record, stays under the figure's resolution for three periods
 # running: 0.01 dB of gain, 0.005 dB on each trim tone (0.01 dB on the criterion) and
-# 0.1 dB on the worst alias. At code 2 that is 7 periods for gain (0.0074 dB, where 6
-# periods leave 0.029 dB), 7 for the trim (0.0046 dB at 2.5 MHz, 0.021 dB at 6) and 8
-# for alias (0.082 dB at 8.33 MHz, 0.12 dB at 7). The circuit runs about two periods
-# behind the ideal filter: the 7.5 MHz tone alone read -38.3 dB at tt from 8 samples
-# taken after 0.5 us, which the ideal filter reads after 3 to 4 periods. Two periods
-# are added, so the first sample comes after 0.9, 0.9 and 1.0 us.
-set pipeline_periods 2
+# 0.1 dB on the worst alias. At code 2 that is 7 periods for gain and for the trim and
+# 9 for alias. The circuit runs four periods behind the ideal filter: in a tt run at
+# code 2 with a 40-sample trim record, each tone read within 0.002 dB of its value
+# after 2 us from a settle-in of 1.1 us on, but 0.006 dB off at 1.0 us and 0.013 dB off
+# at 0.9 us. Four periods are added, so the first sample comes after 1.1, 1.1 and 1.3 us.
+set pipeline_periods 4
 
 # Return the settle-in in seconds for tone groups read from count samples at a code
 proc settle_in {code groups count resolution_db {centred 0}} {
