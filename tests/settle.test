@@ -76,9 +76,12 @@ proc flat {list value} {
     lrepeat [llength $list] $value
 }
 
+# Summing output that C_W of 180 units on C_D0 of 128 turns into a 0.4 V step from rest
+set w_step [expr {0.4 * 128 / 180.0}]
+
 test settle-past-window "an 8 ns time constant settles to 0.1 % in 55.3 ns, past a 48 ns window" -body {
     lassign [long_step 0.0 0.4 8e-9 200e-9 650e-9] times output
-    set result [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3]
+    set result [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3]
     list [near [dict get $result settle_s] [expr {8e-9 * log(1000)}] 0.1e-9] \
         [near [dict get $result step] 0.4 1e-9] [near [dict get $result error_pct] 0.0 1e-6]
 } -result {1 1 1}
@@ -91,15 +94,15 @@ test settle-step-from-previous "a step from a held output is measured from that 
 
 test settle-static-error "a step 0.4 mV short of the capacitor ratios reads -0.1 %" -body {
     lassign [long_step 0.0 0.3996 5e-9 200e-9 650e-9] times output
-    near [dict get [settle::measure $times $output [flat $times 0.4] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
+    near [dict get [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
 } -result 1
 
-test settle-predicted-rest "w of 0.4 V from rest predicts a 0.4 V step at every code" -body {
+test settle-predicted-rest "w of 0.4 V from rest predicts a 0.5625 V step at every code" -body {
     list [settle::predicted_step 0.4 0 0 0] [settle::predicted_step 0.4 0 0 7]
-} -result {0.4 0.4}
+} -result {0.5625 0.5625}
 
 test settle-predicted-recursion "C_E and C_D2 take out the previous outputs at code 7" -body {
-    near [settle::predicted_step -0.2 0.25 0.2 7] [expr {(128 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12
+    near [settle::predicted_step -0.2 0.25 0.2 7] [expr {(180 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12
 } -result 1
 
 test settle-predicted-code "code 7 takes out 14 units more of the previous output than code 0" -body {
@@ -150,6 +153,60 @@ test settle-long-phases "one phase held to 1099.2 ns is found from its mid-edges
     lassign [lindex $intervals 0] start stop
     list [llength $intervals] [near $start 651.1e-9 1e-15] [near $stop 1099.3e-9 1e-15]
 } -result {1 1 1}
+
+# Make a sample clock of 100 ns periods, high from 0.2 to 33.3 ns, and an output held at
+# one value from 5 to 45 ns of each period and at -20 mV from 55 to 95 ns
+proc sampled {held} {
+    set times {}
+    set clock {}
+    set output {}
+    set period 0
+    foreach value $held {
+        set start [expr {$period * 100e-9}]
+        foreach offset {0 0.2e-9 0.4e-9 5e-9 33.3e-9 33.5e-9 45e-9 55e-9 95e-9} \
+                level {0 0 1.8 1.8 1.8 0 0 0 0} \
+                out [list -0.02 -0.02 -0.02 $value $value $value $value -0.02 -0.02] {
+            lappend times [expr {$start + $offset}]
+            lappend clock $level
+            lappend output $out
+        }
+        incr period
+    }
+    return [list $times $output $clock]
+}
+
+set held {0.05 0.05 0.05 0.05 0.05 0.001 0.003 0.002 0.006 0.4}
+
+test settle-mean-before "the last four falling-edge samples before 851 ns average 3 mV" -body {
+    lassign [sampled $held] times output clock
+    near [settle::mean_before $times $output $clock 851e-9 4] 0.003 1e-12
+} -result 1
+
+test settle-mean-before-limit "a limit just before the edge at 833.4 ns moves the window back one period" -body {
+    lassign [sampled $held] times output clock
+    near [settle::mean_before $times $output $clock 832e-9 4] [expr {(0.05 + 0.001 + 0.003 + 0.002) / 4}] 1e-12
+} -result 1
+
+test settle-mean-before-short "a clock that falls three times before the limit fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output $clock 300e-9 4
+} -returnCodes error -match glob -result {the sample clock falls 3 times before*}
+
+test settle-mean-before-garbled "a garbled output value fails" -body {
+    lassign [sampled $held] times output clock
+    lset output 50 0.002x
+    settle::mean_before $times $output $clock 851e-9 4
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-mean-before-flat "a sample clock that never switches fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output [lrepeat [llength $times] 0.0] 851e-9 4
+} -returnCodes error -match glob -result {*never switches}
+
+test settle-mean-before-lengths "a clock list of another length fails" -body {
+    lassign [sampled $held] times output clock
+    settle::mean_before $times $output [lrange $clock 1 end] 851e-9 4
+} -returnCodes error -match glob -result {*equal lists*}
 
 test settle-long-phases-flat "a phase waveform that never switches fails" -body {
     settle::long_phases {0 1e-9 2e-9} {0 0 0} 200e-9
