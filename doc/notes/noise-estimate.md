@@ -41,3 +41,7 @@ The table gives the `noise` bench at each corner (`signoff sim signoff/decim.tom
 | ff_hot | 85 C | 159.1 | 139.9 | 151.4 | 125.3 | 289.0 |
 
 Counting the whole phase B output noise, as the bench did before, gave 207 uVrms for the recursion OTA at ff_hot, 85 C, and 296.3 uVrms in total. The held part and the hold term together give 196.5 uVrms there, so the estimate falls by 7.3 uVrms and still misses the specification's 250 uVrms at 85 C.
+
+## Failure met: operating points off after the OTA redesign
+
+After the OTA's CMFB reference moved from vbn to its own vbs, the three noise decks still held the CMFB sense node at vbn through their DC aid. At ff_hot, 85 C the operating point's output common mode then sat 32 mV from vcm, the decks' 20 mV check failed, and the bench gave no figure. The aid now uses vbs, as the OTA's refresh capacitors do, and every operating point is within 12 mV of vcm.
