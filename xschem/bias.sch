@@ -127,7 +127,7 @@ of the 80/0.5 cascodes} 1260 10 0 0 0.2 0.2 {}
 T {0.35 x 18.7, 0.38 V at 20 uA:
 the sinks Vds} 1260 150 0 0 0.2 0.2 {}
 T {Sink reference for the CMFB} 1460 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MB7 W=38.2 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MB7 W=38 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,9 +154,9 @@ N 1770 20 1770 120 {}
 C {devices/lab_pin.sym} 1640 20 0 0 {name=l40 sig_type=std_logic lab=vbs}
 N 1730 150 1730 90 {}
 N 1730 90 1770 90 {}
-T {38.2/2 copies a folding source at 1/25, 5.5/1 takes
-1/24 of a half tail, and the 2.67/2 diode carries
-the difference at 1/24 of a sink: vbs is the sink
-gate voltage at balance, the reference of the CMFB.
-38.2 centres the output common mode between ss, -40 C
-(14 mV low) and ff, 85 C, high R (12 mV high)} 1540 -300 0 0 0.2 0.2 {}
+T {38/2 in 4 fingers copies a folding source at 1/25,
+5.5/1 takes 1/24 of a half tail, and the 2.67/2 diode
+carries the difference at 1/24 of a sink: vbs is the
+sink gate voltage at balance, the reference of the CMFB.
+38 centres the output common mode between ss, -40 C,
+low R (13 mV low) and ff, 85 C, high R (14 mV high)} 1540 -300 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ break the common-mode loop between them.} -620 -60 0 0 0.2 0.2 {}
 T {Folding sources} -120 -760 0 0 0.4 0.4 {}
 T {Cascodes} -120 -520 0 0 0.4 0.4 {}
 T {Sinks} -120 -240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M3 W=960 L=2 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M3 W=960 L=2 nf=96 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M5 W=800 L=1 nf=80 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 W=80 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +65,7 @@ N 20 -375 -100 -375 {}
 C {devices/lab_pin.sym} -100 -375 0 0 {name=l11 sig_type=std_logic lab=outn}
 N 20 -225 -40 -225 {}
 C {devices/lab_pin.sym} -40 -225 0 0 {name=l12 sig_type=std_logic lab=sinkn}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 1 {name=M4 W=960 L=2 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 1 {name=M4 W=960 L=2 nf=96 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,7 +73,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -450 0 1 {name=M6 W=800 L=1 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 1 {name=M8 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 1 {name=M8 W=80 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,11 +98,11 @@ N 980 -375 1100 -375 {}
 C {devices/lab_pin.sym} 1100 -375 0 1 {name=l23 sig_type=std_logic lab=outp}
 N 980 -225 1040 -225 {}
 C {devices/lab_pin.sym} 1040 -225 0 1 {name=l24 sig_type=std_logic lab=sinkp}
-T {M3, M4: 0.93 mA, 960/2 in 48 fingers, gm/Id near 7 so that
+T {M3, M4: 0.93 mA, 960/2 in 96 fingers as drawn, gm/Id near 7 so that
 the sources add about 21 % of the noise, long L for flicker} 80 -660 0 0 0.2 0.2 {}
 T {M5, M6: lvt 800/1 at 0.35 uA/um, Vdsat near 0.13 V, so they
 stay saturated at 1.125 V out on 1.62 V (0.45 V swing edge)} 80 -510 0 0 0.2 0.2 {}
-T {M7, M8: lvt 80/0.5, 0.21 mA, Vdsat 0.12 V} 80 -360 0 0 0.2 0.2 {}
+T {M7, M8: lvt 80/0.5 in 10 fingers as drawn, 0.21 mA, Vdsat 0.12 V} 80 -360 0 0 0.2 0.2 {}
 T {M9, M10: 0.21 mA, 64/2 at gm/Id near 7.5 for low noise,
 gates from the CMFB, Vds set to 0.35 V by vbcn} 80 -210 0 0 0.2 0.2 {}
 T {Input pair} 330 -140 0 0 0.4 0.4 {}

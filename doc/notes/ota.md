@@ -12,15 +12,15 @@ A PMOS input pair, which would give the larger headroom to the NMOS stack carryi
 
 | Devices | Size | Current | Reason |
 |---|---|---|---|
-| M1, M2 input pair | lvt 288/0.5, 24 fingers | 0.63 mA each | gm near 8.5 mS at ss, 1.62 V, 85 C |
-| M0 tail | 264/1 | 1.27 mA | density of its bias replica, 0.23 V at ss, -40 C |
-| M3, M4 folding sources | 960/2, 48 fingers | 0.91 mA | gm/Id near 6, so the sources add about 21 % of the noise |
-| M5, M6 PMOS cascodes | lvt 800/1 | 0.28 mA | Vdsat near 0.13 V, saturated at the swing edge at 1.62 V |
-| M7, M8 NMOS cascodes | lvt 80/0.5 | 0.28 mA | |
-| M9, M10 sinks | 64/2 | 0.28 mA | gm/Id near 6, driven by the CMFB |
+| M1, M2 input pair | lvt 288/0.5, 24 fingers | 0.72 mA each | gm 10.7 mS at ss, 1.62 V, 85 C, above the 8.5 mS first aimed at, so that the drawn section settles in time with its wiring |
+| M0 tail | 264/1, 22 fingers | 1.44 mA | density of its bias replica, 0.23 V at ss, -40 C |
+| M3, M4 folding sources | 960/2, 96 fingers | 0.93 mA | gm/Id near 6, so the sources add about a fifth of the noise |
+| M5, M6 PMOS cascodes | lvt 800/1, 80 fingers | 0.21 mA | Vdsat near 0.13 V, saturated at the swing edge at 1.62 V |
+| M7, M8 NMOS cascodes | lvt 80/0.5, 10 fingers | 0.21 mA | |
+| M9, M10 sinks | 64/2, 8 fingers | 0.21 mA | gm/Id near 6, driven by the CMFB |
 | C1, C2 sense | 15.5 x 15.5 um MIM, 0.5 pF | | halved from 1 pF, which was 12 % of the recursion's output load |
 
-In `bias`, each gate voltage comes from a replica at its device's own current density. vbcp is a 60/1 lvt diode at the PMOS cascodes' density below a 0.35 x 13.7 um res_high_po that sets the folding sources' Vsd to about 0.3 V, 0.07 V above their Vdsat. vbcn is the same arrangement for the NMOS side. The CMFB reference vbs is a sink replica fed with a folding-source replica's current less a half-tail replica's, so it is the sink gate voltage at balance. The output common mode at the operating point is within 11 mV of vcm at every corner (`ota` bench copies).
+In `bias`, each gate voltage comes from a replica at its device's own current density. vbcp is a 60/1 lvt diode at the PMOS cascodes' density below a 0.35 x 13.7 um res_high_po that sets the folding sources' Vsd to about 0.3 V, 0.07 V above their Vdsat. vbcn is the same arrangement for the NMOS side. The CMFB reference vbs is a sink replica fed with a folding-source replica's current less a half-tail replica's, so it is the sink gate voltage at balance. The sink current is the small difference of the folding and input currents (0.21 mA of 0.93 mA), so a 1 % error in the folding-source replica moves the output common mode by about 7 mV. The replica MB7 is therefore trimmed to 38/2, which puts the output common mode between 13 mV below vcm (ss, -40 C, low resistance) and 14 mV above it (ff, 85 C, high resistance).
 
 ## Noise factor before and after
 
@@ -42,6 +42,15 @@ The project row `ota_noise_factor` holds the noise factor at 2 or less at every 
 The project row `ota_gain_edge` holds the open-loop gain at 0.45 V differential output at 55 dB or more at every corner, at -40 and 85 C, and at 1.62 and 1.98 V, which includes ff at 1.62 V and 85 C. The worst figures are 56.3 dB at ff, 1.62 V, 85 C and 57.0 dB at ss, 1.62 V, 85 C (`signoff sim ... ota`, schematic). The gain at the output common mode is 63 to 73 dB. The margin is set by the folding-source resistor: a longer one starves the cascode at ss, where the resistor is high, and a shorter one starves the source at ff, where it is low.
 
 ## Failures met
+
+### Output common mode 20.6 mV off at ss, -40 C with low resistance
+The crossing run of `startup` at ss, 1.62 V, -40 C with low resistance and capacitance gave no figure, because the output common mode settled 20.6 mV below vcm, outside the row's 20 mV window. The sign-off corners had hidden it (16.7 mV at ss_cold). The CMFB's switched capacitors pass the output common-mode error to the sink gates one to one, so the output common mode sits off by the error of the sink reference vbs. That error drifts by 20 mV from -40 to 85 C at ss, because the replica devices run at other drain voltages than the OTA's. A half-circuit replica with cascodes at the OTA's drain voltages was simulated and did not narrow the spread.
+
+The same runs showed a second cause. The schematic gave M3 and M4 48 fingers of 20 um and M7 and M8 8 fingers of 10 um, while the drawn OTA has 96 fingers of 10 um and 10 fingers of 8 um. LVS compares total widths only, but the kit's models are binned by finger width, so the drawn recursion OTA sat 10 mV higher in common mode than the schematic summing OTA (`loop` at ff_hot, 85 C: 18.9 mV against 7.7 mV). In the crossing at ff, 85 C with high resistance the recursion copies of `loop` then failed their 20 mV operating-point check.
+
+The schematic now has the drawn finger counts, the replica MB7 has 4 fingers near the folding sources' 10 um, and MB7 is 38/2, which centres the spread: 12.7 mV low at ss, -40 C, low resistance, and 14.3 mV high at ff, 85 C, high resistance (`bench/startup.sp` at twelve corners, schematic). The summing and recursion copies of `loop` now agree within 1.1 mV. The OTA's gain at the swing edge at ff, 1.62 V, 85 C fell from 57.5 to 55.9 dB with the higher common mode and the narrower fingers.
+
+Note that a diagnostic deck run outside `signoff` must start ngspice with the kit's `set ngbehavior=hsa`. Without it ngspice reads W per finger, and a first try at a replica with wider fingers looked 15 mV better than it was.
 
 ### Reset loop of the summing OTA at 16 degrees
 With the second OTA the summing loop in phase B, where the reset switch closes the loop at unity feedback, kept only 16 degrees at ff_hot, 85 C with the 8-unit output load of the first design. The 800/1 cascodes put about 3 pF on each folding node, and the unity-feedback crossover moved above that pole. Holding the output at vcm through the OTA's reset preset in phase B was tried and dropped, because the loop gain then hovers near 0 dB and its margin depends on the corner. A load of 128 units (one 59.8 um MIM plate) on each summing output gives 49.5 degrees at ff_hot, 85 C and at least 54 degrees elsewhere. The plan allows for such a load, and it also lowers the summing OTA's noise term.
