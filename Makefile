@@ -27,7 +27,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 
-layout: build/layout/recursion.gds build/layout/recursion_extracted.spice
+layout: build/layout/recursion.gds build/layout/recursion_extracted.spice build/layout/bias.gds
 
 build/layout/recursion.gds: SHELL := /bin/bash
 build/layout/recursion.gds: layout/recursion.tcl layout/cells.tcl tcl/units.tcl
@@ -43,6 +43,16 @@ build/layout/recursion_extracted.spice: build/layout/recursion.gds layout/extrac
 	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null 2>&1 \
 	  | grep --line-buffered '^recursion: [^0-9]'
 	@test -s $@ || { echo "recursion: no extracted netlist written"; exit 1; }
+
+# Bias generator, drawn by one Magic script from the same cells. signoff
+# extracts it, since its netlist is small enough to simulate finger by finger.
+build/layout/bias.gds: SHELL := /bin/bash
+build/layout/bias.gds: layout/bias.tcl layout/cells.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null 2>&1 \
+	  | grep --line-buffered '^bias: [^0-9]'
+	@test -s $@ || { echo "bias: no GDS written"; exit 1; }
 
 # Plot of the recursion section for the documents, committed with its script
 .PHONY: layout-plot

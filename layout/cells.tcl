@@ -859,3 +859,39 @@ proc ota {{directory build/layout}} {
     end_cell $name $width $height $directory
     return [list $width $height]
 }
+
+# Local interconnect from each column of a net straight down or up to y,
+# where a tap strip's local interconnect runs
+proc strip_ties {strip net y} {
+    set bottom [dict get $strip y]
+    set top [expr {$bottom + [dict get $strip w]}]
+    set half [expr {min([dict get $strip l] + 0.29 - 0.18, 0.4) / 2}]
+    foreach centre [dict get $strip columns] column_net [dict get $strip nets] {
+        if {$column_net eq $net} {
+            rect li [expr {$centre - $half}] [expr {min($y, $bottom)}] \
+                [expr {$centre + $half}] [expr {max($y, $top)}]
+        }
+    }
+}
+
+# High-resistance poly resistor 0.35 um wide along x from (x, y), with a
+# contact head at each end whose metal1 joins the listed nets. Magic reports
+# the length with 0.08 um of each head added, which is where the kit's GDS
+# marker ends, so the body is drawn 0.16 um shorter than l.
+proc poly_resistor {x y l first second} {
+    set head 2.16
+    set body [expr {$l - 0.16}]
+    set heads [list $x [expr {$x + $head + $body}]]
+    rect xhrpoly [expr {$x + $head}] $y [expr {$x + $head + $body}] [expr {$y + 0.35}]
+    foreach left $heads net [list $first $second] {
+        rect xpc $left $y [expr {$left + $head}] [expr {$y + 0.35}]
+        rect mcon [expr {$left + 0.09}] [expr {$y + 0.08}] [expr {$left + $head - 0.09}] [expr {$y + 0.27}]
+        wiring::add m1 $net [expr {$left + 0.03}] [expr {$y + 0.03}] [expr {$left + $head - 0.03}] [expr {$y + 0.32}]
+    }
+    return [expr {2 * $head + $body}]
+}
+
+# Drawn length of a poly_resistor of length l, heads included
+proc poly_resistor_span {l} {
+    return [expr {2 * 2.16 + $l - 0.16}]
+}

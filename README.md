@@ -83,6 +83,6 @@ Each cell is written to `build/layout/` as `.mag` and `.gds`, and its Magic DRC 
 | `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
 | `tcl/` | response, coefficient search, tone, settling, kT/C, trim and Liberty code |
 | `tests/` | tcltest suite; `tests/cases/` holds inputs written for it |
-| `layout/` | Magic Tcl procedures that draw the recursion section's transistor cells, and their build driver |
+| `layout/` | Magic Tcl scripts that draw the recursion section and the bias generator, the transistor cells they use, and their build driver |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
