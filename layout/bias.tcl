@@ -91,7 +91,7 @@ proc bias::draw {} {
     strip_bar vbcn top [all_gates $mb8]
 
     # Place the PMOS row in one n-well, each device with the schematic's
-    # finger width. MB7's two fingers flank MB4 so that their ratio holds
+    # finger width. MB7's two pairs of fingers flank MB4 so that their ratio holds
     # against a gradient, and the end dummies have gate, source and drain
     # on vdda, so LVS drops them as shorted. MB5 sits to the right on its
     # own bar.
@@ -101,9 +101,9 @@ proc bias::draw {} {
     set right [row 0.8 $pmos_top {
         dummy_p1 0 pfet 19.6 2 {vdda vdda}
         MB10 0.6 pfet 19.6 2 {vdda vbn}
-        MB7a 0.6 pfet 19.4 2 {vdda vbs}
+        MB7a 0.6 pfet 9.5 2 {vdda vbs vdda}
         MB4 0.6 pfet 19.6 2 {vdda vbp}
-        MB7b 0.6 pfet 19.4 2 {vdda vbs}
+        MB7b 0.6 pfet 9.5 2 {vdda vbs vdda}
         MB6 0.6 pfet 19.6 2 {vdda vbcn}
         dummy_p2 0.6 pfet 19.6 2 {vdda vdda}
         MB5 1.5 pfetlvt 10 1 {xp vbcp xp vbcp xp vbcp xp}
@@ -186,6 +186,11 @@ proc bias::draw {} {
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+
+        # Lengthen a track whose lines nearly share an x to metal3's minimum area
+        if {$x2 - $x1 < 0.6} {
+            set x2 [expr {$x1 + 0.6}]
+        }
         wiring::add m3 $net $x1 $track_y $x2 [expr {$track_y + 0.4}]
         set track_y [expr {$track_y + 0.8}]
     }
