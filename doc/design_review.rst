@@ -30,8 +30,8 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R4
      - The trim lever spans only -0.065 to +0.072 dB. With d2 one unit high no sign change exists and a bisection ran to code 0. The third harmonic of 2.5 MHz folds onto 2.5 MHz.
      - serious
-     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from code 2, steps along the ideal response's slope of the criterion (0.0197 dB a code), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
-     - tcltest ``trim-start-nearest``, ``trim-step``, ``trim-bracket``, ``trim-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-limit``, ``trim-model-slope``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
+     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from the code nearest the ideal criterion's zero crossing (``trim::model_start``), steps along the ideal response's slope of the criterion (0.0197 dB a code), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
+     - tcltest ``trim-model-start``, ``trim-start-nearest``, ``trim-step``, ``trim-bracket``, ``trim-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-limit``, ``trim-model-slope``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
    * - R5
      - With a noise-safe unit the summing load reaches 11 pF and 0.1 % settling in 40 ns needs 1.5 times the current.
      - serious
@@ -65,13 +65,13 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R11
      - A tone at 10 MHz aliases to DC, where charge-injection offset hides it, and 7.5 MHz shares the 2.5 MHz bin with 12.5 MHz.
      - minor
-     - The alias bench keeps every tone out of the DC bin, removes the mean, and runs 7.5 MHz alone in a second run. To fit the CI budget its first run carries five tones on distinct 0.5 MHz alias bins (12.5, 8.0, 11.5, 9.0 and 10.5 MHz) rather than eight on 0.25 MHz bins.
-     - tcltest ``tones-alias-offset``, ``tones-alias-dc``, ``tones-alias-shared-bin``; ``alias``.
+     - The alias bench keeps every tone out of the DC bin and removes the mean. Its one run reads a 12-sample record, the shortest in which 7.5 MHz and 8.33 MHz fall on bins of their own, with the tones on the peaks of the ideal stopband response.
+     - tcltest ``tones-alias-offset``, ``tones-alias-dc``, ``tones-alias-shared-bin``, ``tones-stopband-*``; ``alias``.
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim steps from code 2 along the model's slope (one to three runs a corner where the plan had four), and the alias bench runs its two records side by side.
-     - CI wall time; the design note "Whole-filter runs over the CI budget".
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response predicts and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, and each record starts when the ideal filter's start transient has fallen under the figure's resolution.
+     - CI wall and CPU time, recorded in the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
      - minor
@@ -161,7 +161,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - Once drawn, the recursion section would hide its loops' break points, and its SPICE level was no xschem leaf.
      - serious
      - ``recursion`` is an xschem leaf and the LVS reference; the OTA outputs and the network's output, and the CMFB sense node and sink gates, are separate pins joined above.
-     - ``loop`` probes the recursion section's loops on the cell itself (the extraction once drawn).
+     - ``loop`` probes the recursion section's loops on its extraction; LVS of the drawn cell against the leaf's netlist.
 
 Not changed
 -----------

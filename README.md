@@ -7,30 +7,25 @@ The filter is the polyphase IIR form H(z) = Q(z) / D(z^3). The numerator Q(z) = 
 ```
 vinp/vinn ──► numerator Q0 Q1 Q2 ──► summing OTA ──► C_W ──► recursion (1/D) ──► voutp/voutn
  30 MS/s      33 tap capacitors a side  reset in φB    φA→φB   integrator, held    10 MS/s
-              bottom-plate TG switches  C_FS = 64 Cu           through φA
+              bottom-plate TG switches  C_FS = 90 Cu           through φA
                      ▲                       ▲                        ▲
   clk ──► decim_seq (SystemVerilog) ──► swdrv switch drivers ─────────┘     ibias ──► bias ──► both OTAs
 ```
 
+## Status of the views
+
+| Cell | Schematic | Layout | DRC (KLayout, Magic) | LVS | Simulated in sign-off as |
+|---|---|---|---|---|---|
+| `recursion` (recursion integrator: `ota`, `sw_l`, `swdrv`, `dz_array`) | xschem | `layout/recursion.tcl`, 461 x 656 um | 0, 0 | match | extracted, C only, fingers merged |
+| `bias` | xschem | `layout/bias.tcl`, 37 x 34 um | 0, 0 | match | extracted, C only |
+| `ota` (summing integrator) | xschem | drawn only inside `recursion` | | | schematic |
+| `num_q0`, `num_q1`, `num_q2`, `cfs`, `sw_s`, `sw_m` | xschem | not drawn | | | schematic, wire loads estimated in `spice/` |
+| `decim_seq` | SystemVerilog | flow not built | | | RTL through d_cosim |
+| real-number model | not built | | | | |
+
 ## Results
 
-All figures come from one clean-clone run of `bash .ci/run` (`signoff run -j 7 signoff/decim.toml`, 43 minutes on 8 cores) on the schematic view (leaf cells netlisted from xschem, estimated wire loads in the levels above), with the sequencer as RTL through d_cosim. No figure comes from a layout or a model yet.
-
-| Row | Limit | Result | Corners | Status |
-|---|---|---|---|---|
-| Gain at 1 MHz, typical (`filter`) | 0 ± 0.5 dB | -0.066 dB | tt, code 2 | met |
-| Gain at 1 MHz (`filter`) | 0 ± 1 dB | -0.139 to -0.066 dB | tt, ss_cold, ff_hot | met |
-| Power (`filter`) | at most 9 mW | 6.65 mW | tt; the sequencer's own power is not included | met |
-| Trimmed flatness, 2.5 MHz less 0.5 MHz (`trim`) | ± 0.6 dB | -0.002 dB at code 2, -0.009 dB at code 2, -0.005 dB at code 1 | tt, ss_cold, ff_hot | met |
-| Worst alias, 7.5 to 12.5 MHz (`alias`) | at most -30 dB | -39.4 dB (tt), -38.2 dB (ss_cold), -39.7 dB (ff_hot), each at 8 MHz | tt, ss_cold, ff_hot | met |
-| Recursion settling, 0.4 V to 0.1 % (`settle`) | at most 45 ns | 26.7 to 44.5 ns; 0.6 V step 27.2 to 44.8 ns | every corner at -40 and 85 C | met |
-| Output noise, 0 to 5 MHz (`noise`, estimate from .noise plus kT/C) | at most 250 uVrms | 212 to 296 uVrms | every corner at -40 and 85 C | unmet at 85 C |
-| Phase margins (`loop`): summing, recursion, reset, hold, common mode | 60, 60, 45, 45, 45 degrees | at least 89.4, 85.0, 50.2, 79.3, 85.3 degrees | every corner at -40 and 85 C | met |
-| Start-up to output CM within 20 mV (`startup`) | at most 2 us | 1.27 to 1.41 us | tt, ss_cold, ff_hot | met |
-| Sequencer bench failures and unknown outputs (`seq`) | 0 and 0 | 0 and 0 | Icarus, RTL with the Liberty delay model | met |
-| Model rows (ripple, THD, agreement), flow rows | | not built | | pending |
-
-The open items, each with its reason, are listed in `signoff/pending`. The whole-filter waveform at typical is in `doc/filter_tt.png`, from `signoff sim signoff/decim.toml filter --corner tt` on the same netlists (schematic): the summing node settles in phase A and does not ring in phase B, the output holds through phase A, and the output common mode stays within 0.3 mV of vcm at the sample instants (it spikes by up to 60 mV at the phase edges and recovers within a few ns). The output common mode at the sample instants stays within 2.8 mV of vcm at every corner.
+RESULTS_TABLE
 
 ## Ports
 
@@ -41,7 +36,7 @@ The open items, each with its reason, are listed in `signoff/pending`. The whole
 | vcm | input | 0.9 V common-mode reference |
 | ibias | input | 20 uA bias current into the pin |
 | clk | input | 30 MHz clock, duty 45 to 55 % |
-| rst_n | input | active-low reset of the sequencer and the recursion integrator; during reset each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbn, so the common mode starts near its operating point |
+| rst_n | input | active-low reset of the sequencer and the recursion integrator; during reset each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbs, so the common mode starts near its operating point |
 | trim[2:0] | input | d1 trim code, static, changed only while rst_n is low |
 | clk_adc | output | 10 MHz ADC clock; it falls 33.3 ns after the period starts and the output holds for 16.7 ns after that edge |
 | vdda, vssa | supply | analog 1.8 V |
@@ -59,30 +54,31 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/` and compiles the sequencer for d_cosim into `build/seq/`. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. A whole sign-off run holds 12 to 18 whole-filter transient runs (13 in the run above, since the trim takes one to three a corner) and costs about 270 CPU-minutes, so `.ci/run` takes 29 to 45 minutes on 8 cores (28.8 minutes on an otherwise idle machine, 43 minutes in the earlier runs). It runs signoff with seven benches at a time, each whole-filter run on one thread, because each needs about 1.6 GB of memory.
+`make` alone netlists the xschem leaves into `build/xschem/`, compiles the sequencer for d_cosim into `build/seq/`, and draws the recursion section and the bias cell with Magic into `build/layout/` (`make layout`), with the recursion section's extraction. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. CI signs off two configurations: `signoff/decim.toml` (the whole filter, kind models, with the drawn cells simulated as extracted) and `signoff/recursion.toml` (the drawn recursion section and bias cell, kind analog: DRC, LVS, C-only extraction and the settling row on the extraction). It runs signoff with seven benches at a time, each ngspice run on one thread, because each whole-filter run needs about 1.6 GB of memory. CI_COST
 
 Run each block's shortest bench at the crossing corners (ff at 1.62 V and 85 C, ff at -40 C, and each process against the opposite passives), and the whole filter at ss, 1.62 V and 85 C with 45 % and 55 % clock duty:
 
     make crossings
 
-These runs take about 50 minutes one after another and are not part of CI. Their configuration is `crossings/crossings.toml`, their logs go to `build/crossings/`, and their figures are kept in the design note "Crossing corners" (`doc/notes/crossings.md`).
+These runs take about 40 minutes one after another and are not part of CI. Their configuration is `crossings/crossings.toml`, their logs go to `build/crossings/`, and their figures are kept in the design note "Crossing corners" (`doc/notes/crossings.md`).
 
-Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swdrv` and `ota`) with Magic under the kit's magicrc:
+Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swdrv` and `ota`) on their own, each with its Magic DRC count (full rule set):
 
     make layout-cells
 
-Each cell is written to `build/layout/` as `.mag` and `.gds`, and its Magic DRC count (full rule set) is printed. `CELLS="sw_l ota"` draws only the cells named. The procedures are in `layout/cells.tcl`, which the script of the `recursion` cell sources. The comment above each procedure gives the cell's size and the position and metal of every pin.
+`CELLS="sw_l ota"` draws only the cells named. The procedures are in `layout/cells.tcl`, which the scripts of the `recursion` and `bias` cells source. The comment above each procedure gives the cell's size and the position and metal of every pin. `make layout-plot` redraws `doc/recursion_layout.png` from the recursion GDS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (OTA, bias, switches, switch driver, capacitor arrays) and the array generator |
-| `spice/` | hand-written levels above the leaves: `numerator`, `recursion`, `decim` |
+| `xschem/` | leaf cells (OTA, bias, switches, switch driver, capacitor arrays, the recursion section) and the array generator |
+| `spice/` | hand-written levels above the leaves: `numerator` and `decim`, with their estimated wire loads |
 | `rtl/`, `tb/` | the sequencer `decim_seq`, its delay-cell model and its testbenches |
 | `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
-| `tcl/` | response, coefficient search, tone, settling, kT/C, trim and Liberty code |
-| `tests/` | tcltest suite; `tests/cases/` holds inputs written for it |
+| `tcl/` | response, coefficient search, tone, settling, noise, power, log reading, kT/C, trim and Liberty code |
+| `tests/` | tcltest suite; `tests/cases/` holds inputs written for it, `tests/faults/` the planted faults |
 | `layout/` | Magic Tcl scripts that draw the recursion section and the bias generator, the transistor cells they use, and their build driver |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `crossings/` | the crossing-corner configuration and its driver, outside CI |
 | `doc/` | datasheet, design review table, design notes and plots |

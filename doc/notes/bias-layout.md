@@ -1,6 +1,6 @@
 # Bias generator layout
 
-The bias generator is one Magic cell, `bias`, drawn by `layout/bias.tcl` from the strip, strap, bar and tap procedures of `layout/cells.tcl` (`make layout` writes `build/layout/bias.gds` and `.mag`). The script places each device and draws each wire itself. The cell is 32.8 x 34.0 um (1,115 um²).
+The bias generator is one Magic cell, `bias`, drawn by `layout/bias.tcl` from the strip, strap, bar and tap procedures of `layout/cells.tcl` (`make layout` writes `build/layout/bias.gds` and `.mag`). The script places each device and draws each wire itself. The cell is 37.4 x 34.0 um (1,271 um² as signoff measures it).
 
 From the bottom, the cell holds R2 along the edge, a substrate tap, the NMOS row, and one n-well with a tap at each end that contains the PMOS row and MB5. R1 lies above the n-well. Each device has its own metal1 strap on its drain, the gates of each row meet on a poly bar along the top of the row, and the NMOS sources reach the substrate tap through local interconnect. Vertical metal2 lines join the straps and bars of a net by vias, and the lines of the NMOS and PMOS rows meet on metal3 tracks laid over the PMOS row's vdda strap. No two nets' lines share an x, so a line crosses other nets' straps and tracks without a via.
 
@@ -13,7 +13,7 @@ From the bottom, the cell holds R2 along the edge, a substrate tap, the NMOS row
 | MB9 | nfet, one finger, 2.67/2 | beside MB12 |
 | MB8 | nfet_01v8_lvt, one finger, 6/0.5 | right end of the NMOS row, 3.9 um from the nearest standard-Vt device |
 | MB10, MB4, MB6 | pfet, one finger each, 19.6/2 | PMOS row, MB4 in the middle |
-| MB7 | pfet, two fingers of 19.4/2 | one finger on either side of MB4 |
+| MB7 | pfet, four fingers of 9.5/2 | two fingers on either side of MB4 |
 | MB5 | pfet_01v8_lvt, six fingers of 10/1, bulk on the n-well (vdda) | right of the PMOS row in the same n-well, on its own vbcp bar |
 | R1 | res_high_po 0.35 x 13.7, xp to vdda | above the n-well, xp head over MB5 |
 | R2 | res_high_po 0.35 x 18.7, vssa to xn | bottom edge, xn head under MB8 |
