@@ -48,6 +48,11 @@ set full_scale 0.4
 # at 0.9 us. Four periods are added, so the first sample comes after 1.1, 1.1 and 1.3 us.
 set pipeline_periods 4
 
+# The transistor criterion crosses zero 1.4 to 1.6 codes above the ideal one (1.35): at
+# codes 2.71, 2.75 and 2.94 at tt, ss_cold and ff_hot in the clean-clone CI run of
+# 23 December 2026. Starting there saves a whole-filter run a corner.
+set trim_shift 1.5
+
 # Return the settle-in in seconds for tone groups read from count samples at a code
 proc settle_in {code groups count resolution_db {centred 0}} {
     global pipeline_periods
@@ -251,12 +256,11 @@ switch -- $mode {
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
     }
     trim {
-        # Start at the code nearest the ideal criterion's zero crossing and step along its
-        # slope: one run where the start code holds the crossing, two or three where it
-        # does not. The transistor criterion bends (about 0.028 dB a code below code 3 and
-        # 0.016 above it), so the runs that straddle zero set the pick.
+        # Start at the ideal criterion's zero crossing moved by the transistors' shift and
+        # step along the ideal slope: one run where the start code holds the crossing, two
+        # or three where it does not. The runs that straddle zero set the pick.
         set slope [trim::model_slope]
-        set first [trim::model_start]
+        set first [trim::start_code $trim_shift]
         set result [trim::search trim_measure $first $slope 3]
         puts [format "model slope %.4f dB a code, start code %d; codes run: %s" $slope $first [dict keys [dict get $result measured]]]
         puts [dict get $result note]

@@ -51,7 +51,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - Phase B moves with the clock duty cycle and the delay cells.
      - minor
      - The datasheet states 45 to 55 % duty and the recursion is budgeted at 40 ns.
-     - ``filter`` at ss, 1.62 V, 85 C with 45 % and 55 % duty, run once outside CI by ``make crossings`` (-0.124 and -0.107 dB, schematic); the design note "Crossing corners".
+     - ``filter`` at ss, 1.62 V, 85 C with 45 % and 55 % duty, run once outside CI by ``make crossings`` (-0.148 and -0.123 dB, recursion section extracted, other cells schematic); the design note "Crossing corners".
    * - R9
      - The non-overlap gaps in whole-filter runs come from a delay model, not from cells.
      - minor

@@ -145,3 +145,13 @@ proc trim::model_slope {} {
 proc trim::model_start {} {
     return [lindex [next_code [model_criteria] [model_slope]] 0]
 }
+
+# Return the code where the search starts: the ideal crossing moved by shift codes,
+# rounded and held within the codes
+proc trim::start_code {shift} {
+    variable first
+    variable last
+    set shift [number "start shift" $shift]
+    lassign [next_code [model_criteria] [model_slope]] code crossing
+    return [expr {max($first, min($last, int(round($crossing + $shift))))}]
+}

@@ -104,6 +104,18 @@ test trim-model-start "the search starts at code 1, nearest the ideal crossing a
     list [trim::model_start] [expr {abs($crossing - 1.347) < 0.005}] $bracket
 } -result {1 1 1}
 
+test trim-start-shift "a shift of 1.5 codes moves the start from code 1 to 3, -1.5 to 0" -body {
+    list [trim::start_code 0] [trim::start_code 1.5] [trim::start_code -1.5]
+} -result {1 3 0}
+
+test trim-start-shift-held "a start beyond the codes is held at code 0 or 7" -body {
+    list [trim::start_code -9] [trim::start_code 9]
+} -result {0 7}
+
+test trim-start-shift-garbled "a shift that is no number fails" -body {
+    trim::start_code 1.5x
+} -returnCodes error -match glob -result {start shift is not a number*}
+
 test trim-model-criteria "the ideal criterion rises with the code from -0.039 to +0.099 dB" -body {
     set criteria [trim::model_criteria]
     list [dict size $criteria] [expr {abs([dict get $criteria 0] + 0.0390) < 1e-4}] \

@@ -1,6 +1,6 @@
 # mallard-decim datasheet
 
-mallard-decim is a fully differential switched-capacitor decimation filter for SKY130 at 1.8 V. It samples its input at 30 MS/s and delivers 10 MS/s, realising H(z) = Q(z) / D(z^3) in polyphase form. Every figure below names the run that made it and its view. Views are the schematic netlists of the leaf cells with estimated wire loads in the levels above them. No cell is drawn yet, so no figure comes from an extracted layout, and no figure comes from a behavioural model.
+mallard-decim is a fully differential switched-capacitor decimation filter for SKY130 at 1.8 V. It samples its input at 30 MS/s and delivers 10 MS/s, realising H(z) = Q(z) / D(z^3) in polyphase form. Every figure below names the run that made it and its view. The recursion section and the bias generator are drawn, and every run that holds them simulates their extraction (C only). The other cells are simulated from their schematic netlists with estimated wire loads in the levels above them. No figure comes from a behavioural model, which is not built yet.
 
 ## Operating conditions
 
@@ -29,7 +29,7 @@ One output period is three input clocks. t = 0 is the rising clock edge on which
 
 The ADC samples on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
 
-While rst_n is low the recursion integrator is reset, and each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbn, so that the common mode starts near its operating point when rst_n rises. The whole-filter benches hold rst_n low for 200 ns with the supplies and bias already up, and measure from 1.0 us after its release (0.5 us for the alias tones).
+While rst_n is low the recursion integrator is reset, and each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbs, so that the common mode starts near its operating point when rst_n rises. The whole-filter benches hold rst_n low for 200 ns with the supplies and bias already up, and start each record once the ideal filter's start transient has fallen under the figure's resolution, four periods added for the circuit (1.1 us after release for gain and trim and 1.3 us for the alias tones at code 2).
 
 ## Coefficients
 
@@ -40,11 +40,12 @@ Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nom
 | Numerator taps, A(z)P(z) order | 1 4 9 14 17 16 14 10 7 4 2 |
 | Branch sample sets (branch 0, 1, 2) | 33, 33, 32 |
 | Numerator copies in all (branch 0, 1, 2 copies) | 290 (10, 14 and 9 capacitors) |
-| C_FS | 64 |
-| C_W, C_D0, C_D0' | 128 each |
+| C_FS | 90 |
+| C_W | 180 |
+| C_D0, C_D0' | 128 each |
 | C_D1 | 32 + 2 x trim code |
 | C_D2 (two copies) | 36 each |
-| Summing output load | 8 |
+| Summing output load | 176 |
 
 The numerator set comes from an integer search of the ideal response (`make coefficients`). Its ideal ripple is 0.33 to 0.43 dB over the eight trim codes and its worst alias is -38.8 dB. The ideal trim criterion (gain at 2.5 MHz less gain at 0.5 MHz) crosses zero near code 1.4.
 
