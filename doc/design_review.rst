@@ -30,8 +30,8 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R4
      - The trim lever spans only -0.065 to +0.072 dB. With d2 one unit high no sign change exists and a bisection ran to code 0. The third harmonic of 2.5 MHz folds onto 2.5 MHz.
      - serious
-     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from the code nearest the ideal criterion's zero crossing (``trim::model_start``), steps along the ideal response's slope of the criterion (0.0197 dB a code), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
-     - tcltest ``trim-model-start``, ``trim-start-nearest``, ``trim-step``, ``trim-bracket``, ``trim-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-limit``, ``trim-model-slope``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
+     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from the ideal criterion's zero crossing moved up by the 1.5 codes that the transistor runs show (``trim::start_code``), steps along the ideal response's slope of the criterion (0.0197 dB a code), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
+     - tcltest ``trim-model-start``, ``trim-start-shift``, ``trim-start-nearest``, ``trim-step``, ``trim-bracket``, ``trim-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-limit``, ``trim-model-slope``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
    * - R5
      - With a noise-safe unit the summing load reaches 11 pF and 0.1 % settling in 40 ns needs 1.5 times the current.
      - serious
@@ -70,7 +70,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response predicts and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, and each record starts when the ideal filter's start transient has fallen under the figure's resolution.
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response and the transistors' measured shift predict and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, and each record starts when the ideal filter's start transient has fallen under the figure's resolution.
      - CI wall and CPU time, recorded in the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
@@ -100,18 +100,18 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - D1
      - ``settle`` took the output at the end of the same 48 ns phase B as the final value. At ss, 1.62 V, 85 C it read 44.5 ns while the true 0.1 % time was 52.0 ns; the loop time constant was 7.2 ns.
      - serious
-     - ``settle`` holds phase B for 400 ns on each measured step and judges against its end, printing the static step error. The OTA's input pair gives 8.5 mS at ss, 1.62 V, 85 C, and the phase B transfer switches of C_W and C_E are twice as wide.
+     - ``settle`` holds phase B for 400 ns on each measured step and judges against its end, printing the static step error. The OTA's input pair gives 10.7 mS at ss, 1.62 V, 85 C, and the phase B transfer switches of C_W and C_E are twice as wide. The drawn section settles in 40.5 ns at ss_cold, 85 C on its extraction.
      - ``settle`` at every corner and temperature, on the extracted recursion section in both configurations; tcltest ``settle-past-window``.
    * - D2
      - The OTA's sinks set 50 % of its noise (noise factor 3.6), and ``noise`` read 296 uVrms at ff_hot, 85 C.
      - serious
-     - Folding sources and sinks at gm/Id near 6 and L = 2 um; noise factor 1.73 to 1.90. The estimate reads 243 uVrms at ff_hot, 85 C, short of the 225 uVrms target; the numerator at 128ths was not tried.
+     - Folding sources and sinks at gm/Id near 6 and L = 2 um; noise factor 1.67 to 1.84. The estimate reads 239.3 uVrms at ff_hot, 85 C, under the 250 uVrms row but over the 225 uVrms design target; the numerator at 128ths was not tried.
      - ``noise`` at every corner and temperature; project row ``ota_noise_factor``; the per-group table in the design note "OTA design notes".
    * - D3
      - At ff, 1.62 V, 85 C the PMOS cascodes sat in triode and the open-loop gain fell from 45.9 dB at vcm to 36 dB at the swing edge.
      - serious
      - Cascodes at about 0.13 V Vdsat with vbcp and vbcn from replicas at their own density, and the folding sources' Vsd set by a resistor in the replica.
-     - Project row ``ota_gain_edge`` at every corner, temperature and supply (56.3 dB worst).
+     - Project row ``ota_gain_edge`` at every corner, temperature and supply (55.9 dB worst, at ff, 1.62 V, 85 C).
    * - D4
      - Five planted changes to the benches' measurement steps passed the whole tcltest suite.
      - serious

@@ -47,34 +47,37 @@ Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nom
 | C_D2 (two copies) | 36 each |
 | Summing output load | 176 |
 
-The numerator set comes from an integer search of the ideal response (`make coefficients`). Its ideal ripple is 0.33 to 0.43 dB over the eight trim codes and its worst alias is -38.8 dB. The ideal trim criterion (gain at 2.5 MHz less gain at 0.5 MHz) crosses zero near code 1.4.
+The numerator set comes from an integer search of the ideal response (`make coefficients`). Its ideal ripple is 0.33 to 0.43 dB over the eight trim codes and its worst alias is -38.8 dB. The ideal trim criterion (gain at 2.5 MHz less gain at 0.5 MHz) crosses zero near code 1.4, and the transistor runs cross 1.4 to 1.6 codes higher (2.71 to 2.94), so the trim search starts at code 3.
 
 ## Performance
 
-Figures from one clean-clone run of `bash .ci/run` (`signoff run -j 7 signoff/decim.toml`), schematic view, with the sequencer as RTL through d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
+Figures from one clean-clone run of `bash .ci/run` at commit 6f22a47 (`signoff run -j 7` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The whole-filter, settling and loop runs simulate the drawn recursion section and bias generator from their extraction (C only) and the other cells as schematics. The noise, OTA and start-up runs simulate the OTA from its schematic with the extracted bias generator. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Gain at 1 MHz | 0.2 V differential peak, code 2 | -0.066 dB | -0.139 dB | -0.133 dB | ± 1 dB (± 0.5 dB at tt) |
-| Gain at 0.5 MHz, code 2 | 0.1 V differential peak | -0.170 dB | -0.246 dB | -0.236 dB | |
-| Trim code picked | | 2 | 2 | 1 | |
-| Gain at 2.5 MHz less gain at 0.5 MHz | at the picked code | -0.002 dB | -0.009 dB | -0.005 dB | ± 0.6 dB |
-| Worst alias, 7.5 to 12.5 MHz | five tones on 0.5 MHz alias bins, then 7.5 MHz alone | -39.4 dB (8 MHz) | -38.2 dB (8 MHz) | -39.7 dB (8 MHz) | at most -30 dB |
-| 7.5 MHz alone | 0.2 V differential peak | -64.1 dB | -52.3 dB | -69.2 dB | |
-| Recursion settling, 0.4 V to 0.1 % | worst of -40 and 85 C | 39.3 ns | 44.5 ns | 33.7 ns | at most 45 ns |
-| Recursion settling, 0.6 V to 0.1 % | worst of -40 and 85 C | 39.7 ns | 44.8 ns | 34.2 ns | |
-| Output noise, 0 to 5 MHz, estimate | 85 C, code 7 | 279 uVrms | 265 uVrms | 296 uVrms | at most 250 uVrms |
-| Output noise, 0 to 5 MHz, estimate | -40 C, code 7 | 223 uVrms | 212 uVrms | 236 uVrms | at most 250 uVrms |
-| Power, all supplies | the sequencer's logic not included | 6.65 mW | 5.55 mW | 7.82 mW | at most 9 mW at tt |
-| Output common mode less vcm at the samples | | 0.2 mV | 2.7 mV | 2.3 mV | |
-| Start-up of one OTA with CMFB and bias | supply ramp to 20 mV of vcm, reset preset off | 1.37 us | 1.27 us | 1.41 us | at most 2 us |
+| Gain at 1 MHz | 0.2 V differential peak, code 2 | -0.038 dB | -0.110 dB | -0.089 dB | ± 1 dB (± 0.5 dB at tt) |
+| Trim code picked | | 3 | 3 | 3 | |
+| Gain at 2.5 MHz less gain at 0.5 MHz | at the picked code | +0.007 dB | +0.006 dB | +0.002 dB | ± 0.6 dB |
+| Gain at 0.5 MHz | code 3, -12 dBFS | -0.222 dB | -0.298 dB | -0.270 dB | |
+| Worst alias, 7.5 to 12.5 MHz | 7.5, 8.33 and 9.17 MHz on the ideal stopband's peaks, one 12-sample record | -38.8 dB (8.33 MHz) | -38.3 dB (8.33 MHz) | -38.9 dB (8.33 MHz) | at most -30 dB |
+| 7.5 MHz in the same record | | -68.3 dB | -56.0 dB | -81.3 dB | |
+| Recursion settling, 0.4 V to 0.1 % | -40 C / 85 C | 26.4 / 33.4 ns | 37.3 / 40.5 ns | 23.1 / 29.8 ns | at most 45 ns |
+| Recursion settling, 0.6 V to 0.1 % | -40 C / 85 C | 25.8 / 32.8 ns | 37.7 / 40.5 ns | 22.3 / 29.4 ns | |
+| Recursion settling over 8 mismatch samples | 0.4 V step | 28.8 to 31.5 ns | | | at most 45 ns |
+| Recursion output offset over 8 mismatch samples | zero input | -1.9 to +2.7 mV | | | ± 10 mV |
+| Output noise, 0 to 5 MHz, estimate | -40 C / 85 C, code 7 | 175 / 224 uVrms | 164 / 210 uVrms | 188 / 239 uVrms | at most 250 uVrms |
+| Power, all supplies | the sequencer's logic not included | 7.99 mW | 6.81 mW | 9.19 mW | at most 9 mW at tt |
+| Output common mode less vcm at the samples | | 5.6 mV | 1.7 mV | 7.4 mV | |
+| Start-up of one OTA with CMFB and bias | supply ramp to 20 mV of vcm, reset preset off | 1.44 us | 1.50 us | 1.44 us | at most 2 us |
+| OTA gain at the 0.45 V differential swing edge | worst of -40 and 85 C, 1.62 and 1.98 V | 56.6 dB | 56.2 dB | 55.9 dB | at least 55 dB |
+| OTA noise factor | worst of -40 and 85 C | 1.80 | 1.77 | 1.84 | at most 2 |
 
-The noise estimate adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance (ngspice's value), through the power gain of 1/D(z), to the integrated `.noise` of each OTA in its transfer phase. ngspice has no periodic noise analysis, so this is an estimate, and the ADC's own sampling noise is not included. At ff_hot, 85 C the kT/C terms are 159 uVrms, the summing OTA 140 uVrms and the recursion OTA 207 uVrms.
+The noise estimate adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance (ngspice's value), through the power gain of 1/D(z), to the integrated `.noise` of each OTA in each phase as it is sampled. ngspice has no periodic noise analysis, so this is an estimate, and the ADC's own sampling noise is not included. At ff_hot, 85 C the terms are kT/C 168.5 uVrms, summing OTA 82.1 uVrms, recursion OTA 115.5 uVrms in phase B and 93.8 uVrms in its phase A hold (239.3 uVrms in all).
 
-Phase margins from `loop` (worst over the three corners at -40 and 85 C): summing transfer 89.4 degrees, summing reset 50.2 degrees, recursion transfer 85.0 degrees, recursion hold and reset 79.3 degrees, common-mode loops 85.3 degrees.
+Phase margins from `loop` (worst over the three corners at -40 and 85 C): summing transfer 84.5 degrees, summing reset 53.2 degrees, recursion transfer 84.1 degrees, recursion hold and reset 77.0 degrees, common-mode loops 90.9 degrees.
 
-The sequencer draws nothing in these runs because it runs as RTL. Its power will come from the flow's report once the flow exists.
+Power at ff_hot is 9.19 mW, over the 9 mW that the specification states at typical only. The sequencer draws nothing in these runs because it runs as RTL. Its power will come from the flow's report once the flow exists.
 
 ## Area
 
-No cell is drawn yet. The capacitor units alone cover 1,728 squares of 5.3 um with their grown edge, about 0.049 mm² before spacing, dummies and wiring. With those the estimate is about 0.07 mm².
+The recursion section is one drawn cell of 461 x 656 um (0.30 mm²), and the bias generator one of 37.4 x 34.0 um (1,271 um²), as signoff measures them (`recursion.area_um2`, `bias.area_um2`). The numerator, the summing integrator and the sequencer are not drawn yet, so the whole filter's area is not known.

@@ -29,18 +29,18 @@ The noise n of one hold thus reaches y through −((1 + d1) + d2 z⁻¹)/D(z), a
 
 ## Figures
 
-The table gives the `noise` bench at each corner (`signoff sim signoff/decim.toml noise`, schematic, code 7), in uVrms differential.
+The table gives the `noise` bench at each corner in CI's clean-clone run at commit 6f22a47 (schematic OTA with the extracted bias generator, code 7), in uVrms differential.
 
 | Corner | Temperature | kT/C | Summing OTA | Recursion OTA, phase B | Recursion OTA, phase A hold | Total |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 118.9 | 106.2 | 114.0 | 92.3 | 216.7 |
-| tt | 85 C | 147.4 | 132.8 | 143.5 | 118.2 | 271.9 |
-| ss_cold | -40 C | 110.7 | 101.8 | 109.4 | 87.9 | 205.7 |
-| ss_cold | 85 C | 137.1 | 126.8 | 136.8 | 112.2 | 257.3 |
-| ff_hot | -40 C | 128.4 | 111.4 | 119.7 | 97.5 | 229.7 |
-| ff_hot | 85 C | 159.1 | 139.9 | 151.4 | 125.3 | 289.0 |
+| tt | -40 C | 125.9 | 60.1 | 83.0 | 65.8 | 175.2 |
+| tt | 85 C | 156.1 | 78.0 | 109.1 | 87.9 | 223.8 |
+| ss_cold | -40 C | 117.2 | 57.0 | 78.7 | 61.9 | 164.3 |
+| ss_cold | 85 C | 145.2 | 74.1 | 103.3 | 82.6 | 209.9 |
+| ff_hot | -40 C | 135.9 | 63.5 | 88.3 | 70.6 | 187.9 |
+| ff_hot | 85 C | 168.5 | 82.1 | 115.5 | 93.8 | 239.3 |
 
-Counting the whole phase B output noise, as the bench did before, gave 207 uVrms for the recursion OTA at ff_hot, 85 C, and 296.3 uVrms in total. The held part and the hold term together give 196.5 uVrms there, so the estimate falls by 7.3 uVrms and still misses the specification's 250 uVrms at 85 C.
+Every figure meets the specification's 250 uVrms. The design target of 225 uVrms, which keeps room for the estimate's error and for extraction, is missed at ff_hot, 85 C by 14.3 uVrms. There the kT/C terms alone are 168.5 uVrms, and the next lever is the numerator's total tap capacitance (the numerator at 128ths), which has not been tried. Note that the recursion OTA's terms come from the schematic OTA, because the noise decks hold the OTA alone and not the drawn section.
 
 ## Failure met: operating points off after the OTA redesign
 

@@ -35,11 +35,11 @@ The table gives each group's share of the OTA's output noise power in the recurs
 | noise factor | 3.70 | 1.79 |
 | total output noise | 200.4 uVrms | 141.5 uVrms |
 
-The project row `ota_noise_factor` holds the noise factor at 2 or less at every corner and at -40 and 85 C (1.73 to 1.90).
+The project row `ota_noise_factor` holds the noise factor at 2 or less at every corner and at -40 and 85 C (1.67 to 1.84 in CI's run at commit 6f22a47).
 
 ## Gain at the swing edge
 
-The project row `ota_gain_edge` holds the open-loop gain at 0.45 V differential output at 55 dB or more at every corner, at -40 and 85 C, and at 1.62 and 1.98 V, which includes ff at 1.62 V and 85 C. The worst figures are 56.3 dB at ff, 1.62 V, 85 C and 57.0 dB at ss, 1.62 V, 85 C (`signoff sim ... ota`, schematic). The gain at the output common mode is 63 to 73 dB. The margin is set by the folding-source resistor: a longer one starves the cascode at ss, where the resistor is high, and a shorter one starves the source at ff, where it is low.
+The project row `ota_gain_edge` holds the open-loop gain at 0.45 V differential output at 55 dB or more at every corner, at -40 and 85 C, and at 1.62 and 1.98 V, which includes ff at 1.62 V and 85 C. The worst figures are 55.9 dB at ff, 1.62 V, 85 C and 56.2 dB at ss, 1.62 V, 85 C (`signoff sim` and CI's `ota` runs at commit 6f22a47, schematic OTA with the extracted bias generator). The gain at the output common mode is 63 to 73 dB. The margin is set by the folding-source resistor: a longer one starves the cascode at ss, where the resistor is high, and a shorter one starves the source at ff, where it is low.
 
 ## Failures met
 

@@ -39,6 +39,8 @@ A later clean-clone CI run of the same benches, on a machine doing nothing else,
 
 ## Fourth pass: one alias run, a predicted trim start and a settle-in per figure
 
+The alias record described here was later cut to 12 samples (fifth pass).
+
 The alias bench now puts four tones (7.5, 8.33, 9.72 and 12.22 MHz) on the peaks of the ideal stopband response in one 36-sample record, where it ran 20 and 8 samples in two runs. The trim starts at the code nearest the ideal criterion's zero crossing (code 1, crossing at 1.35), and each figure starts its record when the ideal filter's start transient has fallen under the figure's resolution, two periods of circuit delay added: 0.9 us for the filter, 0.9 to 1.1 us for the trim (by code) and 1.0 us for alias. Every whole-filter run now ends one period after its record, where it ended two periods after.
 
 The one whole-filter run made with these changes, `signoff sim signoff/decim.toml alias --corner tt` on the schematic, took 25.9 CPU-minutes for 5.0 us of simulated time. With the 2.2 minutes of model expansion measured in the second pass, that is 4.7 CPU-minutes per simulated microsecond. The table applies that rate to each run's length. It is an estimate at tt, and CI's corners and its seven parallel benches ran about 1.2 times slower than this basis in the 267 CPU-minute run.
@@ -52,3 +54,13 @@ The one whole-filter run made with these changes, `signoff sim signoff/decim.tom
 A corner with one trim run now costs about 56 CPU-minutes at tt, against 62 before, and each further trim run adds about 18. The 36-sample alias record is the largest single item, because 7.5 MHz and 8.33 MHz only share the bins of a record whose length is a multiple of 12. The `settle` deck runs 2.31 us where it ran 2.0 us, which adds about 0.4 CPU-minutes to each of its six runs.
 
 The estimate does not bring a whole CI run under 200 CPU-minutes. Scaled from the 267 CPU-minute run, the cuts above save about 25 CPU-minutes with the same four trim runs. The trim's run count now depends on how far the transistors' crossing lies from the ideal one. The last CI run crossed at codes 2.1 (tt), 2.4 (ss_cold) and 1.2 (ff_hot); started at code 1 the search would take three, three and one runs, seven in all, against four from code 2, and the whole run would come to about 305 CPU-minutes. Where the transistors cross within half a code of the ideal response, one run a corner does, and the whole run comes to about 220 CPU-minutes.
+
+## Fifth pass: a 12-sample alias record and a measured trim start
+
+The alias bench now reads one 12-sample record, the shortest in which 7.5 MHz and 8.33 MHz fall on bins of their own, and each record starts four periods after the ideal filter's start transient has fallen under the figure's resolution (1.1 us after reset release for the filter and the trim, 1.3 us for alias at code 2). The whole-filter runs then simulate 2.4 us (filter), 2.8 us (alias) and 3.5 us (each trim code).
+
+The first clean-clone CI run with the drawn recursion section and bias cell (commit 9eb57ad) took 46.8 minutes of wall time and 263 CPU-minutes (15,734 s user and 69 s sys from `/usr/bin/time -v bash .ci/run`, with an empty HOME), while a crossing run of the filter shared the machine for its first 27 minutes. The trim started at code 1, the ideal crossing, and each corner needed a second run at code 3, because the transistors crossed at codes 2.71, 2.75 and 2.94. Its twelve whole-filter runs took 220 minutes of the 263: six trim runs of 19.5 to 22.2 minutes, three filter runs of 14.2 to 15.4 minutes and three alias runs of 15.5 to 17.8 minutes, each on one thread.
+
+The trim search now starts at the ideal crossing moved up by 1.5 codes, the shift that those runs show (`trim::start_code`), which picks code 3 at every corner in one run. The search still steps and interpolates as before when the crossing lies elsewhere. The clean-clone CI run with this start (commit 6f22a47), on an otherwise idle machine, took 37.2 minutes of wall time and 213 CPU-minutes (12,744 s user and 59 s sys), with the same figures to the last digit. Its nine whole-filter runs took 166 minutes: three trim runs of 21.0 to 23.7 minutes, three filter runs of 14.9 to 15.4 minutes and three alias runs of 16.7 to 18.3 minutes. The twenty `settle` runs (six corners and eight mismatch samples in `signoff/decim.toml`, six corners in `signoff/recursion.toml`) took about 40 minutes, and every other bench under 4 minutes together.
+
+The run is 13 CPU-minutes over the 200 CPU-minutes that a 2-core machine allows. Two cuts were tried on one `settle` run at tt, 85 C and not taken. A 1 ns maximum time step cut its CPU time from 84 s to 51 s but read the 0.4 V step 0.75 ns fast (32.61 against 33.36 ns), and a 0.4 ns step saved 20 % but still read 0.12 ns fast, because the measurement finds the last crossing of the 0.1 % band between stored points. A cut that keeps the figures has not been found yet. The candidates are a settling measurement that interpolates the crossing so that the deck can take longer steps outside the steps, and fewer instances for ngspice to expand in the whole-filter runs, whose model expansion costs about 2.2 minutes each.
