@@ -888,7 +888,7 @@ proc poly_resistor {x y l first second} {
         rect mcon [expr {$left + 0.09}] [expr {$y + 0.08}] [expr {$left + $head - 0.09}] [expr {$y + 0.27}]
         wiring::add m1 $net [expr {$left + 0.03}] [expr {$y + 0.03}] [expr {$left + $head - 0.03}] [expr {$y + 0.32}]
     }
-    return [expr {2 * $head + $body}]
+    return [poly_resistor_span $l]
 }
 
 # Drawn length of a poly_resistor of length l, heads included

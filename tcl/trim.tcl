@@ -143,7 +143,7 @@ proc trim::model_slope {} {
 # Return the code nearest the ideal criterion's zero crossing, where the search starts.
 # The committed counts are the same at every corner, so this is one code for all.
 proc trim::model_start {} {
-    return [lindex [next_code [model_criteria] [model_slope]] 0]
+    return [start_code 0]
 }
 
 # Return the code where the search starts: the ideal crossing moved by shift codes,
