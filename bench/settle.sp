@@ -83,7 +83,11 @@ xadc_cn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 
 .control
 save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd) v(adc_on)
-tran 0.2n 2110n
+* Steps of at most 0.5 ns. The settling time interpolates the exit from the band
+* between two points, and against steps of at most 0.2 ns it read 0.026 ns less at tt,
+* 85 C and 0.015 ns less at ss_cold, 85 C on the extracted section, for 68 % and 85 %
+* of the CPU time.
+tran 0.2n 2110n 0 0.5n
 wrdata settle.txt v(voutp)-v(voutn) (v(voutp)+v(voutn))/2 v(pb_e) v(wp)-v(wn) (v(trim0)+2*v(trim1)+4*v(trim2))/v(vddd) v(adc_on)
 .endc
 .end

@@ -64,9 +64,11 @@ proc settle_in {code groups count resolution_db {centred 0}} {
 proc deck {name code components settle periods {waves {}}} {
     global root env clock_period reset_release delay_corner vddd
 
-    # End one period after the record, because clk_adc falls within a period of the
-    # settle-in and the last sample is read 10 ns after its own edge
-    set stop [expr {$reset_release + $settle + ($periods + 1) * 100e-9}]
+    # End at the end of the record's last period. The free-running sequencer lets
+    # clk_adc fall 44 ns into each period after the settle-in, so the last sample is read
+    # 46 ns before the end; a clock that fell later would leave a sample short, which
+    # fails the run. The supply currents are averaged over the record's whole periods.
+    set stop [expr {$reset_release + $settle + $periods * 100e-9}]
     set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
     lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
     foreach level {numerator decim} {

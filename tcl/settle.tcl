@@ -4,7 +4,9 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] tones.tcl]
 namespace eval settle {}
 
-# Return the time from start until the waveform stays within tolerance of its final value
+# Return the time from start until the waveform stays within tolerance of its final value.
+# The last exit from the band is interpolated between the last point outside it and the
+# next point, so that the figure does not depend on where the simulator put its points.
 proc settle::time {times values start final step tolerance} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "times and values must be two equal lists of two or more points"
@@ -16,20 +18,32 @@ proc settle::time {times values start final step tolerance} {
         error "waveform ends before the step at $start"
     }
     set band [expr {abs($step) * $tolerance}]
-    set last_outside $start
+    set last_outside {}
+    set index 0
     foreach time $times value $values {
         if {![string is double -strict $value]} {
             error "value at $time is not a number: $value"
         }
-        if {$time < $start} continue
-        if {abs($value - $final) > $band} {
-            set last_outside $time
+        if {$time >= $start && abs($value - $final) > $band} {
+            set last_outside $index
         }
+        incr index
     }
-    if {$last_outside >= [lindex $times end]} {
+    if {$last_outside eq {}} {
+        return 0.0
+    }
+    if {$last_outside == [llength $times] - 1} {
         error "waveform never settles within [expr {$tolerance * 100}] % of $final"
     }
-    return [expr {$last_outside - $start}]
+
+    # Cross the band's edge on the side where the last point outside it lies
+    set time_out [lindex $times $last_outside]
+    set time_in [lindex $times $last_outside+1]
+    set out [expr {[lindex $values $last_outside] - $final}]
+    set in [expr {[lindex $values $last_outside+1] - $final}]
+    set edge [expr {$out > 0 ? $band : -$band}]
+    set crossing [expr {$time_out + ($out - $edge) / ($out - $in) * ($time_in - $time_out)}]
+    return [expr {$crossing - $start}]
 }
 
 # Return {start stop} of every interval in which a phase waveform stays high for at

@@ -38,9 +38,29 @@ test settle-negative "a negative step settles in the same time" -body {
     expr {abs($time - 2e-9 * log(1000)) < 0.02e-9}
 } -result 1
 
-test settle-ringing "a late excursion sets the settling time" -body {
-    settle::time {0 1e-9 2e-9 3e-9 4e-9 5e-9} {0 1.0 1.0 1.1 1.0 1.0} 0 1.0 1.0 1e-3
-} -result 3e-9
+test settle-ringing "a late excursion sets the settling time, its exit from the band interpolated" -body {
+    set time [settle::time {0 1e-9 2e-9 3e-9 4e-9 5e-9} {0 1.0 1.0 1.1 1.0 1.0} 0 1.0 1.0 1e-3]
+    near $time 3.99e-9 1e-15
+} -result 1
+
+test settle-ringing-below "an excursion below the final value exits the band on its lower edge" -body {
+    set time [settle::time {0 1e-9 2e-9 3e-9 4e-9} {0 1.0 0.9 1.0 1.0} 0 1.0 1.0 1e-3]
+    near $time 2.99e-9 1e-15
+} -result 1
+
+test settle-coarse-points "points 1 ns apart read a 2 ns time constant at most 0.06 ns late" -body {
+    # The exit lies at 24.72 ns, 0.72 ns after the last point outside the band. The
+    # chord between two points lies above the exponential, so the interpolated exit
+    # reads late by the curvature alone: about 0.05 ns here, 0.01 ns at 0.5 ns and 5 ns.
+    lassign [exponential 0.4 2e-9 10.9e-9 100e-9 100] times values
+    set time [settle::time $times $values 10.9e-9 0.4 0.4 1e-3]
+    set late [expr {$time - 2e-9 * log(1000)}]
+    expr {$late >= 0 && $late <= 0.06e-9}
+} -result 1
+
+test settle-no-excursion "a waveform inside the band from the start settles at once" -body {
+    settle::time {0 1e-9 2e-9} {1.0 1.0 1.0} 0 1.0 1.0 1e-3
+} -result 0.0
 
 test settle-never "a waveform that ends outside the band fails" -body {
     settle::time {0 1e-9 2e-9} {0 0.5 0.9} 0 1.0 1.0 1e-3

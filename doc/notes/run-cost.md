@@ -64,3 +64,15 @@ The first clean-clone CI run with the drawn recursion section and bias cell (com
 The trim search now starts at the ideal crossing moved up by 1.5 codes, the shift that those runs show (`trim::start_code`), which picks code 3 at every corner in one run. The search still steps and interpolates as before when the crossing lies elsewhere. The clean-clone CI run with this start (commit 6f22a47), on an otherwise idle machine, took 37.2 minutes of wall time and 213 CPU-minutes (12,744 s user and 59 s sys), with the same figures to the last digit. Its nine whole-filter runs took 166 minutes: three trim runs of 21.0 to 23.7 minutes, three filter runs of 14.9 to 15.4 minutes and three alias runs of 16.7 to 18.3 minutes. The twenty `settle` runs (six corners and eight mismatch samples in `signoff/decim.toml`, six corners in `signoff/recursion.toml`) took about 40 minutes, and every other bench under 4 minutes together.
 
 The run is 13 CPU-minutes over the 200 CPU-minutes that a 2-core machine allows. Two cuts were tried on one `settle` run at tt, 85 C and not taken. A 1 ns maximum time step cut its CPU time from 84 s to 51 s but read the 0.4 V step 0.75 ns fast (32.61 against 33.36 ns), and a 0.4 ns step saved 20 % but still read 0.12 ns fast, because the measurement finds the last crossing of the 0.1 % band between stored points. A cut that keeps the figures has not been found yet. The candidates are a settling measurement that interpolates the crossing so that the deck can take longer steps outside the steps, and fewer instances for ngspice to expand in the whole-filter runs, whose model expansion costs about 2.2 minutes each.
+
+## Sixth pass: fewer benches at a time, runs that end with their record, and longer settling steps
+
+Three changes bring a whole CI run under the 200 CPU-minutes.
+
+**Fewer benches at a time.** Whole-filter runs slow each other down. The likely cause is memory traffic: a whole-filter process holds about 1.8 GB, most of it copies of the kit's binned models for each of the filter's 2,341 MOSFET instances, and each Newton iteration evaluates every instance; the cause was not measured further. The tt trim run at code 3, alone on the 8-core machine with signoff's own start-up file, took 872 s of CPU time; four copies of it started together took 1,032 to 1,051 s each; in the CI run at commit 6f22a47, among seven benches, it took 1,358 s (for 0.1 us more of simulated time). The `settle` run at tt, 85 C took 88 s alone and 148 s in that CI run. `.ci/run` now runs signoff with four benches at a time, or with as many as the machine has cores where it has fewer than four.
+
+**Each whole-filter run ends with its record.** The free-running sequencer lets clk_adc fall 44 ns into each output period after the settle-in, so the last sample of a record is read 46 ns before the end of the record's last period. The runs now stop there, one period earlier than before: 2.3 us for `filter`, 2.7 us for `alias` and 3.3 us for each trim code. The tt trim run stopped at 3.3 us gave the same held samples as the run to 3.4 us, to the last printed digit (-0.22180 dB at 0.5 MHz and -0.21447 dB at 2.5 MHz). The supply currents are averaged over the record's whole periods, 20 periods where they were 21.
+
+**Longer settling steps, with the band's exit interpolated.** `settle::time` now interpolates the last exit from the 0.1 % band between the last point outside it and the next point, where it took the last point outside. With steps of at most 0.2 ns the old reading was early by up to a step: at ss_cold, 85 C the 0.4 V step read 40.496 ns and reads 40.624 ns interpolated. With the interpolation, the deck's steps of at most 0.5 ns read 0.026 ns less than steps of at most 0.2 ns at tt, 85 C (33.334 against 33.360 ns) and 0.015 ns less at ss_cold, 85 C (40.609 against 40.624 ns), at 68 % and 85 % of the CPU time. A 1 ns step read 0.077 ns less at tt, 85 C and was not taken. The tcltest `settle-coarse-points` reads a 2 ns exponential from points 1 ns apart at most 0.06 ns late, where the last point outside the band lies 0.72 ns early.
+
+Fewer MOSFET instances would cut both the memory traffic and the 90 s that ngspice spends expanding and parsing the 449,281-line flattened deck of each whole-filter run (measured with `.option acct` on a 0.5 us stretch at tt). The numerator holds 1,848 of the 2,341 instances, 56 in each of its 33 capacitor copies. That is a design change of the numerator and was not made for run time.
