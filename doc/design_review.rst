@@ -70,7 +70,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response and the transistors' measured shift predict and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, and each record starts when the ideal filter's start transient has fallen under the figure's resolution.
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response and the transistors' measured shift predict and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, each record starts when the ideal filter's start transient has fallen under the figure's resolution and each run ends with its record, and CI runs four benches at a time, because whole-filter runs that share the machine slow each other down. The clean-clone CI run at commit 03390e5 took 157.5 CPU-minutes and 43.0 minutes of wall time.
      - CI wall and CPU time, recorded in the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
@@ -100,7 +100,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - D1
      - ``settle`` took the output at the end of the same 48 ns phase B as the final value. At ss, 1.62 V, 85 C it read 44.5 ns while the true 0.1 % time was 52.0 ns; the loop time constant was 7.2 ns.
      - serious
-     - ``settle`` holds phase B for 400 ns on each measured step and judges against its end, printing the static step error. The OTA's input pair gives 10.7 mS at ss, 1.62 V, 85 C, and the phase B transfer switches of C_W and C_E are twice as wide. The drawn section settles in 40.5 ns at ss_cold, 85 C on its extraction.
+     - ``settle`` holds phase B for 400 ns on each measured step and judges against its end, printing the static step error. The OTA's input pair gives 10.7 mS at ss, 1.62 V, 85 C, and the phase B transfer switches of C_W and C_E are twice as wide. The drawn section settles in 40.6 ns at ss_cold, 85 C on its extraction (CI at commit 03390e5).
      - ``settle`` at every corner and temperature, on the extracted recursion section in both configurations; tcltest ``settle-past-window``.
    * - D2
      - The OTA's sinks set 50 % of its noise (noise factor 3.6), and ``noise`` read 296 uVrms at ff_hot, 85 C.

@@ -25,7 +25,7 @@ vinp/vinn ──► numerator Q0 Q1 Q2 ──► summing OTA ──► C_W ─�
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` at commit 6f22a47 (`signoff run -j 7` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The view is given for each row: "extracted" rows simulate the drawn recursion section and bias generator from their extraction (C only), with the other cells as schematics; "schematic" rows simulate no drawn cell except the bias generator. No figure comes from a model.
+Every figure below comes from one clean-clone run of `bash .ci/run` at commit 03390e5 (`signoff run -j 4` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The view is given for each row: "extracted" rows simulate the drawn recursion section and bias generator from their extraction (C only), with the other cells as schematics; "schematic" rows simulate no drawn cell except the bias generator. No figure comes from a model.
 
 | Row | Limit | Result | Corners | View | Status |
 |---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure below comes from one clean-clone run of `bash .ci/run` at commit 6f
 | Power (`filter`) | at most 9 mW | 7.99 mW | tt; the sequencer's own power is not included | extracted | met |
 | Trimmed flatness, 2.5 MHz less 0.5 MHz (`trim`) | ± 0.6 dB | +0.007, +0.006 and +0.002 dB, each at code 3 | tt, ss_cold, ff_hot | extracted | met |
 | Worst alias, 7.5 to 12.5 MHz (`alias`) | at most -30 dB | -38.8 dB (tt), -38.3 dB (ss_cold), -38.9 dB (ff_hot), each at 8.33 MHz | tt, ss_cold, ff_hot | extracted | met |
-| Recursion settling, 0.4 V to 0.1 % (`settle`) | at most 45 ns | 23.1 to 40.5 ns, in both configurations | every corner at -40 and 85 C | extracted | met |
-| Recursion settling with mismatch (`settle`, 8 fixed-seed samples) | at most 45 ns | 28.8 to 31.5 ns | tt | extracted | met |
+| Recursion settling, 0.4 V to 0.1 % (`settle`) | at most 45 ns | 23.2 to 40.6 ns, in both configurations | every corner at -40 and 85 C | extracted | met |
+| Recursion settling with mismatch (`settle`, 8 fixed-seed samples) | at most 45 ns | 28.8 to 31.6 ns | tt | extracted | met |
 | Recursion output offset with zero input (`settle`, 8 samples) | within ± 10 mV | -1.9 to +2.7 mV | tt | extracted | met |
 | Output noise, 0 to 5 MHz (`noise`, estimate from .noise plus kT/C) | at most 250 uVrms | 164 to 239 uVrms | every corner at -40 and 85 C | schematic OTA | met |
 | Phase margins (`loop`): summing, recursion, reset, hold, common mode | 60, 60, 45, 45, 45 degrees | at least 84.5, 84.1, 53.2, 77.0, 90.9 degrees | every corner at -40 and 85 C | extracted recursion section | met |
@@ -75,7 +75,7 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/`, compiles the sequencer for d_cosim into `build/seq/`, and draws the recursion section and the bias cell with Magic into `build/layout/` (`make layout`), with the recursion section's extraction. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. CI signs off two configurations: `signoff/decim.toml` (the whole filter, kind models, with the drawn cells simulated as extracted) and `signoff/recursion.toml` (the drawn recursion section and bias cell, kind analog: DRC, LVS, C-only extraction and the settling row on the extraction). It runs signoff with seven benches at a time, each ngspice run on one thread, because each whole-filter run needs about 1.6 GB of memory. The clean-clone run above took 37.2 minutes of wall time on 8 cores and 213 CPU-minutes (user plus sys), which is over the 200 CPU-minutes that a 2-core machine allows within CI's limit. Where those minutes go, and what was cut, is in the design note "Whole-filter runs over the CI budget".
+`make` alone netlists the xschem leaves into `build/xschem/`, compiles the sequencer for d_cosim into `build/seq/`, and draws the recursion section and the bias cell with Magic into `build/layout/` (`make layout`), with the recursion section's extraction. `make signoff` runs every check of `signoff/decim.toml`, and `bash .ci/run` does what CI does. CI signs off two configurations: `signoff/decim.toml` (the whole filter, kind models, with the drawn cells simulated as extracted) and `signoff/recursion.toml` (the drawn recursion section and bias cell, kind analog: DRC, LVS, C-only extraction and the settling row on the extraction). It runs signoff with four benches at a time (as many as the machine has cores, where it has fewer), each ngspice run on one thread: each whole-filter run needs about 1.8 GB of memory, and more runs at a time slow each other down. The clean-clone run above took 43.0 minutes of wall time on 8 cores and 157.5 CPU-minutes (user plus sys), inside the 200 CPU-minutes that a 2-core machine allows within CI's limit. Where those minutes go, and what was cut, is in the design note "Whole-filter runs over the CI budget".
 
 Run each block's shortest bench at the crossing corners (ff at 1.62 V and 85 C, ff at -40 C, and each process against the opposite passives), and the whole filter at ss, 1.62 V and 85 C with 45 % and 55 % clock duty:
 

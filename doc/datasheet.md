@@ -51,7 +51,7 @@ The numerator set comes from an integer search of the ideal response (`make coef
 
 ## Performance
 
-Figures from one clean-clone run of `bash .ci/run` at commit 6f22a47 (`signoff run -j 7` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The whole-filter, settling and loop runs simulate the drawn recursion section and bias generator from their extraction (C only) and the other cells as schematics. The noise, OTA and start-up runs simulate the OTA from its schematic with the extracted bias generator. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
+Figures from one clean-clone run of `bash .ci/run` at commit 03390e5 (`signoff run -j 4` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The whole-filter, settling and loop runs simulate the drawn recursion section and bias generator from their extraction (C only) and the other cells as schematics. The noise, OTA and start-up runs simulate the OTA from its schematic with the extracted bias generator. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -61,9 +61,9 @@ Figures from one clean-clone run of `bash .ci/run` at commit 6f22a47 (`signoff r
 | Gain at 0.5 MHz | code 3, -12 dBFS | -0.222 dB | -0.298 dB | -0.270 dB | |
 | Worst alias, 7.5 to 12.5 MHz | 7.5, 8.33 and 9.17 MHz on the ideal stopband's peaks, one 12-sample record | -38.8 dB (8.33 MHz) | -38.3 dB (8.33 MHz) | -38.9 dB (8.33 MHz) | at most -30 dB |
 | 7.5 MHz in the same record | | -68.3 dB | -56.0 dB | -81.3 dB | |
-| Recursion settling, 0.4 V to 0.1 % | -40 C / 85 C | 26.4 / 33.4 ns | 37.3 / 40.5 ns | 23.1 / 29.8 ns | at most 45 ns |
-| Recursion settling, 0.6 V to 0.1 % | -40 C / 85 C | 25.8 / 32.8 ns | 37.7 / 40.5 ns | 22.3 / 29.4 ns | |
-| Recursion settling over 8 mismatch samples | 0.4 V step | 28.8 to 31.5 ns | | | at most 45 ns |
+| Recursion settling, 0.4 V to 0.1 % | -40 C / 85 C | 26.6 / 33.3 ns | 37.3 / 40.6 ns | 23.2 / 29.8 ns | at most 45 ns |
+| Recursion settling, 0.6 V to 0.1 % | -40 C / 85 C | 25.9 / 32.9 ns | 37.9 / 40.6 ns | 22.5 / 29.4 ns | |
+| Recursion settling over 8 mismatch samples | 0.4 V step | 28.8 to 31.6 ns | | | at most 45 ns |
 | Recursion output offset over 8 mismatch samples | zero input | -1.9 to +2.7 mV | | | ± 10 mV |
 | Output noise, 0 to 5 MHz, estimate | -40 C / 85 C, code 7 | 175 / 224 uVrms | 164 / 210 uVrms | 188 / 239 uVrms | at most 250 uVrms |
 | Power, all supplies | the sequencer's logic not included | 7.99 mW | 6.81 mW | 9.19 mW | at most 9 mW at tt |
