@@ -37,12 +37,10 @@ proc settle::time {times values start final step tolerance} {
     }
 
     # Cross the band's edge on the side where the last point outside it lies
-    set time_out [lindex $times $last_outside]
-    set time_in [lindex $times $last_outside+1]
-    set out [expr {[lindex $values $last_outside] - $final}]
-    set in [expr {[lindex $values $last_outside+1] - $final}]
-    set edge [expr {$out > 0 ? $band : -$band}]
-    set crossing [expr {$time_out + ($out - $edge) / ($out - $in) * ($time_in - $time_out)}]
+    set out [lindex $values $last_outside]
+    set edge [expr {$out > $final ? $final + $band : $final - $band}]
+    set crossing [tones::crossing [lindex $times $last_outside] $out \
+        [lindex $times $last_outside+1] [lindex $values $last_outside+1] $edge]
     return [expr {$crossing - $start}]
 }
 
@@ -71,7 +69,7 @@ proc settle::long_phases {times phase minimum} {
     set previous [lindex $phase 0]
     foreach time $times value $phase {
         if {($previous < $threshold) != ($value < $threshold)} {
-            set crossing [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            set crossing [tones::crossing $previous_time $previous $time $value $threshold]
             if {$value >= $threshold} {
                 set rise $crossing
             } elseif {$rise ne {}} {
@@ -187,7 +185,7 @@ proc settle::mean_before {times values clock before count} {
     foreach time $times value $clock {
         if {$time >= $before} break
         if {$previous >= $threshold && $value < $threshold} {
-            lappend instants [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            lappend instants [tones::crossing $previous_time $previous $time $value $threshold]
         }
         set previous_time $time
         set previous $value

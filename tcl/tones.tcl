@@ -82,6 +82,11 @@ proc tones::sample_at {times values instants} {
     return $samples
 }
 
+# Return the time at which the straight line from (t0, v0) to (t1, v1) reaches level
+proc tones::crossing {t0 v0 t1 v1 level} {
+    return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
 # Return {amplitude phase_deg} of one tone in uniformly spaced samples
 proc tones::tone {samples rate frequency} {
     variable pi
@@ -201,7 +206,7 @@ proc tones::adc_instants {times clock threshold after delay count} {
 
         # Interpolate each falling crossing between its two points
         if {$previous >= $threshold && $value < $threshold} {
-            set crossing [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            set crossing [crossing $previous_time $previous $time $value $threshold]
             if {$crossing > $after} {
                 lappend instants [expr {$crossing + $delay}]
                 if {[llength $instants] == $count} {
