@@ -78,3 +78,5 @@ Three changes bring a whole CI run under the 200 CPU-minutes.
 Fewer MOSFET instances would cut both the memory traffic and the 90 s that ngspice spends expanding and parsing the 449,281-line flattened deck of each whole-filter run (measured with `.option acct` on a 0.5 us stretch at tt). The numerator holds 1,848 of the 2,341 instances, 56 in each of its 33 capacitor copies. That is a design change of the numerator and was not made for run time.
 
 The clean-clone CI run with these changes (commit 03390e5, `/usr/bin/time -v bash .ci/run` with an empty HOME, on the otherwise idle 8-core machine) took 43.0 minutes of wall time and 157.5 CPU-minutes (9,402 s user and 49 s sys), against 37.2 minutes and 213 CPU-minutes at commit 6f22a47. Its nine whole-filter runs took 130 CPU-minutes: three trim runs of 15.8 to 18.1 minutes (code 3 at every corner, in one run each), three filter runs of 12.2 to 13.1 minutes and three alias runs of 12.5 to 13.9 minutes. The twenty `settle` runs took 21.4 minutes. Every figure except the settling times is the same as at 6f22a47 to its printed digit, power included. The settling times read 0.0 to 0.2 ns longer than at 6f22a47, from the interpolated exit: 23.2 to 40.6 ns over the corners, the worst at ss_cold, 85 C, and 28.8 to 31.6 ns over the mismatch samples. The wall time went up by 6 minutes, because nine whole-filter runs of 12 to 18 minutes share four slots.
+
+A second clean-clone CI run, at commit fb42bbf (the crossing interpolation moved into one procedure, with the same samples and settling figures), took 41.7 minutes of wall time and 151.2 CPU-minutes (9,026 s user and 46 s sys). Its figures match those of 03390e5 to the README's and datasheet's printed digits; the worst alias at ss_cold read -38.298 dB against -38.295 dB.
