@@ -1,0 +1,140 @@
+# Block runs for the model's parameters
+
+set model_blocks_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $model_blocks_root tcl tones.tcl]
+source [file join $model_blocks_root tcl blocks.tcl]
+source [file join $model_blocks_root tcl units.tcl]
+
+namespace eval model_blocks {
+    variable root $::model_blocks_root
+
+    # Source resistance of the bench's input, per side
+    variable source_ohm 100.0
+
+    # Estimated wire loads on each summing node, from the levels above the leaves
+    # (spice/decim.spice and spice/numerator.spice)
+    variable sum_wire_f 140e-15
+}
+
+# Write one block deck from its template and run it in its own folder, failing on any
+# simulator error. Return the folder.
+proc model_blocks::simulate {folder name template {extra {}}} {
+    variable root
+    global env
+    set run [file join $folder $name]
+    file mkdir $run
+    set channel [open [file join $root bench $template] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [list [lindex $lines 0] ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" {*}$extra {*}[lrange $lines 1 end]]
+    set channel [open [file join $run deck.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+
+    puts "model blocks: running $name"
+    flush stdout
+    set status [catch {exec sh -c "cd '$run' && exec ngspice -b deck.sp > run.log 2>&1"} message]
+    set channel [open [file join $run run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice run $name failed: $message (see $run/run.log)"
+    }
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file}} {
+        if {[regexp -- $pattern $log match]} {
+            error "ngspice run $name printed '$match' (see $run/run.log)"
+        }
+    }
+    return $run
+}
+
+# Return the text after 'name =' in a run's log, failing when it is missing
+proc model_blocks::logged {run name} {
+    set channel [open [file join $run run.log] r]
+    set log [read $channel]
+    close $channel
+    if {![regexp -line [format {^%s = (\S+)\s*$} $name] $log -> value]} {
+        error "no $name in $run/run.log"
+    }
+    return [blocks::number $name $value]
+}
+
+# Run every block and write the model's parameter file. Return a dict of the file's
+# path and the block figures that the benches print.
+proc model_blocks::run {folder} {
+    variable root
+    variable source_ohm
+    variable sum_wire_f
+    global env
+    file mkdir $folder
+
+    # Read every capacitor unit of the corner and seed
+    set run [simulate $folder capacitors model_caps.sp]
+    set channel [open [file join $run run.log] r]
+    set capacitors [blocks::capacitances [read $channel]]
+    close $channel
+
+    # Take the OTA transfer over the swing and its input capacitance
+    set run [simulate $folder ota model_ota.sp]
+    set transfer [blocks::transfer [file join $run ota_transfer.txt]]
+    set input_f [expr {[logged $run ota_input_capacitance_ff] * 1e-15}]
+
+    # Take the switches' worst on-resistance over the input range
+    set run [simulate $folder switches model_switch.sp]
+    set resistance [blocks::switch_resistance [file join $run switch_resistance.txt]]
+
+    # Fit the summing step of the phase A from 600.5 to 645.5 ns
+    set run [simulate $folder summing model_sum.sp]
+    lassign [tones::read_wrdata [file join $run summing_step.txt] {1}] times values
+    lassign [blocks::step_figures $times $values 600.5e-9 645.5e-9] sum_tau sum_slew
+
+    # Fit the recursion step of the held phase B from 451 ns on
+    set run [simulate $folder recursion model_rec.sp]
+    lassign [tones::read_wrdata [file join $run recursion_step.txt] {1}] times values
+    lassign [blocks::step_figures $times $values 451e-9 859e-9] rec_tau rec_slew
+
+    # Track time constants: source, bottom-plate and top-plate switch in series with the copy
+    set channel [open [file join $root spice numerator.spice] r]
+    set sizes [blocks::copy_switches [read $channel]]
+    close $channel
+    set tracks {}
+    dict for {key size} $sizes {
+        set largest 0.0
+        foreach side {p n} {
+            set largest [expr {max($largest, [dict get $capacitors [list num {*}$key $side]])}]
+        }
+        dict set tracks $key [expr {($source_ohm + 2 * [dict get $resistance $size]) * $largest}]
+    }
+    if {[dict size $tracks] != 33} {
+        error "switch sizes of [dict size $tracks] numerator copies found, 33 drawn"
+    }
+
+    # Parasitics: the OTA input, the summing node's estimated wires, and the recursion
+    # node's extracted capacitance where the section is drawn
+    set channel [open $env(SIGNOFF_NETLIST) r]
+    set netlist [read $channel]
+    close $channel
+    set rec_wire 0.0
+    if {[catch {blocks::node_capacitance $netlist recursion xs_p} rec_wire]} {
+        error "recursion section not in the netlist: $rec_wire"
+    }
+    set sum_node [expr {$input_f + $sum_wire_f}]
+    set rec_node [expr {$input_f + $rec_wire}]
+
+    # Write the parameter file
+    set path [file join $folder model.params]
+    set channel [open $path w]
+    puts $channel [blocks::params_text $capacitors $transfer [list $sum_tau $sum_slew] [list $rec_tau $rec_slew] \
+        $tracks $sum_node $rec_node]
+    close $channel
+
+    set unit [expr {[dict get $capacitors {d0 p}] / 128.0}]
+    puts [format "model blocks: unit %.2f fF, OTA gain %.1f dB at 0.1 V and %.1f dB at 0.45 V output, input %.0f fF" \
+        [expr {$unit * 1e15}] [blocks::gain_at $transfer 0.1] [blocks::gain_at $transfer 0.45] [expr {$input_f * 1e15}]]
+    puts [format "model blocks: summing tau %.2f ns, slew %.3f V/ns; recursion tau %.2f ns, slew %.3f V/ns" \
+        [expr {$sum_tau * 1e9}] [expr {$sum_slew * 1e-9}] [expr {$rec_tau * 1e9}] [expr {$rec_slew * 1e-9}]]
+    puts [format "model blocks: switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion node %.0f fF" \
+        [dict get $resistance s] [dict get $resistance m] [dict get $resistance l] [expr {$rec_node * 1e15}]]
+    flush stdout
+    return [dict create path $path unit_f $unit sum_tau $sum_tau rec_tau $rec_tau]
+}

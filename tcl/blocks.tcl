@@ -1,0 +1,329 @@
+# Model parameters from block runs
+
+package require Tcl 8.6
+namespace eval blocks {
+    # Numerator copies per side, by branch, and the units of every group a side
+    variable copies {0 10 1 14 2 9}
+    variable groups {fs 90 w 180 d0 128 e 160 d2a 36 d2b 36 {trim 0} 2 {trim 1} 4 {trim 2} 8}
+}
+
+# Return a number, or fail naming what it is
+proc blocks::number {what value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# Return a SPICE value with an engineering suffix as a plain number
+proc blocks::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?[a-z]*$} $text -> mantissa suffix]} {
+        error "not a SPICE value: '$text'"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# Return the group key of one capacitor unit of the capacitor deck, or {} for none
+proc blocks::unit_group {device} {
+    set device [string tolower $device]
+    if {[regexp {^c\.xq([0-2])\.xc([pn])([0-9]+)\[[0-9]+\]\.c1$} $device -> branch side copy]} {
+        return [list num $branch $copy $side]
+    }
+    if {[regexp {^c\.xfs\.xcfs([pn])\[[0-9]+\]\.c1$} $device -> side]} {
+        return [list fs $side]
+    }
+    if {[regexp {^c\.xdz\.xc(w|d0|e|t[0-2]|d2a|d2b)([pn])\[[0-9]+\]\.c1$} $device -> name side]} {
+        if {[regexp {^t([0-2])$} $name -> bit]} {
+            return [list trim $bit $side]
+        }
+        return [list $name $side]
+    }
+    return {}
+}
+
+# Return a dict of group key and capacitance in F from ngspice's 'show c : c' output.
+# Every unit must belong to a group, and every group must hold its own count of units.
+proc blocks::capacitances {text} {
+    variable copies
+    variable groups
+    set sums {}
+    set counts {}
+    set names {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            device {
+                set names [lrange $fields 1 end]
+            }
+            c {
+                set values [lrange $fields 1 end]
+                if {[llength $values] != [llength $names]} {
+                    error "capacitor table row of [llength $values] values under [llength $names] devices"
+                }
+                foreach device $names value $values {
+                    set key [unit_group $device]
+                    if {$key eq {}} {
+                        error "capacitor $device belongs to no group"
+                    }
+                    dict set sums $key [expr {[dict exists $sums $key] ? [dict get $sums $key] : 0.0}]
+                    dict set sums $key [expr {[dict get $sums $key] + [number "capacitance of $device" $value]}]
+                    dict incr counts $key
+                }
+                set names {}
+            }
+        }
+    }
+
+    # Check the unit counts against the committed counts
+    set expected {}
+    foreach side {p n} {
+        foreach {group units} $groups {
+            dict set expected [list {*}$group $side] $units
+        }
+    }
+    foreach {branch count} $copies {
+        foreach side {p n} {
+            for {set copy 0} {$copy < $count} {incr copy} {
+                dict set expected [list num $branch $copy $side] {}
+            }
+        }
+    }
+    dict for {key units} $expected {
+        if {![dict exists $counts $key]} {
+            error "no capacitor units found for [join $key]"
+        }
+        if {$units ne {} && [dict get $counts $key] != $units} {
+            error "[join $key] holds [dict get $counts $key] units where $units are drawn"
+        }
+    }
+    if {[dict size $counts] != [dict size $expected]} {
+        error "[dict size $counts] capacitor groups found, [dict size $expected] expected"
+    }
+    return $sums
+}
+
+# Return the committed unit count of each numerator copy, branch and copy as key
+proc blocks::copy_units {numerator} {
+    set result {}
+    for {set branch 0} {$branch < 3} {incr branch} {
+        set copy 0
+        for {set tap $branch} {$tap < [llength $numerator]} {incr tap 3} {
+            set count [expr {$tap / 3 + ($branch == 0 ? 1 : 2)}]
+            for {set index 0} {$index < $count} {incr index} {
+                dict set result [list $branch $copy] [lindex $numerator $tap]
+                incr copy
+            }
+        }
+    }
+    return $result
+}
+
+# Return the switch size of each numerator copy from the numerator netlist text
+proc blocks::copy_switches {text} {
+    regsub -all {\n\+} $text { } text
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^xb([0-2])c([0-9]+)\s.*\sncopy_([sml])\s*$} $line -> branch copy size]} {
+            dict set result [list $branch $copy] $size
+        }
+    }
+    return $result
+}
+
+# Return a list of {vin vout} of the OTA transfer from the wrdata file of model_ota.sp, with
+# the input offset at zero output taken out and the sign set so that gain is positive
+proc blocks::transfer {path} {
+    lassign [tones::read_wrdata $path {1 2}] vset vin vout
+    if {[llength $vin] < 20} {
+        error "OTA transfer of [llength $vin] points in $path, 20 at least"
+    }
+    set points {}
+    foreach input $vin output $vout {
+        lappend points [list [number "OTA input" $input] [number "OTA output" $output]]
+    }
+    set points [lsort -real -index 1 $points]
+
+    # Interpolate the input at zero output
+    set offset {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ia oa
+        lassign $b ib ob
+        if {$oa <= 0 && $ob >= 0 && $ob > $oa} {
+            set offset [expr {$ia + ($ib - $ia) * (0 - $oa) / ($ob - $oa)}]
+            break
+        }
+    }
+    if {$offset eq {}} {
+        error "OTA output in $path never crosses zero"
+    }
+    set lowest [lindex $points 0 1]
+    set highest [lindex $points end 1]
+    if {$lowest > -0.8 || $highest < 0.8} {
+        error [format "OTA output in %s spans only %.3f to %.3f V" $path $lowest $highest]
+    }
+    set result {}
+    foreach point $points {
+        lassign $point input output
+        set input [expr {$input - $offset}]
+        if {$output != 0 && $input * $output <= 0} {
+            error [format "OTA transfer in %s has no positive gain at %.3f V output" $path $output]
+        }
+        lappend result [list $input $output]
+    }
+    return $result
+}
+
+# Return the OTA's large-signal gain in dB at a differential output, from a transfer
+proc blocks::gain_at {transfer output} {
+    foreach a [lrange $transfer 0 end-1] b [lrange $transfer 1 end] {
+        lassign $a ia oa
+        lassign $b ib ob
+        if {$oa <= $output && $ob >= $output && $ob > $oa} {
+            set input [expr {$ia + ($ib - $ia) * ($output - $oa) / ($ob - $oa)}]
+            return [expr {20 * log10($output / $input)}]
+        }
+    }
+    error "output $output V lies outside the transfer"
+}
+
+# Return {tau slew final step} of a step from start to stop in a waveform: the final value
+# at stop, the largest slope inside the step, and the time constant fitted to the log of the error while
+# it falls from 10 % to 0.2 % of the step
+proc blocks::step_figures {times values start stop} {
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time $value
+        }
+    }
+    if {[llength $inside] < 20} {
+        error "step window holds [expr {[llength $inside] / 2}] points, 10 at least"
+    }
+    set initial [lindex $inside 1]
+    set final [lindex $inside end]
+    set step [expr {$final - $initial}]
+    if {abs($step) < 1e-3} {
+        error [format "no step between %.1f and %.1f ns" [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+
+    # Take the largest slope between neighbouring points from 10 % to 90 % of the step,
+    # which leaves out the kicks of the switch edges
+    set slew 0.0
+    foreach {ta va} [lrange $inside 0 end-2] {tb vb} [lrange $inside 2 end] {
+        set fa [expr {($va - $initial) / $step}]
+        set fb [expr {($vb - $initial) / $step}]
+        if {$tb > $ta && min($fa, $fb) >= 0.1 && max($fa, $fb) <= 0.9} {
+            set slew [expr {max($slew, abs($vb - $va) / ($tb - $ta))}]
+        }
+    }
+    if {$slew == 0} {
+        error "no points between 10 % and 90 % of the step"
+    }
+
+    # Fit the error's log against time from its last entry into 10 % on
+    set entry {}
+    foreach {time value} $inside {
+        if {abs($value - $final) > 0.1 * abs($step)} {
+            set entry $time
+        }
+    }
+    set sums {0.0 0.0 0.0 0.0 0}
+    lassign $sums st sy stt sty count
+    foreach {time value} $inside {
+        set error [expr {abs($value - $final)}]
+        if {$entry ne {} && $time > $entry && $error > 0.002 * abs($step) && $error < 0.1 * abs($step)} {
+            set y [expr {log($error)}]
+            set st [expr {$st + $time}]
+            set sy [expr {$sy + $y}]
+            set stt [expr {$stt + $time * $time}]
+            set sty [expr {$sty + $time * $y}]
+            incr count
+        }
+    }
+    if {$count < 4} {
+        error "the step's error falls from 10 % to 0.2 % in $count points, 4 at least"
+    }
+    set slope [expr {($count * $sty - $st * $sy) / ($count * $stt - $st * $st)}]
+    if {$slope >= 0} {
+        error "the step's error does not fall"
+    }
+    return [list [expr {-1.0 / $slope}] $slew $final $step]
+}
+
+# Return the worst on-resistance of each switch size from model_switch.sp's wrdata file
+proc blocks::switch_resistance {path} {
+    lassign [tones::read_wrdata $path {1 2 3}] level small medium large
+    if {[llength $level] < 3} {
+        error "switch resistance at [llength $level] levels in $path, 3 at least"
+    }
+    set result {}
+    foreach size {s m l} values [list $small $medium $large] {
+        set worst 0.0
+        foreach value $values {
+            number "sw_$size on-resistance" $value
+            if {$value <= 0} {
+                error "sw_$size on-resistance of $value ohm in $path"
+            }
+            set worst [expr {max($worst, $value)}]
+        }
+        dict set result $size $worst
+    }
+    return $result
+}
+
+# Return the sum of the extracted capacitances on a node in one subcircuit of a netlist
+proc blocks::node_capacitance {text subckt node} {
+    set inside 0
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $subckt]}]
+            if {$inside} {
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside && [string match {c*} $first] && [llength $fields] >= 4} {
+            if {[lindex $fields 1] eq $node || [lindex $fields 2] eq $node} {
+                set total [expr {$total + [spice_value [lindex $fields 3]]}]
+            }
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $subckt in the netlist"
+    }
+    return $total
+}
+
+# Return the lines of a model parameter file
+proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_node rec_node} {
+    set lines [list "# Model parameters from block runs, written by bench/model.tcl"]
+    dict for {key value} $capacitors {
+        lappend lines [format "cap %s %.6e" [join $key] $value]
+    }
+    foreach side {p n} {
+        lappend lines [format "cap sum_node %s %.6e" $side $sum_node]
+        lappend lines [format "cap rec_node %s %.6e" $side $rec_node]
+    }
+    foreach point $transfer {
+        lappend lines [format "ota %.6e %.6e" {*}$point]
+    }
+    lappend lines [format "settle sum %.6e %.6e" {*}$sum_settle]
+    lappend lines [format "settle rec %.6e %.6e" {*}$rec_settle]
+    dict for {key tau} $tracks {
+        lappend lines [format "track %s %.6e" [join $key] $tau]
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,240 @@
+# Model block figure tests
+
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl tones.tcl]
+source [file join $here .. tcl blocks.tcl]
+source [file join $here .. tcl units.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Write a wrdata-style file of columns, each a list of {scale value} pairs per row
+proc write_wrdata {name rows} {
+    set path [makeFile {} $name]
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+
+# Return 'show c : c' text for a list of device and value pairs, three to a table
+proc show_text {pairs} {
+    set text ""
+    while {[llength $pairs] > 0} {
+        set chunk [lrange $pairs 0 5]
+        set pairs [lrange $pairs 6 end]
+        append text " Capacitor: Fixed capacitor\n     device"
+        foreach {device value} $chunk {
+            append text "  $device"
+        }
+        append text "\n      model"
+        foreach {device value} $chunk {
+            append text "  C"
+        }
+        append text "\n          c"
+        foreach {device value} $chunk {
+            append text "  $value"
+        }
+        append text "\n\n"
+    }
+    return $text
+}
+
+# Return device and value pairs of every unit of the committed arrays, each unit cu
+# and the units of one group scaled by factor
+proc all_units {cu {scaled {}} {factor 1.0}} {
+    set pairs {}
+    set copies [blocks::copy_units $units::numerator]
+    foreach side {p n} {
+        dict for {key count} $copies {
+            lassign $key branch copy
+            for {set unit 0} {$unit < $count} {incr unit} {
+                lappend pairs "c.xq$branch.xc$side$copy\[$unit\].c1" $cu
+            }
+        }
+        foreach {name count} {cfs 90} {
+            for {set unit 0} {$unit < $count} {incr unit} {
+                lappend pairs "c.xfs.xcfs$side\[$unit\].c1" $cu
+            }
+        }
+        foreach {name count} {w 180 d0 128 e 160 d2a 36 d2b 36 t0 2 t1 4 t2 8} {
+            set value $cu
+            if {$name eq $scaled} {
+                set value [expr {$cu * $factor}]
+            }
+            for {set unit 0} {$unit < $count} {incr unit} {
+                lappend pairs "c.xdz.xc$name$side\[$unit\].c1" $value
+            }
+        }
+    }
+    return $pairs
+}
+
+test blocks-capacitances-sum "every group sums its own units, each side apart" -body {
+    set sums [blocks::capacitances [show_text [all_units 56e-15 d0 1.01]]]
+    list [near [dict get $sums {d0 p}] [expr {128 * 56.56e-15}] 1e-18] \
+        [near [dict get $sums {w n}] [expr {180 * 56e-15}] 1e-18] \
+        [near [dict get $sums {num 1 2 p}] [expr {17 * 56e-15}] 1e-18] \
+        [near [dict get $sums {trim 2 n}] [expr {8 * 56e-15}] 1e-18] \
+        [near [dict get $sums {fs p}] [expr {90 * 56e-15}] 1e-18]
+} -result {1 1 1 1 1}
+
+test blocks-capacitances-count "a group with one unit too many fails" -body {
+    set pairs [all_units 56e-15]
+    lappend pairs {c.xdz.xcd2ap[36].c1} 56e-15
+    blocks::capacitances [show_text $pairs]
+} -returnCodes error -result {d2a p holds 37 units where 36 are drawn}
+
+test blocks-capacitances-missing "a missing group fails" -body {
+    set pairs {}
+    foreach {device value} [all_units 56e-15] {
+        if {![string match {c.xfs.xcfsn*} $device]} {
+            lappend pairs $device $value
+        }
+    }
+    blocks::capacitances [show_text $pairs]
+} -returnCodes error -result {no capacitor units found for fs n}
+
+test blocks-capacitances-stranger "a unit of no group fails" -body {
+    set pairs [all_units 56e-15]
+    lappend pairs {c.xload.c1} 1e-12
+    blocks::capacitances [show_text $pairs]
+} -returnCodes error -result {capacitor c.xload.c1 belongs to no group}
+
+test blocks-capacitances-garbled "a value that is no number fails" -body {
+    set pairs [lreplace [all_units 56e-15] 1 1 5.6e-1x]
+    blocks::capacitances [show_text $pairs]
+} -returnCodes error -match glob -result {capacitance of * is not a number*}
+
+test blocks-copy-units "each copy holds its tap's units" -body {
+    set copies [blocks::copy_units {1 4 9 14 17 16 14 10 7 4 2}]
+    list [dict size $copies] [dict get $copies {0 0}] [dict get $copies {0 2}] [dict get $copies {1 1}] \
+        [dict get $copies {1 2}] [dict get $copies {1 13}] [dict get $copies {2 8}]
+} -result {33 1 14 4 17 2 7}
+
+test blocks-copy-switches "switch sizes read from continued instance lines" -body {
+    blocks::copy_switches "xb0c0 a b c\n+ trk0_0 dmp0_0 vdda vssa vddd vssd ncopy_s\nxb2c8 a\n+ b ncopy_l\nxother a ncopy_m"
+} -result {{0 0} s {2 8} l}
+
+# OTA transfer with a gain of 1000, an input offset of 2 mV and optional sign flip
+proc transfer_rows {gain offset sign} {
+    set rows {}
+    for {set i -20} {$i <= 20} {incr i} {
+        set output [expr {$sign * 0.045 * $i}]
+        set input [expr {$sign * $output / $gain + $offset}]
+        lappend rows [list $output $input $output $output]
+    }
+    return $rows
+}
+
+test blocks-transfer-offset "the input offset at zero output is taken out" -body {
+    set transfer [blocks::transfer [write_wrdata transfer.txt [transfer_rows 1000.0 2e-3 1]]]
+    list [llength $transfer] [near [lindex $transfer 20 0] 0.0 1e-12] [near [blocks::gain_at $transfer 0.45] 60.0 1e-6] \
+        [near [blocks::gain_at $transfer -0.45] 60.0 1e-6]
+} -result {41 1 1 1}
+
+test blocks-transfer-sign "an inverting transfer fails" -body {
+    set rows {}
+    for {set i -20} {$i <= 20} {incr i} {
+        set output [expr {0.045 * $i}]
+        lappend rows [list $output [expr {-$output / 1000.0}] $output $output]
+    }
+    blocks::transfer [write_wrdata transfer_sign.txt $rows]
+} -returnCodes error -match glob -result {OTA transfer in * has no positive gain at *}
+
+test blocks-transfer-short-swing "a transfer that misses the swing fails" -body {
+    set rows {}
+    for {set i -20} {$i <= 20} {incr i} {
+        set output [expr {0.03 * $i}]
+        lappend rows [list $output [expr {$output / 1000.0}] $output $output]
+    }
+    blocks::transfer [write_wrdata transfer_short.txt $rows]
+} -returnCodes error -match glob -result {OTA output in * spans only -0.600 to 0.600 V}
+
+test blocks-transfer-garbled "a garbled transfer file fails" -body {
+    blocks::transfer [write_wrdata transfer_garbled.txt {{0 1e-4 0 x1} {0 1e-4 0 0.1}}]
+} -returnCodes error -match glob -result {*}
+
+test blocks-transfer-missing "a missing transfer file fails" -body {
+    blocks::transfer /nonexistent/ota_transfer.txt
+} -returnCodes error -result {no waveform file /nonexistent/ota_transfer.txt}
+
+# Make a step of size step that slews at rate and then settles with time constant tau
+proc slewed_step {step rate tau start stop points} {
+    set times {}
+    set values {}
+    set linear [expr {abs($step) - $rate * $tau}]
+    set ramp [expr {$linear > 0 ? $linear / $rate : 0.0}]
+    for {set i 0} {$i <= $points} {incr i} {
+        set time [expr {$stop * $i / double($points)}]
+        lappend times $time
+        set elapsed [expr {$time - $start}]
+        if {$elapsed < 0} {
+            set value 0.0
+        } elseif {$elapsed < $ramp} {
+            set value [expr {$rate * $elapsed}]
+        } else {
+            set value [expr {abs($step) - (abs($step) - $rate * $ramp) * exp(-($elapsed - $ramp) / $tau)}]
+        }
+        lappend values [expr {$step < 0 ? -$value : $value}]
+    }
+    return [list $times $values]
+}
+
+test blocks-step-tau "a 4 ns time constant is fitted within 1 %" -body {
+    lassign [slewed_step 0.4 1e9 4e-9 10e-9 400e-9 40000] times values
+    lassign [blocks::step_figures $times $values 5e-9 400e-9] tau slew final step
+    list [near $tau 4e-9 0.04e-9] [near $final 0.4 1e-6] [near $step 0.4 1e-6]
+} -result {1 1 1}
+
+test blocks-step-slew "a step that slews at 0.05 V/ns reads its slew rate" -body {
+    lassign [slewed_step 0.4 0.05e9 4e-9 10e-9 400e-9 40000] times values
+    lassign [blocks::step_figures $times $values 5e-9 400e-9] tau slew
+    list [near $slew 0.05e9 0.001e9] [near $tau 4e-9 0.04e-9]
+} -result {1 1}
+
+test blocks-step-negative "a negative step gives the same figures" -body {
+    lassign [slewed_step -0.4 0.05e9 4e-9 10e-9 400e-9 40000] times values
+    lassign [blocks::step_figures $times $values 5e-9 400e-9] tau slew final step
+    list [near $slew 0.05e9 0.001e9] [near $tau 4e-9 0.04e-9] [near $step -0.4 1e-6]
+} -result {1 1 1}
+
+test blocks-step-none "a flat record has no step" -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 100} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend values 0.0
+    }
+    blocks::step_figures $times $values 0 99e-9
+} -returnCodes error -result {no step between 0.0 and 99.0 ns}
+
+test blocks-switch-worst "the worst resistance is taken whichever level it sits at" -body {
+    set low [blocks::switch_resistance [write_wrdata switch_low.txt {{0.7 900 0.7 400 0.7 250} {0.9 500 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]]
+    set high [blocks::switch_resistance [write_wrdata switch_high.txt {{0.7 800 0.7 410 0.7 230} {0.9 500 0.9 230 0.9 130} {1.1 900 1.1 400 1.1 250}}]]
+    list [dict get $low s] [dict get $low m] [dict get $low l] [dict get $high s] [dict get $high m] [dict get $high l]
+} -result {900 410 250 900 410 250}
+
+test blocks-switch-negative "a negative resistance fails" -body {
+    blocks::switch_resistance [write_wrdata switch_negative.txt {{0.7 900 0.7 -400 0.7 250} {0.9 500 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]
+} -returnCodes error -match glob -result {sw_m on-resistance of -400 ohm in *}
+
+test blocks-node-capacitance "extracted capacitances on a node add up, suffixes read" -body {
+    set text ".subckt other xs_p a\nC1 xs_p a 1p\n.ends\n.subckt recursion xs_p b\nC1 xs_p b 0.5p\nC2 c xs_p 250f\nC3 c d 1p\nX1 xs_p b cap\n.ends"
+    near [blocks::node_capacitance $text recursion xs_p] 0.75e-12 1e-18
+} -result 1
+
+test blocks-node-capacitance-missing "a missing subcircuit fails" -body {
+    blocks::node_capacitance ".subckt ota a b\n.ends" recursion xs_p
+} -returnCodes error -result {no subcircuit recursion in the netlist}
+
+test blocks-spice-value "SPICE suffixes scale, a garbled value fails" -body {
+    list [near [blocks::spice_value 2.5f] 2.5e-15 1e-24] [blocks::spice_value 1meg] [blocks::spice_value 3] [catch {blocks::spice_value 1x2}]
+} -result {1 1000000.0 3.0 1}
+
+cleanupTests
