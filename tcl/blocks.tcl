@@ -2,9 +2,9 @@
 
 package require Tcl 8.6
 namespace eval blocks {
-    # Numerator copies per side, by branch, and the units of every group a side
+    # Numerator copies per side by branch, and the other groups
     variable copies {0 10 1 14 2 9}
-    variable groups {fs 90 w 180 d0 128 e 160 d2a 36 d2b 36 {trim 0} 2 {trim 1} 4 {trim 2} 8}
+    variable groups {fs w d0 e d2a d2b {trim 0} {trim 1} {trim 2}}
 }
 
 # Return a number, or fail naming what it is
@@ -47,7 +47,7 @@ proc blocks::unit_group {device} {
 }
 
 # Return a dict of group key and capacitance in F from ngspice's 'show c : c' output.
-# Every unit must belong to a group, and every group must hold its own count of units.
+# Every unit must belong to a group, and every group must be there.
 proc blocks::capacitances {text} {
     variable copies
     variable groups
@@ -79,30 +79,28 @@ proc blocks::capacitances {text} {
         }
     }
 
-    # Check the unit counts against the committed counts
+    # Check that every group is there. The counts are the netlist's own, so that a
+    # drawn group of the wrong size reaches the model.
     set expected {}
     foreach side {p n} {
-        foreach {group units} $groups {
-            dict set expected [list {*}$group $side] $units
+        foreach group $groups {
+            lappend expected [list {*}$group $side]
         }
     }
     foreach {branch count} $copies {
         foreach side {p n} {
             for {set copy 0} {$copy < $count} {incr copy} {
-                dict set expected [list num $branch $copy $side] {}
+                lappend expected [list num $branch $copy $side]
             }
         }
     }
-    dict for {key units} $expected {
+    foreach key $expected {
         if {![dict exists $counts $key]} {
             error "no capacitor units found for [join $key]"
         }
-        if {$units ne {} && [dict get $counts $key] != $units} {
-            error "[join $key] holds [dict get $counts $key] units where $units are drawn"
-        }
     }
-    if {[dict size $counts] != [dict size $expected]} {
-        error "[dict size $counts] capacitor groups found, [dict size $expected] expected"
+    if {[dict size $counts] != [llength $expected]} {
+        error "[dict size $counts] capacitor groups found, [llength $expected] expected"
     }
     return $sums
 }

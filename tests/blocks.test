@@ -84,11 +84,12 @@ test blocks-capacitances-sum "every group sums its own units, each side apart" -
         [near [dict get $sums {fs p}] [expr {90 * 56e-15}] 1e-18]
 } -result {1 1 1 1 1}
 
-test blocks-capacitances-count "a group with one unit too many fails" -body {
+test blocks-capacitances-count "a group with one unit more carries it" -body {
     set pairs [all_units 56e-15]
     lappend pairs {c.xdz.xcd2ap[36].c1} 56e-15
-    blocks::capacitances [show_text $pairs]
-} -returnCodes error -result {d2a p holds 37 units where 36 are drawn}
+    set sums [blocks::capacitances [show_text $pairs]]
+    list [near [dict get $sums {d2a p}] [expr {37 * 56e-15}] 1e-18] [near [dict get $sums {d2a n}] [expr {36 * 56e-15}] 1e-18]
+} -result {1 1}
 
 test blocks-capacitances-missing "a missing group fails" -body {
     set pairs {}
