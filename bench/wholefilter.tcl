@@ -256,6 +256,15 @@ switch -- $mode {
         puts [format "gain_db = %.4f" $gain]
         puts [format "power_mw = %.4f" $power]
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
+
+        # Run the model at the same corner, seed and code from its own block runs
+        source [file join $root bench model_blocks.tcl]
+        source [file join $root tcl model.tcl]
+        set blocks [model_blocks::run [file join $folder blocks]]
+        model::compile [file join $folder model]
+        set model_gain [model::gain_db [file join $folder model] [dict get $blocks path] $code 1e6 $amplitude]
+        puts [format "model gain at 1 MHz %.4f dB at code %d" $model_gain $code]
+        puts [format "agree_db = %.4f" [expr {$model_gain - $gain}]]
     }
     trim {
         # Start at the ideal criterion's zero crossing moved by the transistors' shift and
