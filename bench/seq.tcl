@@ -73,6 +73,21 @@ foreach corner $corners {
     }
 }
 
+# Model bench at every corner, each output sample against the ideal difference equation
+set model_bench [file join $work decim_model_seq_tb.vvp]
+run iverilog -g2012 -I $work -s decim_model_seq_tb -o $model_bench {*}$rtl \
+    [file join $root model decim_model.sv] [file join $root tb decim_model_seq_tb.sv]
+foreach corner $corners {
+    set output [run vvp -n $model_bench +corner=$corner \
+        +params=[file join $root tests cases model_nominal.params]]
+    set count [figure $output failures]
+    puts "seq: model bench $corner: failures $count"
+    if {$count > 0} {
+        puts $output
+    }
+    incr failures $count
+}
+
 # Reset test at every corner
 set unknown 0
 foreach corner $corners {
