@@ -1,0 +1,47 @@
+# Real-number model
+
+The model (`model/decim_model.sv`) follows the charge of every capacitor, side by side, and is driven by the sequencer's own enables, so a slip in `decim_seq` shows up as a wrong output. Each numerator copy samples its input when its branch's trk_e falls while its track enable is set, and is dumped into the summing node in phase A while its dump enable is set. C_FS is reset in phase B. C_W samples w when phase A ends and is dumped into the recursion node in phase B with C_E and one C_D2 copy. C_D0 is cleared only while rec_rst is high.
+
+In each transfer phase the node charge is solved for the output with the virtual-ground voltage that the OTA table gives for that output, so a gain that falls at the edge of the swing gives distortion. The parasitic capacitance of each input node is part of the node, so it enters the feedback factor. The output then moves from its start value toward that target, slewing first and settling with one time constant, over the phase's real duration. In phase A the empty C_E, trim units and tracking C_D2 copy share the recursion output's charge with its own load, and the loop recovers before the ADC and C_E sample. A copy tracks through one time constant from the charge its last dump left, and the sample is exact for an input ramp (the input's slope is a port). The output common mode is ideal in both OTAs.
+
+With nominal capacitors, a linear table of 1e7 and instant settling, the model gives the ideal response of the committed counts within 1e-4 dB at every code.
+
+## Parameter file
+
+You name the file with `+params=FILE`. It holds one entry a line in SI units, with `#` comments. A missing file, an unknown key, a missing or repeated entry, a line that does not parse, or an OTA table of fewer than 20 points or less than ±0.8 V of output stops the simulation with `$fatal`.
+
+| entry | meaning |
+|---|---|
+| `cap num B C S F` | numerator copy C (the bit of trkB and dmpB) of branch B on side S (p or n) |
+| `cap fs S F` | C_FS (90 units) |
+| `cap w S F` | C_W (180 units) |
+| `cap d0 S F` | C_D0 (128 units) |
+| `cap e S F` | C_D0' and the fixed part of C_D1 (160 units, group XCE) |
+| `cap trim BIT S F` | trim units of C_D1 (2, 4 and 8 units for bits 0 to 2) |
+| `cap d2a S F`, `cap d2b S F` | the two C_D2 copies (36 units each) |
+| `cap sum_node S F`, `cap rec_node S F` | parasitic capacitance at the summing and recursion OTA inputs |
+| `cap rec_out S F` | the recursion output's own load (ADC sampling capacitor, wiring and OTA output) |
+| `ota VIN VOUT` | OTA DC transfer, differential output against differential input (inp less inn, as the OTA bench measures it), any order |
+| `settle sum TAU SLEW` | summing loop time constant and slew rate in phase A |
+| `settle rec TAU SLEW` | recursion loop time constant and slew rate in phase B, also used for the recovery in phase A |
+| `track B C TAU` | track time constant of each numerator copy |
+
+`model::write_params` in `tcl/model.tcl` writes such a file from the unit counts of `tcl/units.tcl`. `tests/cases/model_nominal.params` holds typed typical values, not a simulation.
+
+## Runs
+
+`model::compile FOLDER` builds the model with its testbench (`model/decim_model_tb.sv`), which runs the 30 MHz clock, holds rst_n low for 200 ns, starts the tones at the release and writes one held sample per output period, taken 2 ns after clk_adc falls.
+
+| procedure | returns |
+|---|---|
+| `model::run FOLDER NAME PARAMS CODE TONES SETTLE PERIODS` | held samples; TONES is a list of frequency and differential peak (0 Hz is a level) |
+| `model::passband FOLDER PARAMS CODE` | dict of frequency and gain in dB, 0 to 2.5 MHz in 0.1 MHz steps, all in one 100-sample record at -12 dBFS in total |
+| `model::passbands FOLDER PARAMS CODES` | dict of code and passband dict, run side by side |
+| `model::ripple GAINS` | highest less lowest gain in dB |
+| `model::gain_db FOLDER PARAMS CODE FREQUENCY AMPLITUDE` | gain of one tone in dB |
+| `model::thd FOLDER PARAMS CODE` | THD in dB at 1 MHz and 0.4 V differential peak, harmonics 2 to 5 folded into the output band, 200 samples |
+| `model::thd_db SAMPLES FREQUENCY ?LAST?` | THD of a record; the fifth harmonic of 1 MHz lies on the Nyquist bin, where only its sampled part counts |
+
+Every run settles in for 40 output periods, after which the recursion's start transient is 2e-11 of its size. A run takes about 0.5 to 1 s, and three passband records and a THD run side by side take about 1.3 s.
+
+The sequencer bench around the model (`tb/decim_model_seq_tb.sv`, run by `bench/seq.tcl`) compares every held sample with the ideal difference equation of the committed counts, written in the testbench from the dump rule alone. Its tolerance of 11 mV is twice the sum of the typical file's error terms. A ring counter that advances one clock late gives 72 failures there.
