@@ -13,7 +13,7 @@ foreach name {DIR HEADER NETLIST CORNER} {
     }
 }
 set folder [file normalize $env(SIGNOFF_DIR)]
-set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : "none"}]
+set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "nominal"}]
 puts "model bench at $env(SIGNOFF_CORNER), seed $seed"
 
 # Return the trim criterion of the model at each listed code: gain at 2.5 MHz less gain

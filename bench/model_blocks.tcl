@@ -14,6 +14,9 @@ namespace eval model_blocks {
     # Estimated wire loads on each summing node, from the levels above the leaves
     # (spice/decim.spice and spice/numerator.spice)
     variable sum_wire_f 140e-15
+
+    # The bench ADC's sampling capacitor on each output
+    variable adc_f 0.5e-12
 }
 
 # Write one block deck from its template and run it in its own folder, failing on any
@@ -65,6 +68,7 @@ proc model_blocks::run {folder} {
     variable root
     variable source_ohm
     variable sum_wire_f
+    variable adc_f
     global env
     file mkdir $folder
 
@@ -114,18 +118,17 @@ proc model_blocks::run {folder} {
     set channel [open $env(SIGNOFF_NETLIST) r]
     set netlist [read $channel]
     close $channel
-    set rec_wire 0.0
-    if {[catch {blocks::node_capacitance $netlist recursion xs_p} rec_wire]} {
-        error "recursion section not in the netlist: $rec_wire"
-    }
+    set rec_wire [blocks::node_capacitance $netlist recursion xs_p]
+    set out_wire [blocks::node_capacitance $netlist recursion voutp]
     set sum_node [expr {$input_f + $sum_wire_f}]
     set rec_node [expr {$input_f + $rec_wire}]
+    set rec_out [expr {$adc_f + $out_wire}]
 
     # Write the parameter file
     set path [file join $folder model.params]
     set channel [open $path w]
     puts $channel [blocks::params_text $capacitors $transfer [list $sum_tau $sum_slew] [list $rec_tau $rec_slew] \
-        $tracks $sum_node $rec_node]
+        $tracks $sum_node $rec_node $rec_out]
     close $channel
 
     set unit [expr {[dict get $capacitors {d0 p}] / 128.0}]
@@ -133,8 +136,8 @@ proc model_blocks::run {folder} {
         [expr {$unit * 1e15}] [blocks::gain_at $transfer 0.1] [blocks::gain_at $transfer 0.45] [expr {$input_f * 1e15}]]
     puts [format "model blocks: summing tau %.2f ns, slew %.3f V/ns; recursion tau %.2f ns, slew %.3f V/ns" \
         [expr {$sum_tau * 1e9}] [expr {$sum_slew * 1e-9}] [expr {$rec_tau * 1e9}] [expr {$rec_slew * 1e-9}]]
-    puts [format "model blocks: switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion node %.0f fF" \
-        [dict get $resistance s] [dict get $resistance m] [dict get $resistance l] [expr {$rec_node * 1e15}]]
+    puts [format "model blocks: switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion input node %.0f fF, output load %.0f fF" \
+        [dict get $resistance s] [dict get $resistance m] [dict get $resistance l] [expr {$rec_node * 1e15}] [expr {$rec_out * 1e15}]]
     flush stdout
     return [dict create path $path unit_f $unit sum_tau $sum_tau rec_tau $rec_tau]
 }

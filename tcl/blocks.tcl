@@ -306,7 +306,7 @@ proc blocks::node_capacitance {text subckt node} {
 }
 
 # Return the lines of a model parameter file
-proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_node rec_node} {
+proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_node rec_node rec_out} {
     set lines [list "# Model parameters from block runs, written by bench/model.tcl"]
     dict for {key value} $capacitors {
         lappend lines [format "cap %s %.6e" [join $key] $value]
@@ -314,6 +314,7 @@ proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_n
     foreach side {p n} {
         lappend lines [format "cap sum_node %s %.6e" $side $sum_node]
         lappend lines [format "cap rec_node %s %.6e" $side $rec_node]
+        lappend lines [format "cap rec_out %s %.6e" $side $rec_out]
     }
     foreach point $transfer {
         lappend lines [format "ota %.6e %.6e" {*}$point]
