@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots
 
 all: netlists seq layout
 
@@ -83,6 +83,14 @@ clean:
 # Measurement and trim tests
 test:
 	tclsh tests/all.tcl
+
+# Results tables of the datasheet and the README from a sign-off run's values.
+# RUN names that run, for example RUN="clean-clone CI at commit abc1234".
+VALUES ?= build/signoff/decim/spec/values.csv
+RUN ?=
+
+datasheet:
+	tclsh tcl/datasheet.tcl -run "$(RUN)" $(VALUES)
 
 # Numerator unit search, which rewrites tcl/units.tcl
 coefficients:

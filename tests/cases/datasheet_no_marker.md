@@ -1,0 +1,3 @@
+# Test page
+
+Text with no results block.
