@@ -92,6 +92,21 @@ RUN ?=
 datasheet:
 	tclsh tcl/datasheet.tcl -run "$(RUN)" $(VALUES)
 
+# Plots of the datasheet from the run folders of a sign-off run. The settling
+# waveform is the tt run at 85 C, the slower of the two temperatures.
+SPEC_DIR ?= build/signoff/decim/spec
+MODEL_RUN ?= $(SPEC_DIR)/model/tt
+FILTER_RUN ?= $(SPEC_DIR)/filter/tt
+TRIM_RUN ?= $(SPEC_DIR)/trim/tt
+ALIAS_RUN ?= $(SPEC_DIR)/alias/tt
+SETTLE_RUN ?= $(SPEC_DIR)/settle/tt_temp_85
+PLOTS ?= response spectrum settle
+PLOT_DIR ?= doc
+
+plots:
+	tclsh tcl/plots.tcl -run "$(RUN)" -plots "$(PLOTS)" -model $(MODEL_RUN) -filter $(FILTER_RUN) \
+	  -trim $(TRIM_RUN) -alias $(ALIAS_RUN) -settle $(SETTLE_RUN) -out $(PLOT_DIR)
+
 # Numerator unit search, which rewrites tcl/units.tcl
 coefficients:
 	tclsh tcl/coefficients.tcl
