@@ -132,6 +132,12 @@ test datasheet-long-block {the datasheet block names its generator, run, view an
         [regexp -line {^Not measured in this run: `thd_stretch`\.$} $block]
 } -result {1 1 1 1}
 
+test datasheet-limits-only {with no run every row is listed as not yet run} -body {
+    set rows [lmap row [datasheet::summarise [datasheet::read_limits [case datasheet.toml]] {}] {dict set row unrun 1}]
+    set block [datasheet::long_block $rows "" ""]
+    list [regexp -all -line {\| not yet run \|.*\| not yet run \|$} $block] [string match "*No sign-off run has been read yet*" $block]
+} -result {5 1}
+
 # Rejected input
 test datasheet-missing-file {a missing values file is an error} -body {
     datasheet::read_values [case no_such_values.csv]

@@ -1,6 +1,27 @@
 # mallard-decim datasheet
 
-mallard-decim is a fully differential switched-capacitor decimation filter for SKY130 at 1.8 V. It samples its input at 30 MS/s and delivers 10 MS/s, realising H(z) = Q(z) / D(z^3) in polyphase form. Every figure below names the run that made it and its view. The recursion section and the bias generator are drawn, and every run that holds them simulates their extraction (C only). The other cells are simulated from their schematic netlists with estimated wire loads in the levels above them. No figure comes from a behavioural model, which is not built yet.
+mallard-decim is a fully differential switched-capacitor decimation filter for SKY130 at 1.8 V. It samples its input at 30 MS/s and delivers 10 MS/s (M = 3), with a passband flat to 2.5 MHz, and it rejects the tones from 7.5 to 12.5 MHz that would fold onto that passband. It realises H(z) = Q(z) / D(z^3) in polyphase form. The numerator runs on three branches of capacitor copies at the input rate, and each amplifier settles once per 100 ns output period. You place it between a relaxed continuous-time anti-aliasing filter and a 10 MS/s ADC.
+
+Every figure in this datasheet names the run that made it and its view: model (the real-number SystemVerilog model), schematic, or extracted layout. The recursion section and the bias generator are drawn, and every run that holds them simulates their extraction (C only). The other cells are simulated from their schematic netlists with estimated wire loads in the levels above them.
+
+## Ports
+
+The ports are those of the `decim` subcircuit, in its order.
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | 0.8 Vpp differential full scale, common mode 0.9 V, from the anti-aliasing filter |
+| voutp, voutn | output | 10 MS/s, held through phase A, loaded by the ADC's sampling capacitor |
+| vcm | input | 0.9 V common-mode reference from the ADC |
+| ibias | input | 20 uA bias current into the pin |
+| clk | input | 30 MHz clock, duty 45 to 55 % |
+| rst_n | input | active-low reset of the sequencer and the recursion integrator |
+| trim2, trim1, trim0 | input | d1 trim code, static, changed only while rst_n is low |
+| clk_adc | output | 10 MHz ADC sampling clock, falling at the end of the output-valid window |
+| vdda, vssa | supply | analog 1.8 V |
+| vddd, vssd | supply | sequencer and switch drivers, 1.8 V |
+
+While rst_n is low, each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbs, so the common mode starts near its operating point when rst_n rises.
 
 ## Operating conditions
 
@@ -13,6 +34,8 @@ mallard-decim is a fully differential switched-capacitor decimation filter for S
 | Reference vcm | 0.9 V, the ADC's reference |
 | Input | 0.8 Vpp differential full scale, common mode 0.9 V, from 100 ohm a side |
 | Output load | the ADC's sampling capacitor, 0.5 pF a side, through its switch |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Block benches also run each corner at -40 and 85 C, and the OTA bench at 1.62 and 1.98 V.
 
 ## Timing
 
@@ -27,13 +50,17 @@ One output period is three input clocks. t = 0 is the rising clock edge on which
 | Output hold after the falling edge of clk_adc | 16.7 ns, until phase B starts |
 | Non-overlap gap (delay model from the kit's Liberty) | 0.39 ns at ff, 0.55 ns at tt, 1.04 ns at ss |
 
-The ADC samples on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
+Your ADC must sample on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
 
-While rst_n is low the recursion integrator is reset, and each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbs, so that the common mode starts near its operating point when rst_n rises. The whole-filter benches hold rst_n low for 200 ns with the supplies and bias already up, and start each record once the ideal filter's start transient has fallen under the figure's resolution, four periods added for the circuit (1.1 us after release for gain and trim and 1.3 us for the alias tones at code 2).
+Hold rst_n low for at least 200 ns with the supplies and bias already up, which is what the whole-filter testbenches do. Set the trim code before you release rst_n. The testbenches start each record once the ideal filter's start transient has fallen under the figure's resolution, with four periods added for the circuit (1.1 us after release for gain and trim, and 1.3 us for the alias tones).
+
+## Trim
+
+The trim code sets C_D1 and so moves the poles of 1/D(z), by about 0.02 dB of the trim criterion a code. The criterion is the gain at 2.5 MHz less the gain at 0.5 MHz. The trim procedure steps through the codes towards the zero crossing of the criterion and picks the code nearest it. In the ideal response the criterion crosses zero near code 1.4, and in the transistor runs of the clean-clone CI run at commit 03390e5 (extracted) it crossed 1.4 to 1.6 codes higher, so the search starts at code 3.
 
 ## Coefficients
 
-Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nominal, 48.2 fF at the low capacitor corner and 64.9 fF at the high one, ngspice values).
+Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nominal, 48.2 fF at the low capacitor corner and 64.9 fF at the high one, as ngspice computes them).
 
 | Capacitor | Units a side |
 |---|---|
@@ -45,39 +72,102 @@ Capacitors are whole units Cu of one square cap_mim_m3_1 of 5.15 um (56.2 fF nom
 | C_D0, C_D0' | 128 each |
 | C_D1 | 32 + 2 x trim code |
 | C_D2 (two copies) | 36 each |
-| Summing output load | 176 |
 
-The numerator set comes from an integer search of the ideal response (`make coefficients`). Its ideal ripple is 0.33 to 0.43 dB over the eight trim codes and its worst alias is -38.8 dB. The ideal trim criterion (gain at 2.5 MHz less gain at 0.5 MHz) crosses zero near code 1.4, and the transistor runs cross 1.4 to 1.6 codes higher (2.71 to 2.94), so the trim search starts at code 3.
+The numerator set comes from an integer search of the ideal response (`make coefficients`). Its ideal ripple is 0.33 to 0.43 dB over the eight trim codes, and its worst alias is -38.8 dB.
 
-## Performance
+## Results
 
-Figures from one clean-clone run of `bash .ci/run` at commit 03390e5 (`signoff run -j 4` on `signoff/decim.toml` and `signoff/recursion.toml`), with the sequencer as RTL through d_cosim. The whole-filter, settling and loop runs simulate the drawn recursion section and bias generator from their extraction (C only) and the other cells as schematics. The noise, OTA and start-up runs simulate the OTA from its schematic with the extracted bias generator. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The benches sample the output through an ideal 100 ohm switch onto 0.5 pF, 2 ns after the falling edge of clk_adc.
+The table below is generated from the values of one sign-off run of the whole filter (`signoff/decim.toml`). Each row is one row of the specification's limits, and its worst figure is the one nearest its limit. Run `make datasheet RUN="..."` after a sign-off run to refresh it, with RUN naming that run, for example "clean-clone CI at commit abc1234". A row that the run did not measure says so and stays in the table.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Gain at 1 MHz | 0.2 V differential peak, code 2 | -0.038 dB | -0.110 dB | -0.089 dB | ± 1 dB (± 0.5 dB at tt) |
-| Trim code picked | | 3 | 3 | 3 | |
-| Gain at 2.5 MHz less gain at 0.5 MHz | at the picked code | +0.007 dB | +0.006 dB | +0.002 dB | ± 0.6 dB |
-| Gain at 0.5 MHz | code 3, -12 dBFS | -0.222 dB | -0.298 dB | -0.270 dB | |
-| Worst alias, 7.5 to 12.5 MHz | 7.5, 8.33 and 9.17 MHz on the ideal stopband's peaks, one 12-sample record | -38.8 dB (8.33 MHz) | -38.3 dB (8.33 MHz) | -38.9 dB (8.33 MHz) | at most -30 dB |
-| 7.5 MHz in the same record | | -68.3 dB | -56.0 dB | -81.3 dB | |
-| Recursion settling, 0.4 V to 0.1 % | -40 C / 85 C | 26.6 / 33.3 ns | 37.3 / 40.6 ns | 23.2 / 29.8 ns | at most 45 ns |
-| Recursion settling, 0.6 V to 0.1 % | -40 C / 85 C | 25.9 / 32.9 ns | 37.9 / 40.6 ns | 22.5 / 29.4 ns | |
-| Recursion settling over 8 mismatch samples | 0.4 V step | 28.8 to 31.6 ns | | | at most 45 ns |
-| Recursion output offset over 8 mismatch samples | zero input | -1.9 to +2.7 mV | | | ± 10 mV |
-| Output noise, 0 to 5 MHz, estimate | -40 C / 85 C, code 7 | 175 / 224 uVrms | 164 / 210 uVrms | 188 / 239 uVrms | at most 250 uVrms |
-| Power, all supplies | the sequencer's logic not included | 7.99 mW | 6.81 mW | 9.19 mW | at most 9 mW at tt |
-| Output common mode less vcm at the samples | | 5.6 mV | 1.7 mV | 7.4 mV | |
-| Start-up of one OTA with CMFB and bias | supply ramp to 20 mV of vcm, reset preset off | 1.44 us | 1.50 us | 1.44 us | at most 2 us |
-| OTA gain at the 0.45 V differential swing edge | worst of -40 and 85 C, 1.62 and 1.98 V | 56.6 dB | 56.2 dB | 55.9 dB | at least 55 dB |
-| OTA noise factor | worst of -40 and 85 C | 1.80 | 1.77 | 1.84 | at most 2 |
+<!-- results: generated by tcl/datasheet.tcl from spec/values.csv; do not edit -->
+Generated by `tcl/datasheet.tcl -limits-only` from the limits alone. No sign-off run has been read yet, so every figure is not yet run. `make datasheet RUN="..."` fills the table from the values of a sign-off run.
 
-The noise estimate adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance (ngspice's value), through the power gain of 1/D(z), to the integrated `.noise` of each OTA in each phase as it is sampled. ngspice has no periodic noise analysis, so this is an estimate, and the ADC's own sampling noise is not included. At ff_hot, 85 C the terms are kT/C 168.5 uVrms, summing OTA 82.1 uVrms, recursion OTA 115.5 uVrms in phase B and 93.8 uVrms in its phase A hold (239.3 uVrms in all).
+| Row | Limit | Worst | Where | Range | View | Run |
+|---|---|---|---|---|---|---|
+| Passband gain at 1 MHz, whole filter at transistor level (`function_typical`) | -0.5 to 0.5 dB | not yet run |  |  | extracted | not yet run |
+| Passband gain at 1 MHz, whole filter at transistor level (`function`) | -1 to 1 dB | not yet run |  |  | extracted | not yet run |
+| Whole filter at transistor level, all supplies (`power`) | at most 9 mW | not yet run |  |  | extracted | not yet run |
+| Model gain at 1 MHz less transistor gain at 1 MHz, same corner (`model_agreement`) | -0.2 to 0.2 dB | not yet run |  |  | model against transistors | not yet run |
+| Gain at 2.5 MHz less gain at 0.5 MHz at the code the trim procedure picks (`trimmed_flatness`) | -0.6 to 0.6 dB | not yet run |  |  | extracted | not yet run |
+| Worst output tone relative to input for inputs from 7.5 to 12.5 MHz (`alias_rejection`) | at most -30 dB | not yet run |  |  | extracted | not yet run |
+| 0.4 V differential step to 0.1 % (`recursion_settling`) | at most 45 ns | not yet run |  |  | extracted | not yet run |
+| Estimate from .noise plus kT/C terms, differential, 0 to 5 MHz (`noise`) | at most 250 uVrms | not yet run |  |  | schematic OTA | not yet run |
+| Passband ripple 0 to 2.5 MHz after trim, model (`ripple`) | at most 0.6 dB | not yet run |  |  | model | not yet run |
+| Passband ripple after trim, model, fixed-seed mismatch samples (`ripple_mismatch`) | at most 0.6 dB | not yet run |  |  | model | not yet run |
+| 1 MHz, 0.8 Vpp differential, model (`thd`) | at most -50 dB | not yet run |  |  | model | not yet run |
+| 1 MHz, 0.8 Vpp differential, model (`thd_stretch`) | at most -60 dB (stretch, gates nothing) | not yet run |  |  | model | not yet run |
+| Phase margin of the summing OTA loop in its transfer phase (`stability_summing`) | at least 60 deg | not yet run |  |  | extracted | not yet run |
+| Phase margin of the recursion OTA loop in its transfer phase (`stability_recursion`) | at least 60 deg | not yet run |  |  | extracted | not yet run |
+| Phase margin of the summing OTA while its feedback capacitor is reset (`stability_summing_reset`) | at least 45 deg | not yet run |  |  | extracted | not yet run |
+| Worst phase margin of the recursion OTA while it holds its output or is held in reset (`stability_recursion_hold`) | at least 45 deg | not yet run |  |  | extracted | not yet run |
+| Worst phase margin of the two common-mode feedback loops in every phase (`stability_common_mode`) | at least 45 deg | not yet run |  |  | extracted | not yet run |
+| Supply ramp to output common mode within 20 mV of vcm, OTA with its CMFB and bias (`startup`) | at most 2 us | not yet run |  |  | schematic OTA | not yet run |
+| Self-checking sequencer bench around the model (`logic_bench`) | at most 0 | not yet run |  |  | RTL | not yet run |
+| Outputs unknown after reset, Icarus (`logic_reset`) | at most 0 | not yet run |  |  | RTL | not yet run |
+| Worst setup slack over the slow and fast corners, 5 % derate (`flow_setup_slack`) | at least 0 ns | not yet run |  |  | flow | not yet run |
+| Worst hold slack over the slow and fast corners, 5 % derate (`flow_hold_slack`) | at least 0 ns | not yet run |  |  | flow | not yet run |
+| Detailed-route DRC violations (`flow_route_violations`) | at most 0 | not yet run |  |  | flow | not yet run |
+| OTA open-loop gain at 0.45 V differential output, the edge of both integrators' full-scale swing (`ota_gain_edge`) | at least 55 dB | not yet run |  |  | schematic OTA | not yet run |
+| OTA output noise power over the input pair's own, in the recursion's phase B loop (`ota_noise_factor`) | at most 2 | not yet run |  |  | schematic OTA | not yet run |
+| 0.4 V differential step to 0.1 %, extracted recursion section, fixed-seed mismatch samples (`recursion_settling_mismatch`) | at most 45 ns | not yet run |  |  | extracted | not yet run |
+| Differential output of the extracted recursion section with zero input, fixed-seed mismatch samples (`recursion_offset`) | -10 to 10 mV | not yet run |  |  | extracted | not yet run |
+| Supply ramp to output common mode within 20 mV of vcm, fixed-seed mismatch samples (`startup_mismatch`) | at most 2 us | not yet run |  |  | schematic OTA | not yet run |
 
-Phase margins from `loop` (worst over the three corners at -40 and 85 C): summing transfer 84.5 degrees, summing reset 53.2 degrees, recursion transfer 84.1 degrees, recursion hold and reset 77.0 degrees, common-mode loops 90.9 degrees.
+The views simulate:
 
-Power at ff_hot is 9.19 mW, over the 9 mW that the specification states at typical only. The sequencer draws nothing in these runs because it runs as RTL. Its power will come from the flow's report once the flow exists.
+- extracted: the drawn recursion section and bias generator from their extraction (C only), with the other cells as schematics
+- model against transistors: the model's gain at 1 MHz less that of the whole filter at transistor level, at the same corner
+- schematic OTA: the OTA from its schematic, with the extracted bias generator
+- model: the real-number SystemVerilog model, with its parameters from block runs at the same corner
+- RTL: the sequencer RTL in Icarus
+- flow: the sequencer through the sky130_fd_sc_hd flow
+
+No row has been run yet.
+<!-- end of results -->
+
+The noise row is an estimate. It adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance, through the power gain of 1/D(z), to the integrated `.noise` of each OTA in each phase as it is sampled. ngspice has no periodic noise analysis, and the ADC's own sampling noise is not included. The design note "Output noise estimate" gives the terms at each corner.
+
+Power covers every supply of the whole filter at transistor level. The sequencer draws nothing in these runs because it runs as RTL through d_cosim, so its power will come from the flow's report. The specification states power at typical only. At ff_hot the clean-clone CI run at commit 03390e5 (extracted) measured 9.19 mW, over the 9 mW that holds at typical.
+
+In that same run the noise estimate at ff_hot and 85 C was 239.3 uVrms (schematic OTA, extracted bias). It meets the specification's 250 uVrms but misses the design target of 225 uVrms.
+
+## Curves
+
+The curves are drawn by `make plots` from the run folders of the same sign-off run as the results, and each names that run in its title.
+
+| Curve | File | View |
+|---|---|---|
+| Passband and stopband response at tt, with the filter bench's gain at 1 MHz, the trim bench's gains at 0.5 and 2.5 MHz at the picked code, and the alias bench's input tones | `doc/response.png` | model curve, extracted points |
+| Output spectrum at 1 MHz and 0.8 Vpp differential, tt | `doc/thd_spectrum.png` | model |
+| Recursion settling of the 0.4 V differential step at tt and 85 C, with the band of 0.1 % of the step | `doc/settle_85c.png` | extracted |
+| Recursion section layout | `doc/recursion_layout.png` (`make layout-plot`) | layout |
+
+The response, spectrum and settling curves are not yet run: they will be drawn after the next full sign-off run, the first one with the model bench. The whole-filter waveform at typical in `doc/filter_tt.png` comes from an earlier schematic run and is kept for its shape. It shows the summing node settling in phase A, the output holding through phase A, and the output common mode spiking at the phase edges and recovering within a few ns.
 
 ## Area
 
-The recursion section is one drawn cell of 461 x 656 um (0.30 mm²), and the bias generator one of 37.4 x 34.0 um (1,271 um²), as signoff measures them (`recursion.area_um2`, `bias.area_um2`). The numerator, the summing integrator and the sequencer are not drawn yet, so the whole filter's area is not known.
+| Block | Size | Source |
+|---|---|---|
+| Recursion section (recursion OTA, its switches and drivers, the D(z) array) | 461 x 656 um (0.302 mm²) | drawn, as signoff measures it (`recursion.area_um2`) |
+| Bias generator | 37.4 x 34.0 um (1,271 um²) | drawn, as signoff measures it (`bias.area_um2`) |
+| Sequencer `decim_seq` | not yet run | the sky130_fd_sc_hd flow's report |
+| Whole filter without the sequencer | about 0.66 mm² | estimate |
+
+The sequencer's area will come from the flow's report once the flow runs.
+
+The whole-filter figure is an estimate, because the numerator, the summing integrator and the sequencer are not drawn. It counts the bare area of each part: 1,868 cap_mim_m3_1 units in all (both sides of every capacitor, with C_D1 at its full 46 units) at a 5.3 um pitch, 0.052 mm², two OTAs of 119 x 108.85 um, 0.026 mm², and the 264 numerator switches and 132 switch drivers at their drawn cell sizes, 0.019 mm². The bare parts of the drawn recursion section (1,144 unit sites of its 44 x 26 array with the dummy ring, and one OTA) come to 0.045 mm², so its routing, spacing and switches multiply its bare area by 6.7. The parts still to be drawn (760 units, the summing OTA, the numerator switches and drivers, 0.053 mm² bare) are taken at the same ratio, 0.36 mm², and added to the drawn recursion section and bias generator. A denser numerator layout would come in under this figure, since its copies need far fewer routing tracks than the D(z) array.
+
+## Views
+
+| View | Path | Status |
+|---|---|---|
+| Schematic | `xschem/*.sch`, netlisted into `build/xschem/` by `make netlists` | every leaf cell |
+| Symbol | `xschem/*.sym` | every leaf cell |
+| SPICE levels above the leaves | `spice/numerator.spice`, `spice/decim.spice` | hand-written, with estimated wire loads |
+| Layout | `layout/recursion.tcl`, `layout/bias.tcl`, drawn into `build/layout/` by `make layout` | recursion section and bias generator. The numerator, `cfs` and the summing OTA are not drawn |
+| Extracted netlist | `build/layout/recursion_extracted.spice` (fingers merged), and signoff's own extraction under `build/signoff/decim/` | recursion section and bias generator, C only |
+| Model | `model/decim_model.sv` | real-number SystemVerilog, with its parameters from block runs at the same corner. Not yet run in a full sign-off run |
+| RTL | `rtl/decim_seq.sv` | simulated in Icarus and through d_cosim |
+| Flow | `flow/`, results in `build/flow/` | sky130_fd_sc_hd flow of `decim_seq`. Not yet run in a full sign-off run |
+
+The open items, each with its reason, are listed in `signoff/pending`.
