@@ -23,6 +23,6 @@ set yrange [-5*band*1e3:5*band*1e3]
 set arrow 2 from graph 0, first band*1e3 to graph 1, first band*1e3 nohead linecolor "grey40"
 set arrow 3 from graph 0, first -band*1e3 to graph 1, first -band*1e3 nohead linecolor "grey40"
 set arrow 4 from first real(settle_ns), graph 0 to first real(settle_ns), graph 1 nohead dashtype 3 linecolor "red"
-set label 2 sprintf("settled at %s ns", settle_ns) at first real(settle_ns), graph 0.1 offset 0.5,0
+set label 2 sprintf("settled at %s ns", settle_ns) at first real(settle_ns), graph 0.75 offset 0.5,0
 plot window using 1:(($2-final)*1e3) with lines linewidth 1.5 title "error against the final value, with the 0.1 % band"
 unset multiplot
