@@ -31,7 +31,6 @@ namespace eval datasheet {
         {schematic OTA} {the OTA from its schematic, with the extracted bias generator}
         RTL {the sequencer RTL in Icarus}
         flow {the sequencer through the sky130_fd_sc_hd flow}
-        schematic {every cell from its schematic}
     }
 
     # Rows of the short table, with their short names
@@ -351,7 +350,6 @@ proc datasheet::summarise {specs values} {
         set name [dict get $spec name]
         set pairs {}
         set empty 0
-        set netlists {}
         set csv_unit ""
         foreach line $values {
             if {[dict get $line row] ne $name} continue
@@ -360,18 +358,12 @@ proc datasheet::summarise {specs values} {
                 continue
             }
             lappend pairs [dict get $line where] [dict get $line value]
-            lappend netlists [dict get $line netlist]
             set csv_unit [dict get $line unit]
         }
         set row [dict create spec $spec name $name view [view $spec] empty $empty]
         if {![dict exists $spec unit] && $csv_unit ne ""} {
             dict set row spec unit $csv_unit
             dict set spec unit $csv_unit
-        }
-
-        # A run with --schematic simulates no extraction
-        if {[dict get $row view] eq "extracted" && "schematic" in $netlists} {
-            dict set row view schematic
         }
 
         if {[llength $pairs] == 0} {

@@ -92,11 +92,11 @@ test datasheet-agreement-view {the agreement row is the model against transistor
     datasheet::view {name model_agreement figure filter.agree_db max 0.2}
 } -result {model against transistors}
 
-test datasheet-schematic-run {a run on schematics is not called extracted} -body {
+test datasheet-netlist-column {the view comes from the bench, not from the netlist column} -body {
     set values [datasheet::read_values [case datasheet_values.csv]]
     set values [lmap line $values {dict set line netlist schematic}]
     dict get [lindex [datasheet::summarise [datasheet::read_limits [case datasheet.toml]] $values] 0] view
-} -result schematic
+} -result extracted
 
 # Worst of unequal values in both orders
 test datasheet-worst-max {the largest wins in either order} -body {
