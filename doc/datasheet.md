@@ -125,7 +125,7 @@ The views simulate:
 No row has been run yet.
 <!-- end of results -->
 
-The noise row is an estimate. It adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance, through the power gain of 1/D(z), to the integrated `.noise` of each OTA in each phase as it is sampled. ngspice has no periodic noise analysis, and the ADC's own sampling noise is not included. The design note "Output noise estimate" gives the terms at each corner.
+The noise row is an estimate. It adds the kT/C terms of every sampling and transfer at the corner's own unit capacitance, through the power gain of 1/D(z), to the integrated `.noise` of each OTA in each phase as it is sampled. ngspice has no periodic noise analysis, and the ADC's own sampling noise is not included. The design note "Output noise estimate" gives its terms.
 
 Power covers every supply of the whole filter at transistor level. The sequencer draws nothing in these runs because it runs as RTL through d_cosim, so its power will come from the flow's report. The specification states power at typical only. At ff_hot the clean-clone CI run at commit 03390e5 (extracted) measured 9.19 mW, over the 9 mW that holds at typical.
 
