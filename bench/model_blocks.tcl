@@ -87,15 +87,15 @@ proc model_blocks::run {folder} {
     set run [simulate $folder switches model_switch.sp]
     set resistance [blocks::switch_resistance [file join $run switch_resistance.txt]]
 
-    # Fit the summing step of the phase A from 600.5 to 645.5 ns
+    # Fit the summing step of the phase A from 400.5 to 445.5 ns, after the CMFB has settled
     set run [simulate $folder summing model_sum.sp]
     lassign [tones::read_wrdata [file join $run summing_step.txt] {1}] times values
-    lassign [blocks::step_figures $times $values 600.5e-9 645.5e-9] sum_tau sum_slew
+    lassign [blocks::step_figures $times $values 400.5e-9 445.5e-9] sum_tau sum_slew
 
-    # Fit the recursion step of the held phase B from 451 ns on
+    # Fit the recursion step of the held phase B from 451 ns on, over 20 time constants
     set run [simulate $folder recursion model_rec.sp]
     lassign [tones::read_wrdata [file join $run recursion_step.txt] {1}] times values
-    lassign [blocks::step_figures $times $values 451e-9 859e-9] rec_tau rec_slew
+    lassign [blocks::step_figures $times $values 451e-9 569e-9] rec_tau rec_slew
 
     # Track time constants: source, bottom-plate and top-plate switch in series with the copy
     set channel [open [file join $root spice numerator.spice] r]

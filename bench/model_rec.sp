@@ -42,7 +42,8 @@ vd2b_trk d2b_trk 0 pulse(0 {vddd} 66.7n 0.2n 0.2n 99.6n 200n)
 vd2a_dmp d2a_dmp_run 0 pulse(0 {vddd} 133.3n 0.2n 0.2n 99.6n 200n)
 vrec_rst rec_rst 0 pwl(0 {vddd} 233.3n {vddd} 233.5n 0)
 
-* Hold phase B of the step for 400 ns more, so that the fit has the true final value
+* Hold phase B of the step for 110 ns, over 20 time constants, so that the fit has the true
+* final value
 vhold hold 0 pwl(0 0 460n 0 460.2n {vddd})
 bpa_e pa_e 0 v = min(v(pa_e_run), v(vddd) - v(hold))
 bpa_l pa_l 0 v = min(v(pa_l_run), v(vddd) - v(hold))
@@ -70,7 +71,7 @@ xadc_cn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 
 .control
 save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd) v(adc_on)
-tran 0.2n 860n 0 0.5n
+tran 0.2n 570n 0 0.5n
 wrdata recursion_step.txt v(voutp)-v(voutn) v(pb_e)
 .endc
 .end

@@ -68,7 +68,7 @@ XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*s
 
 .control
 save v(outp) v(outn) v(ph1)
-tran 0.05n 1000n 0 0.2n
+tran 0.05n 450n 0 0.2n
 wrdata summing_step.txt v(outp)-v(outn) v(ph1)
 .endc
 .end
