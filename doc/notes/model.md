@@ -28,6 +28,24 @@ You name the file with `+params=FILE`. It holds one entry a line in SI units, wi
 
 `model::write_params` in `tcl/model.tcl` writes such a file from the unit counts of `tcl/units.tcl`. `tests/cases/model_nominal.params` holds typed typical values, not a simulation.
 
+## Parameters from block runs
+
+The `model` bench (`bench/model.tcl`) writes its own parameter file at each corner and mismatch seed before it runs the model, from five short ngspice runs on the cells that signoff supplies (`bench/model_blocks.tcl`). Nothing is cached between runs.
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| Every capacitor unit of `num_q0`, `num_q1`, `num_q2`, `dz_array` and `cfs`, read with `show c` | `bench/model_caps.sp` | `cap num`, `cap fs`, `cap w`, `cap d0`, `cap e`, `cap trim`, `cap d2a`, `cap d2b`, each side summed from its own units, so a mismatch sample carries its own errors and a group drawn at the wrong size carries its own count |
+| The OTA held at 73 differential outputs from -0.9 to 0.9 V by a DC-only loop, and its input capacitance at 1 MHz | `bench/model_ota.sp` | `ota`, with the input offset at zero output taken out; the input capacitance goes into `cap sum_node` and `cap rec_node` |
+| sw_s, sw_m and sw_l on-resistance from 0.7 to 1.1 V | `bench/model_switch.sp` | `track`: 100 ohm of source and the worst on-resistance of the bottom-plate and top-plate switch, in series with the larger side of each copy |
+| The summing OTA dumping 100 units into C_FS, with C_W and its load | `bench/model_sum.sp` | `settle sum`: the largest slope between 10 % and 90 % of the step, and the time constant fitted to the log of the error from 10 % to 0.2 % |
+| The recursion section (extracted where drawn) taking a 0.4 V step at code 7, its phase B held 110 ns | `bench/model_rec.sp` | `settle rec`, fitted the same way |
+
+The recursion input node adds the capacitance that the extraction puts on xs_p, and the output load `cap rec_out` is the bench ADC's 0.5 pF plus the extraction's capacitance on voutp. The summing node adds 140 fF of estimated wiring. The slope of a step that never slews is its largest linear slope, so the slew rate is a lower bound, and the model then limits only steps larger than the block run's.
+
+The bench runs the trim procedure of the transistor runs (`trim::search`) on the model, from the ideal response's crossing, with the criterion read from one passband record a code. At the code it picks it prints `ripple_db` over the 26 passband tones and `thd_db` at 1 MHz and 0.8 Vpp differential, and it writes the response from 0 to 15 MHz (`response.txt`) and the THD record's spectrum (`spectrum.txt`) in its run folder for the datasheet's curves. The `filter` bench runs the same block runs and the model at its own corner, seed and code, and prints `agree_db`, the model's gain at 1 MHz less the transistors'.
+
+The model leaves out charge injection and clock feedthrough of the switches and the common-mode loops, so its trim criterion crosses zero about one code below the transistor runs' crossing.
+
 ## Runs
 
 `model::compile FOLDER` builds the model with its testbench (`model/decim_model_tb.sv`), which runs the 30 MHz clock, holds rst_n low for 200 ns, starts the tones at the release and writes one held sample per output period, taken 2 ns after clk_adc falls.
