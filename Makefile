@@ -61,7 +61,7 @@ layout-plot: build/layout/recursion.gds
 	klayout -zz -r layout/plot.rb -rd gds=build/layout/recursion.gds -rd png=doc/recursion_layout.png
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
-SEQ_SOURCES := rtl/decim_seq.sv tb/seq_dly_model.sv
+SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv
 
 .PHONY: seq-check
 

@@ -45,7 +45,9 @@ file mkdir $work
 if {[catch {liberty::write_delays [file join $work seq_dly_delays.svh]} message]} {
     stop $message
 }
-set rtl [list [file join $root rtl decim_seq.sv] [file join $root tb seq_dly_model.sv]]
+set rtl [lmap name {rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv} {
+    file join $root $name
+}]
 set bench [file join $work decim_seq_tb.vvp]
 set reset [file join $work decim_seq_reset_tb.vvp]
 puts "seq: compiling the bench and the reset test"

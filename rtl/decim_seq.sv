@@ -25,198 +25,42 @@ module decim_seq (
     output logic        clk_adc
 );
 
-  // Clock slot within the output period
-  logic [2:0] slot;
-  logic       second_half;
-
-  // The slot ring has no reset, so the phases run while rst_n is low. Every state
-  // outside the cycle, X at power-up included, goes to slot 0.
-  always_ff @(posedge clk)
-    case (slot)
-      3'b001:  slot <= 3'b010;
-      3'b010:  slot <= 3'b100;
-      3'b100:  slot <= 3'b001;
-      default: slot <= 3'b001;
-    endcase
-
-  // Mark the 50 ns to 83.3 ns half periods
-  always_ff @(negedge clk) second_half <= slot[1];
-
-  assign clk_adc = slot[0];
-
-  // Phase requests
   logic [2:0] trk_request;
   logic       pa_request;
   logic       pb_request;
 
-  assign trk_request[0] = slot[2];
-  assign trk_request[1] = slot[1];
-  assign trk_request[2] = slot[0];
-  assign pa_request = ~slot[2] & ~second_half;
-  assign pb_request = slot[2] | second_half;
-
-  // Non-overlapping track phases
-  logic [2:0] trk_free;
-  logic [2:0] trk_e_delayed;
-  logic [2:0] trk_previous;
-
-  assign trk_previous = {trk_l[0], trk_l[2], trk_l[1]};
-
-  for (genvar k = 0; k < 3; k++) begin : g_track
-    seq_dly gap (
-        .a(~trk_previous[k]),
-        .x(trk_free[k])
-    );
-    seq_dly late (
-        .a(trk_e[k]),
-        .x(trk_e_delayed[k])
-    );
-    assign trk_e[k] = trk_request[k] & trk_free[k];
-    assign trk_l[k] = trk_e[k] | trk_e_delayed[k];
-  end
-
-  // Non-overlapping transfer phases
-  logic pa_free, pa_e_delayed;
-  logic pb_free, pb_e_delayed;
-
-  seq_dly pa_gap (
-      .a(~trk_l[0] & ~pb_l),
-      .x(pa_free)
+  // Schedule, rings and registered enables
+  seq_core core (
+      .clk(clk),
+      .rst_n(rst_n),
+      .trk_request(trk_request),
+      .pa_request(pa_request),
+      .pb_request(pb_request),
+      .trk0(trk0),
+      .trk1(trk1),
+      .trk2(trk2),
+      .dmp0(dmp0),
+      .dmp1(dmp1),
+      .dmp2(dmp2),
+      .d2a_trk(d2a_trk),
+      .d2a_dmp(d2a_dmp),
+      .d2b_trk(d2b_trk),
+      .d2b_dmp(d2b_dmp),
+      .rec_rst(rec_rst),
+      .clk_adc(clk_adc)
   );
-  seq_dly pa_late (
-      .a(pa_e),
-      .x(pa_e_delayed)
+
+  // Non-overlapping and early and late phases
+  seq_phases phases (
+      .trk_request(trk_request),
+      .pa_request(pa_request),
+      .pb_request(pb_request),
+      .trk_e(trk_e),
+      .trk_l(trk_l),
+      .pa_e(pa_e),
+      .pa_l(pa_l),
+      .pb_e(pb_e),
+      .pb_l(pb_l)
   );
-  assign pa_e = pa_request & pa_free;
-  assign pa_l = pa_e | pa_e_delayed;
-
-  seq_dly pb_gap (
-      .a(~pa_l),
-      .x(pb_free)
-  );
-  seq_dly pb_late (
-      .a(pb_e),
-      .x(pb_e_delayed)
-  );
-  assign pb_e = pb_request & pb_free;
-  assign pb_l = pb_e | pb_e_delayed;
-
-  // Reset synchroniser
-  logic [1:0] reset_sync;
-  logic       ready;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= '0;
-    else reset_sync <= {reset_sync[0], 1'b1};
-
-  assign ready = reset_sync[1];
-
-  // Schedule start at the first 66.7 ns edge after the synchroniser
-  logic run;
-
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) run <= 1'b0;
-    else if (slot[1]) run <= 1'b1;
-
-  // Copy rings of 1 to 5 stages, ring n at bits n(n-1)/2 and up
-  logic [14:0] ring;
-  logic [14:0] ring_next;
-  logic [14:0] ring_reset;
-
-  for (genvar n = 1; n <= 5; n++) begin : g_ring
-    localparam int Base = n * (n - 1) / 2;
-    for (genvar i = 0; i < n; i++) begin : g_stage
-      assign ring_next[Base+(i+1)%n] = ring[Base+i];
-      assign ring_reset[Base+i] = (i == n - 1);
-    end
-  end
-
-  // Advance the rings at 66.7 ns. Each ring leaves reset holding period -1, so the
-  // first load at 66.7 ns is for period 0.
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) ring <= ring_reset;
-    else if (slot[1]) ring <= ring_next;
-
-  // Decode copies from the rings
-  logic [9:0] trk0_next, dmp0_next;
-  logic [13:0] trk1_next, dmp1_next;
-  logic [8:0] trk2_next, dmp2_next;
-
-  for (genvar j = 0; j < 4; j++) begin : g_branch0
-    localparam int N = j + 1;
-    localparam int Ring = N * (N - 1) / 2;
-    localparam int Base = j * (j + 1) / 2;
-    for (genvar c = 0; c < N; c++) begin : g_copy
-      // Track copy (p + 1) mod N, loaded at 33.3 ns of period p
-      assign trk0_next[Base+c] = ring[Ring+(c+N-1)%N];
-      // Dump copy (p - j) mod N, loaded at 66.7 ns of period p - 1
-      assign dmp0_next[Base+c] = ring[Ring+(c+j+N-1)%N];
-    end
-  end
-
-  for (genvar j = 0; j < 4; j++) begin : g_branch1
-    localparam int N = j + 2;
-    localparam int Ring = N * (N - 1) / 2;
-    localparam int Base = j * (j + 3) / 2;
-    for (genvar c = 0; c < N; c++) begin : g_copy
-      // Track copy (p + 1) mod N, loaded at 0 ns of period p
-      assign trk1_next[Base+c] = ring[Ring+(c+N-1)%N];
-      assign dmp1_next[Base+c] = ring[Ring+(c+j+N-1)%N];
-    end
-  end
-
-  for (genvar j = 0; j < 3; j++) begin : g_branch2
-    localparam int N = j + 2;
-    localparam int Ring = N * (N - 1) / 2;
-    localparam int Base = j * (j + 3) / 2;
-    for (genvar c = 0; c < N; c++) begin : g_copy
-      // Track copy (p + 1) mod N, loaded at 66.7 ns of period p - 1
-      assign trk2_next[Base+c] = ring[Ring+(c+2*N-2)%N];
-      assign dmp2_next[Base+c] = ring[Ring+(c+j+N-1)%N];
-    end
-  end
-
-  // Register every enable on an edge far from its own phase. Decoding the rings
-  // directly would race the start of phase A at the slow corner.
-
-  // Load dump, branch-2 track and C_D2 track enables at 66.7 ns for the next period
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) begin
-      dmp0    <= '0;
-      dmp1    <= '0;
-      dmp2    <= '0;
-      trk2    <= '0;
-      d2a_trk <= 1'b0;
-      d2b_trk <= 1'b0;
-    end else if (slot[1]) begin
-      dmp0    <= dmp0_next;
-      dmp1    <= dmp1_next;
-      dmp2    <= dmp2_next;
-      trk2    <= trk2_next;
-      d2a_trk <= ring[2];
-      d2b_trk <= ring[1];
-    end
-
-  // Load branch-0 track and C_D2 dump enables at 33.3 ns
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) begin
-      trk0    <= '0;
-      d2a_dmp <= 1'b0;
-      d2b_dmp <= 1'b0;
-    end else if (slot[0] && run) begin
-      trk0    <= trk0_next;
-      d2a_dmp <= ring[2];
-      d2b_dmp <= ring[1];
-    end
-
-  // Load branch-1 track enables at 0 ns
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) trk1 <= '0;
-    else if (slot[2] && run) trk1 <= trk1_next;
-
-  // Release the recursion reset at 33.3 ns of period 0, inside phase A
-  always_ff @(posedge clk or negedge ready)
-    if (!ready) rec_rst <= 1'b1;
-    else if (slot[0] && run) rec_rst <= 1'b0;
 
 endmodule
