@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings
 
-all: netlists seq layout
+all: netlists seq layout flow
 
 netlists: $(NETLISTS)
 
@@ -59,6 +59,29 @@ build/layout/bias.gds: layout/bias.tcl layout/cells.tcl
 
 layout-plot: build/layout/recursion.gds
 	klayout -zz -r layout/plot.rb -rd gds=build/layout/recursion.gds -rd png=doc/recursion_layout.png
+
+# Sequencer through the stock ORFS flow on sky130_fd_sc_hd, in build/flow. The CPU
+# time of the run is kept in build/flow/time.txt.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_REPORT := build/flow/reports/sky130hd/decim_seq/base/decim_seq_corners.rpt
+FLOW_NETLIST := build/flow/results/sky130hd/decim_seq/base/1_2_yosys.v
+FLOW_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv rtl/seq_dly.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+
+.PHONY: flow
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_NETLIST): $(FLOW_REPORT)
+
+$(FLOW_REPORT): $(FLOW_SOURCES)
+	rm -rf build/flow
+	@mkdir -p build/flow
+	/usr/bin/time -v -o build/flow/time.txt $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) > build/flow/flow.log 2>&1 \
+	  || { tail -n 30 build/flow/flow.log; echo "flow: failed, see build/flow/flow.log"; exit 1; }
+	@test -s $@ || { echo "flow: no corner report written"; exit 1; }
+	@awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "flow: %.0f s of CPU time\n", cpu }' build/flow/time.txt
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
 SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv
