@@ -66,7 +66,7 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_REPORT := build/flow/reports/sky130hd/decim_seq/base/decim_seq_corners.rpt
 FLOW_NETLIST := build/flow/results/sky130hd/decim_seq/base/1_2_yosys.v
-FLOW_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv rtl/seq_dly.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+FLOW_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv rtl/seq_dly.sv rtl/seq_buf.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 
 .PHONY: flow
 
@@ -84,7 +84,7 @@ $(FLOW_REPORT): $(FLOW_SOURCES)
 	@awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "flow: %.0f s of CPU time\n", cpu }' build/flow/time.txt
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
-SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv
+SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv tb/seq_buf_model.sv
 
 .PHONY: seq-check
 

@@ -45,7 +45,7 @@ file mkdir $work
 if {[catch {liberty::write_delays [file join $work seq_dly_delays.svh]} message]} {
     stop $message
 }
-set rtl [lmap name {rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv} {
+set rtl [lmap name {rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv tb/seq_buf_model.sv} {
     file join $root $name
 }]
 set bench [file join $work decim_seq_tb.vvp]

@@ -7,13 +7,17 @@ export PLATFORM = sky130hd
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 REPOSITORY := $(abspath $(FLOW_DIR)/..)
 
-export VERILOG_FILES = $(addprefix $(REPOSITORY)/rtl/,decim_seq.sv seq_core.sv seq_phases.sv seq_dly.sv)
+export VERILOG_FILES = $(addprefix $(REPOSITORY)/rtl/,decim_seq.sv seq_core.sv seq_phases.sv seq_dly.sv seq_buf.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Keep the phase generator as its own module, so that its cells can be taken into SPICE
 export SYNTH_HIERARCHICAL = 1
 export SYNTH_KEEP_MODULES = seq_phases
 export SYNTH_MINIMUM_KEEP_SIZE = 1000000
+
+# Leave output ports on their drivers, because a buffer added there would drive the
+# phase line in place of the kept line driver
+export SYNTH_INSBUF = 0
 
 # Mark every register keep before synthesis, because equal registers are merged otherwise
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/keep_registers.tcl

@@ -13,16 +13,20 @@ set_input_transition 0.2 [get_ports {clk rst_n}]
 # rst_n only clears the reset synchroniser, whose second stage times the rest
 set_false_path -from [get_ports rst_n]
 
-# Estimated switch driver gates and wiring on every output
+# Switch driver gates, about 22 fF each, and estimated wiring on every output
 set_load 0.05 [all_outputs]
+set_load 1.0 [get_ports {pa_e pa_l}]
+set_load 0.45 [get_ports {trk_e[*] trk_l[*]}]
+set_load 0.2 [get_ports {pb_e pb_l}]
 
 # Corner spread not covered by the two Liberty corners
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Keep the phase generator as synthesised. The delay cells set the non-overlap gaps,
-# and its SPICE netlist for the whole-filter runs is taken from synthesis.
+# Keep the phase generator and its lines as synthesised. The delay cells set the
+# non-overlap gaps, and its SPICE netlist for the whole-filter runs is taken from synthesis.
 set_dont_touch [get_cells {phases/*}]
+set_dont_touch [get_nets {trk_e[*] trk_l[*] pa_e pa_l pb_e pb_l}]
 
 # Each phase's gap cell reads the other phases, so the phase generator is a ring of
 # combinational loops. Cut them at the gap cells. A gap only delays a phase's rise,
@@ -32,7 +36,7 @@ set_disable_timing -from A -to X [get_cells {phases/*gap.delay_cell}]
 
 # Every phase, its late version included, must settle within phase_settle of the
 # clock edge that requests it, from either clock edge
-set phase_settle 6.0
+set phase_settle 7.0
 set_output_delay -max [expr {$period / 2 - $phase_settle}] -clock clk $phase_ports
 set_output_delay -max [expr {$period / 2 - $phase_settle}] -clock clk -clock_fall -add_delay $phase_ports
 

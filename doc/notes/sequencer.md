@@ -17,3 +17,9 @@ In whole-filter runs the Icarus shim prints "Error: time reversal ... in Icarus 
 
 ## Path of the compiled sequencer lowered
 ngspice lowers the case of a `.model` line, so a d_cosim card that named the compiled sequencer by its absolute path failed in a folder with capitals in its name ("Unable to open input file"), and the sequencer's outputs stayed at zero. The run still ended normally and only its missing ADC samples stopped the bench. The whole-filter driver now copies the compiled file into each run folder and names it without a path, and it treats "Unable to open input file" and a mismatched co-simulator port count as a failed run.
+
+## Phase lines driven by minimum-size gates
+Synthesis mapped the phase outputs to or2_1, a21o_1 and buf_4 cells, sized for the 50 fF that the first flow constraints put on every output. Each phase line reaches its switch drivers across the numerator, up to about 40 `swdrv` inputs of about 22 fF each, so phase A carries about 1 pF and an or2_1 would give it edges of several nanoseconds against gaps of 0.4 to 1.1 ns. Every phase now leaves `seq_phases` through a kept buf_16 (`seq_buf`), the gap and late logic read the driven lines, and the flow loads the phase ports with 1.0 pF (phase A), 0.45 pF (track) and 0.2 pF (phase B). With buf_8 the slow corner's phase A settled 7.65 ns after its clock edge and the flow missed setup by 0.66 ns.
+
+## Buffers added on output ports by synthesis
+The flow's synthesis inserts a buf_4 wherever an output port and an inner net are the same wire (SYNTH_INSBUF), so a phase port was driven by a buf_4 behind the kept buf_16. The flow sets SYNTH_INSBUF to 0, and the SPICE generator joins the nets of each `assign`.
