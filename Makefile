@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings
 
-all: netlists seq layout flow
+all: netlists seq layout flow build/flow/seq_phases.spice
 
 netlists: $(NETLISTS)
 
@@ -82,6 +82,12 @@ $(FLOW_REPORT): $(FLOW_SOURCES)
 	  || { tail -n 30 build/flow/flow.log; echo "flow: failed, see build/flow/flow.log"; exit 1; }
 	@test -s $@ || { echo "flow: no corner report written"; exit 1; }
 	@awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "flow: %.0f s of CPU time\n", cpu }' build/flow/time.txt
+
+# Phase generator at transistor level, from its synthesised cells and the kit's cell netlists
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/flow/seq_phases.spice: $(FLOW_NETLIST) flow/phases_spice.tcl
+	tclsh flow/phases_spice.tcl $(FLOW_NETLIST) $(CELL_SPICE) $@
 
 # Sequencer for d_cosim, with the delay cells replaced by their Liberty model
 SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv tb/seq_buf_model.sv
