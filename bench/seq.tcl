@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl liberty.tcl]
+source [file join $root tcl sequencer.tcl]
 
 set corners {tt ss ff}
 set duties {45 50 55}
@@ -45,9 +46,7 @@ file mkdir $work
 if {[catch {liberty::write_delays [file join $work seq_dly_delays.svh]} message]} {
     stop $message
 }
-set rtl [lmap name {rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv tb/seq_buf_model.sv} {
-    file join $root $name
-}]
+set rtl [sequencer::paths $root]
 set bench [file join $work decim_seq_tb.vvp]
 set reset [file join $work decim_seq_reset_tb.vvp]
 puts "seq: compiling the bench and the reset test"

@@ -4,6 +4,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] tones.tcl]
 source [file join [file dirname [file normalize [info script]]] units.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] sequencer.tcl]
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable output_rate 10e6
@@ -139,8 +140,8 @@ proc model::compile {folder} {
     file mkdir $folder
     liberty::write_delays [file join $folder seq_dly_delays.svh]
     set compiled [file join $folder decim_model_tb.vvp]
-    set sources {}
-    foreach source {rtl/decim_seq.sv tb/seq_dly_model.sv model/decim_model.sv model/decim_model_tb.sv} {
+    set sources [sequencer::paths $root]
+    foreach source {model/decim_model.sv model/decim_model_tb.sv} {
         lappend sources [file join $root $source]
     }
     if {[catch {exec iverilog -g2012 -I $folder -s decim_model_tb -o $compiled {*}$sources 2>@1} message]} {
