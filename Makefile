@@ -86,10 +86,11 @@ $(FLOW_REPORT): $(FLOW_SOURCES)
 # Phase generator at transistor level, from its synthesised cells and the kit's cell netlists
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-build/flow/seq_phases.spice: $(FLOW_NETLIST) flow/phases_spice.tcl
+build/flow/seq_phases.spice: $(FLOW_NETLIST) flow/phases_spice.tcl layout/fingers.tcl
 	tclsh flow/phases_spice.tcl $(FLOW_NETLIST) $(CELL_SPICE) $@
 
-# Sequencer for d_cosim, with the delay cells replaced by their Liberty model
+# Whole sequencer RTL, with the kept cells replaced by their Liberty delay models, as
+# the sequencer bench and the model compile it
 SEQ_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv tb/seq_dly_model.sv tb/seq_buf_model.sv
 
 .PHONY: seq-check
@@ -101,7 +102,13 @@ build/seq/seq_dly_delays.svh: tcl/liberty.tcl
 build/seq/decim_seq.vvp: $(SEQ_SOURCES) build/seq/seq_dly_delays.svh
 	iverilog -g2012 -Wall -I build/seq -s decim_seq -o $@ $(SEQ_SOURCES)
 
-seq: build/seq/decim_seq.vvp
+# Schedule and enables alone, for d_cosim in the whole-filter runs, where the phase
+# generator runs at transistor level
+build/seq/seq_core.vvp: rtl/seq_core.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -s seq_core -o $@ rtl/seq_core.sv
+
+seq: build/seq/decim_seq.vvp build/seq/seq_core.vvp
 
 seq-check: seq
 	tclsh bench/seq.tcl

@@ -8,7 +8,7 @@ source [file join $root tcl units.tcl]
 source [file join $root tcl power.tcl]
 
 set mode [lindex $argv 0]
-foreach name {DIR HEADER NETLIST PROCESS VDD VDDD CORNER} {
+foreach name {DIR HEADER NETLIST VDD VDDD CORNER} {
     if {![info exists env(SIGNOFF_$name)]} {
         puts stderr "SIGNOFF_$name is not set: run this bench through signoff"
         exit 2
@@ -16,7 +16,6 @@ foreach name {DIR HEADER NETLIST PROCESS VDD VDDD CORNER} {
 }
 set folder $env(SIGNOFF_DIR)
 set vddd $env(SIGNOFF_VDDD)
-set delay_corner [dict get {tt tt ss ss ff ff sf tt fs tt} $env(SIGNOFF_PROCESS)]
 
 # Take the clock duty in percent from the corner's duty parameter, 50 without one
 set clock_duty 50
@@ -62,7 +61,7 @@ proc settle_in {code groups count resolution_db {centred 0}} {
 
 # Return the deck of one run
 proc deck {name code components settle periods {waves {}}} {
-    global root env clock_period reset_release delay_corner vddd
+    global root env clock_period reset_release vddd
 
     # End at the end of the record's last period. The free-running sequencer lets
     # clk_adc fall 44 ns into each period after the settle-in, so the last sample is read
@@ -74,9 +73,10 @@ proc deck {name code components settle periods {waves {}}} {
     foreach level {numerator decim} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
+    lappend lines ".include \"[file join $root build flow seq_phases.spice]\""
     # ngspice lowers the case of a .model line, so the compiled sequencer is copied
     # into the run folder and named there without a path
-    lappend lines ".model decim_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"decim_seq.vvp\" \"+corner_$delay_corner\"\] delay=1e-12"
+    lappend lines ".model seq_core_model d_cosim simulation=\"ivlng\" sim_args=\[\"seq_core.vvp\"\] delay=1e-12"
     # KLU solves the whole-filter matrix about 15 % faster than the default solver; one thread a run
     lappend lines ".option reltol=1e-3 klu num_threads=1" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
@@ -150,7 +150,7 @@ proc start {name text} {
     global folder root
     set run [file join $folder $name]
     file mkdir $run
-    file copy -force [file join $root build seq decim_seq.vvp] [file join $run decim_seq.vvp]
+    file copy -force [file join $root build seq seq_core.vvp] [file join $run seq_core.vvp]
     set path [file join $run deck.sp]
     set channel [open $path w]
     puts $channel $text

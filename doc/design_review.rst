@@ -36,12 +36,12 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - With a noise-safe unit the summing load reaches 11 pF and 0.1 % settling in 40 ns needs 1.5 times the current.
      - serious
      - The summing OTA's linear settling error is a fixed gain error, because C_FS is reset and the same taps dump every period. Its budget is slewing within 10 ns and a linear error under 1 %.
-     - ``filter`` gain at every corner; the model's agreement row once the model exists (not built yet, pending).
+     - ``filter`` gain at every corner, and its ``model_agreement`` row: the model carries the summing OTA's finite gain over the swing, its slew rate and time constant from a block run at the same corner, and agrees with the transistors within -0.027 dB at tt (``signoff sim`` of ``filter`` at tt, recursion section and bias extracted).
    * - R6
      - The dump rule was stated by the period in which a sample was taken.
      - minor
      - The copy that holds x[3m-k] is dumped for tap j in phase A of period m+j.
-     - ``seq`` bench, against a schedule generated in the testbench from the copy formulas.
+     - ``seq`` bench, against a schedule generated in the testbench from the copy formulas, and the sequencer bench around the model, which checks every output sample against the ideal difference equation of the committed counts; the planted fault ``ring_late.patch`` (rings advanced one clock late) is caught there.
    * - R7
      - A full-scale tone near 2.5 MHz steps the output by up to 0.57 V between periods.
      - minor
@@ -55,8 +55,8 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R9
      - The non-overlap gaps in whole-filter runs come from a delay model, not from cells.
      - minor
-     - The delay model takes each corner's delay from the kit's Liberty. Once the flow exists the phase generator runs from the kit's cell netlists.
-     - ``tests/liberty.test``; the flow is not built yet (pending).
+     - The phase generator (``seq_phases``) is kept as its own module through the sky130_fd_sc_hd flow, its delay cells and line drivers held with ``set_dont_touch``, and every whole-filter run simulates it at transistor level from the kit's cell netlists of the synthesised netlist (``flow/phases_spice.tcl``), with the parallel fingers of each cell merged. The registers (``seq_core``) stay RTL through d_cosim. The Icarus benches keep the Liberty delay model.
+     - Every whole-filter run (``filter``, ``trim``, ``alias``); ``tests/liberty.test`` for the Icarus benches' delays.
    * - R10
      - With capacitive feedback alone the operating point leaves the outputs anywhere.
      - minor
@@ -75,8 +75,8 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.
      - minor
-     - ``power_mw`` is the transistor-level figure, and the datasheet adds the flow's figure for the sequencer once the flow exists.
-     - ``filter`` (power row).
+     - ``power_mw`` is the transistor-level figure, which now includes the phase generator and its line drivers. The datasheet adds the flow's ``report_power`` figure for the whole sequencer at 30 MHz, with the flow's default switching activity.
+     - ``filter`` (power row); ``flow`` (``seq_power_mw``).
    * - R14
      - Arithmetic slips in the plan's figures.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - Shared ring counters advancing at t = 0 race phase A. With 1.5 ns of flop and wire delay at the slow corner and a 1 ns gap, phase A(m) starts with the old dump enable on and dumps a sample one period early.
      - serious
      - Each track and dump enable is registered on its own, on a clock edge at least 16 ns away from its phases (dump enables and branch 2 on the 66.7 ns edge, branch 0 on 33.3 ns, branch 1 on 0 ns). A flow constraint of enables against phases waits for the flow.
-     - ``seq`` bench (no enable changes while its own phase is high); the flow's constraint is not built yet (pending).
+     - ``seq`` bench (no enable changes while its own phase is high); ``flow`` setup and hold slack, with each enable constrained by output delays against the clock edges that raise and end the phase that gates it, so that an enable that settles after its phase rises or changes before it ends shows as negative slack (moving the dump enables' reference onto their own phase's edge gave -2.42 ns).
    * - S2
      - clk_adc fell at 50 ns, the end of the output-valid window, so an ADC with 2 ns from its clock pin to its switch sampled the output while phase B had started moving it.
      - serious
@@ -145,8 +145,8 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - D10
      - ``make filter`` ended with make's error because the model's agreement has no figure yet.
      - minor
-     - Waits for the model.
-     - Not built (pending under the key ``model``).
+     - The ``filter`` bench runs the model at its own corner, seed and code after the transistor run and prints ``agree_db``.
+     - ``make filter`` (the ``model_agreement`` row at tt).
    * - D11
      - At 1.62 V the summing swing left about 0.40 V for the PMOS folding source and cascode.
      - serious

@@ -7,6 +7,8 @@ if {[llength $argv] != 3} {
 }
 lassign $argv netlist_path cells_path output_path
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout fingers.tcl]
+
 proc stop {message} {
     puts stderr "phases_spice: $message"
     exit 1
@@ -132,15 +134,25 @@ if {$count == 0} {
     stop "seq_phases in $netlist_path has no cells"
 }
 
-# Copy the used cells from the kit
+# Copy the used cells from the kit, with their parallel fingers merged. Each kit MOSFET
+# instance carries its own copy of the binned models, and the buf_16 line drivers alone
+# hold 12 times 44 of them, so the whole-filter runs simulate the merged devices.
 set subcircuits {}
+set fingers_before 0
+set fingers_after 0
 foreach cell [lsort [dict keys $used]] {
     set start [string first "\n.subckt $cell " $cells_text]
     set end [string first "\n.ends" $cells_text $start]
     if {$end < 0} {
         stop "no end of subcircuit $cell in $cells_path"
     }
-    lappend subcircuits [string range $cells_text [expr {$start + 1}] [expr {$end + 5}]]
+    if {[catch {fingers::merge [string range $cells_text [expr {$start + 1}] [expr {$end + 5}]]} merged]} {
+        stop "cannot merge the fingers of $cell: $merged"
+    }
+    lassign $merged text before after
+    lappend subcircuits $text
+    incr fingers_before $before
+    incr fingers_after $after
 }
 
 set output [list \
@@ -157,4 +169,4 @@ file mkdir [file dirname $output_path]
 set channel [open $output_path w]
 puts $channel [join $output \n]
 close $channel
-puts "phases_spice: wrote $count cells of [dict size $used] kinds to $output_path"
+puts "phases_spice: wrote $count cells of [dict size $used] kinds to $output_path, their $fingers_before MOSFET fingers merged into $fingers_after devices"

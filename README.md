@@ -20,8 +20,8 @@ vinp/vinn ──► numerator Q0 Q1 Q2 ──► summing OTA ──► C_W ─�
 | `bias` | xschem | `layout/bias.tcl`, 37 x 34 um | 0, 0 | match | extracted, C only |
 | `ota` (summing integrator) | xschem | drawn only inside `recursion` | | | schematic |
 | `num_q0`, `num_q1`, `num_q2`, `cfs`, `sw_s`, `sw_m` | xschem | not drawn | | | schematic, wire loads estimated in `spice/` |
-| `decim_seq` | SystemVerilog | flow not built | | | RTL through d_cosim |
-| real-number model | not built | | | | |
+| `decim_seq` | SystemVerilog (`rtl/`) | sky130_fd_sc_hd flow (`flow/`, `make flow`), 99 x 99 um | 0 detailed-route violations | not run | `seq_core` as RTL through d_cosim; `seq_phases` at transistor level from the kit's cells of the synthesised netlist |
+| real-number model | `model/decim_model.sv` | | | | Icarus, parameters from block runs at each corner and seed (`bench/model.tcl`) |
 
 ## Results
 
@@ -79,7 +79,7 @@ Run the measurement and trim tests (CI runs this command):
 
     make test
 
-`make` alone netlists the xschem leaves into `build/xschem/`, compiles the sequencer for d_cosim into `build/seq/`, and draws the recursion section and the bias cell with Magic into `build/layout/` (`make layout`), with the recursion section's extraction. `make signoff` runs every check of `signoff/decim.toml`. CI signs off two configurations: `signoff/decim.toml` (the whole filter, kind models, with the drawn cells simulated as extracted) and `signoff/recursion.toml` (the drawn recursion section and bias cell, kind analog: DRC, LVS, C-only extraction and the settling row on the extraction). It runs signoff with four benches at a time (as many as the machine has cores, where it has fewer), each ngspice run on one thread, because each whole-filter run needs about 1.8 GB of memory and more runs at a time slow each other down.
+`make` alone netlists the xschem leaves into `build/xschem/`, compiles the sequencer into `build/seq/`, draws the recursion section and the bias cell with Magic into `build/layout/` (`make layout`), with the recursion section's extraction, and runs the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd into `build/flow/` (`make flow`, about 3 CPU-minutes), from whose synthesised netlist it writes the phase generator's transistor-level subcircuit `build/flow/seq_phases.spice`. `make signoff` runs every check of `signoff/decim.toml`. CI signs off two configurations: `signoff/decim.toml` (the whole filter, kind models, with the drawn cells simulated as extracted) and `signoff/recursion.toml` (the drawn recursion section and bias cell, kind analog: DRC, LVS, C-only extraction and the settling row on the extraction). It runs signoff with four benches at a time (as many as the machine has cores, where it has fewer), each ngspice run on one thread, because each whole-filter run needs about 1.8 GB of memory and more runs at a time slow each other down.
 
 After a sign-off run, write its results into the datasheet and this README, and draw the datasheet's curves from its run folders:
 
@@ -106,7 +106,9 @@ Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swd
 |---|---|
 | `xschem/` | leaf cells (OTA, bias, switches, switch driver, capacitor arrays, the recursion section) and the array generator |
 | `spice/` | hand-written levels above the leaves: `numerator` and `decim`, with their estimated wire loads |
-| `rtl/`, `tb/` | the sequencer `decim_seq`, its delay-cell model and its testbenches |
+| `rtl/`, `tb/` | the sequencer `decim_seq` (`seq_core` and `seq_phases`), the models of its kept cells and its testbenches |
+| `model/` | the real-number model of the whole filter and its tone testbench |
+| `flow/` | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
 | `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
 | `tcl/` | response, coefficient search, tone, settling, noise, power, log reading, kT/C, trim and Liberty code, and the datasheet's results tables and curves |
 | `tests/` | tcltest suite; `tests/cases/` holds inputs written for it, `tests/faults/` the planted faults |
