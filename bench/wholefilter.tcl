@@ -77,8 +77,12 @@ proc deck {name code components settle periods {waves {}}} {
     # ngspice lowers the case of a .model line, so the compiled sequencer is copied
     # into the run folder and named there without a path
     lappend lines ".model seq_core_model d_cosim simulation=\"ivlng\" sim_args=\[\"seq_core.vvp\"\] delay=1e-12"
-    # KLU solves the whole-filter matrix about 15 % faster than the default solver; one thread a run
-    lappend lines ".option reltol=1e-3 klu num_threads=1" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+    # KLU solves the whole-filter matrix about 15 % faster than the default solver; one thread a run.
+    # Raise the charge tolerance of the time-step control from 1e-14 to 1e-13 C, because the
+    # kit cells of the phase generator hold internal nodes of a few fF whose edges otherwise
+    # set the time step: the filter run at tt took 14.1 in place of 26.0 CPU-minutes, with
+    # its gain 0.0004 dB and its power 0.0005 mW apart.
+    lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
