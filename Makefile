@@ -77,7 +77,7 @@ $(FLOW_NETLIST): $(FLOW_REPORT)
 $(FLOW_REPORT): $(FLOW_SOURCES)
 	rm -rf build/flow
 	@mkdir -p build/flow
-	/usr/bin/time -v -o build/flow/time.txt $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	/usr/bin/time -v -o build/flow/time.txt $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) \
 	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) > build/flow/flow.log 2>&1 \
 	  || { tail -n 30 build/flow/flow.log; echo "flow: failed, see build/flow/flow.log"; exit 1; }
 	@test -s $@ || { echo "flow: no corner report written"; exit 1; }

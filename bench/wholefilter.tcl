@@ -80,7 +80,7 @@ proc deck {name code components settle periods {waves {}}} {
     # KLU solves the whole-filter matrix about 15 % faster than the default solver; one thread a run.
     # Raise the charge tolerance of the time-step control from 1e-14 to 1e-13 C, because the
     # kit cells of the phase generator hold internal nodes of a few fF whose edges otherwise
-    # set the time step: the filter run at tt took 14.1 in place of 26.0 CPU-minutes, with
+    # set the time step: the filter run at tt took 14.1 in place of about 25 CPU-minutes, with
     # its gain 0.0004 dB and its power 0.0005 mW apart.
     lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 

@@ -48,7 +48,7 @@ One output period is three input clocks. t = 0 is the rising clock edge on which
 | Phase B (recursion transfer, summing reset) | 50 to 100 ns, less the gaps |
 | clk_adc high | 0 to 33.3 ns |
 | Output hold after the falling edge of clk_adc | 16.7 ns, until phase B starts |
-| Non-overlap gap (delay model from the kit's Liberty) | 0.39 ns at ff, 0.55 ns at tt, 1.04 ns at ss |
+| Non-overlap gap between the early phases, transistor-level phase generator | 1.94 ns (A to B) and 2.04 ns (B to A) at tt, from `signoff sim` of `filter` at tt at commit 5ca89ad |
 
 Your ADC must sample on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
 
@@ -150,12 +150,10 @@ The response, spectrum and settling curves are not yet run: they will be drawn a
 |---|---|---|
 | Recursion section (recursion OTA, its switches and drivers, the D(z) array) | 461 x 656 um (0.302 mm²) | drawn, as signoff measures it (`recursion.area_um2`) |
 | Bias generator | 37.4 x 34.0 um (1,271 um²) | drawn, as signoff measures it (`bias.area_um2`) |
-| Sequencer `decim_seq` | not yet run | the sky130_fd_sc_hd flow's report |
+| Sequencer `decim_seq` | 99.0 x 99.0 um die (0.0098 mm²), 4,876 um² of cells at 53 % use | placed and routed by the sky130_fd_sc_hd flow (`make flow`, `build/flow/`) |
 | Whole filter without the sequencer | about 0.66 mm² | estimate |
 
-The sequencer's area will come from the flow's report once the flow runs.
-
-The whole-filter figure is an estimate, because the numerator, the summing integrator and the sequencer are not drawn. It counts the bare area of each part: 1,868 cap_mim_m3_1 units in all (both sides of every capacitor, with C_D1 at its full 46 units) at a 5.3 um pitch, 0.052 mm², two OTAs of 119 x 108.85 um, 0.026 mm², and the 264 numerator switches and 132 switch drivers at their drawn cell sizes, 0.019 mm². The bare parts of the drawn recursion section (1,144 unit sites of its 44 x 26 array with the dummy ring, and one OTA) come to 0.045 mm², so its routing, spacing and switches multiply its bare area by 6.7. The parts still to be drawn (760 units, the summing OTA, the numerator switches and drivers, 0.053 mm² bare) are taken at the same ratio, 0.36 mm², and added to the drawn recursion section and bias generator. A denser numerator layout would come in under this figure, since its copies need far fewer routing tracks than the D(z) array.
+The whole-filter figure is an estimate, because the numerator and the summing integrator are not drawn, and it leaves out the sequencer's 0.01 mm². It counts the bare area of each part: 1,868 cap_mim_m3_1 units in all (both sides of every capacitor, with C_D1 at its full 46 units) at a 5.3 um pitch, 0.052 mm², two OTAs of 119 x 108.85 um, 0.026 mm², and the 264 numerator switches and 132 switch drivers at their drawn cell sizes, 0.019 mm². The bare parts of the drawn recursion section (1,144 unit sites of its 44 x 26 array with the dummy ring, and one OTA) come to 0.045 mm², so its routing, spacing and switches multiply its bare area by 6.7. The parts still to be drawn (760 units, the summing OTA, the numerator switches and drivers, 0.053 mm² bare) are taken at the same ratio, 0.36 mm², and added to the drawn recursion section and bias generator. A denser numerator layout would come in under this figure, since its copies need far fewer routing tracks than the D(z) array.
 
 ## Views
 
@@ -166,8 +164,8 @@ The whole-filter figure is an estimate, because the numerator, the summing integ
 | SPICE levels above the leaves | `spice/numerator.spice`, `spice/decim.spice` | hand-written, with estimated wire loads |
 | Layout | `layout/recursion.tcl`, `layout/bias.tcl`, drawn into `build/layout/` by `make layout` | recursion section and bias generator. The numerator, `cfs` and the summing OTA are not drawn |
 | Extracted netlist | `build/layout/recursion_extracted.spice` (fingers merged), and signoff's own extraction under `build/signoff/decim/` | recursion section and bias generator, C only |
-| Model | `model/decim_model.sv` | real-number SystemVerilog, with its parameters from block runs at the same corner. Not yet run in a full sign-off run |
-| RTL | `rtl/decim_seq.sv` | simulated in Icarus and through d_cosim |
-| Flow | `flow/`, results in `build/flow/` | sky130_fd_sc_hd flow of `decim_seq`. Not yet run in a full sign-off run |
+| Model | `model/decim_model.sv` | real-number SystemVerilog, run in Icarus with its parameters from block runs at the same corner and seed (`bench/model.tcl`) |
+| RTL | `rtl/decim_seq.sv` (`seq_core.sv`, `seq_phases.sv`) | simulated in Icarus; `seq_core` runs through d_cosim in the whole-filter runs |
+| Flow | `flow/`, results in `build/flow/` | sky130_fd_sc_hd flow of `decim_seq` at the slow and fast corners, and the phase generator's transistor-level subcircuit `build/flow/seq_phases.spice` from its synthesised netlist |
 
 The open items, each with its reason, are listed in `signoff/pending`.
