@@ -52,6 +52,13 @@ set pipeline_periods 4
 # 23 December 2026. Starting there saves a whole-filter run a corner.
 set trim_shift 1.5
 
+# Step along the transistors' slope of the criterion, not the ideal response's. The
+# clean-clone CI run at commit afc240c read -0.0139 and +0.0109 dB at codes 2 and 3 at tt,
+# 0.0248 dB a code, where the ideal criterion rises by 0.021 dB a code there and 0.0197 on
+# average. From code 3 alone the ideal slope put the crossing at code 2.45 and cost a
+# second run; the interpolated crossing was 2.56, and code 3 was kept.
+set trim_slope 0.0248
+
 # Return the settle-in in seconds for tone groups read from count samples at a code
 proc settle_in {code groups count resolution_db {centred 0}} {
     global pipeline_periods
@@ -272,12 +279,12 @@ switch -- $mode {
     }
     trim {
         # Start at the ideal criterion's zero crossing moved by the transistors' shift and
-        # step along the ideal slope: one run where the start code holds the crossing, two
-        # or three where it does not. The runs that straddle zero set the pick.
-        set slope [trim::model_slope]
+        # step along the transistors' slope: one run where the start code holds the
+        # crossing, two or three where it does not. The runs that straddle zero set the pick.
         set first [trim::start_code $trim_shift]
+        set slope $trim_slope
         set result [trim::search trim_measure $first $slope 3]
-        puts [format "model slope %.4f dB a code, start code %d; codes run: %s" $slope $first [dict keys [dict get $result measured]]]
+        puts [format "slope %.4f dB a code, start code %d; codes run: %s" $slope $first [dict keys [dict get $result measured]]]
         puts [dict get $result note]
         puts "code = [dict get $result code]"
         puts [format "flat_db = %.4f" [dict get $result flat_db]]

@@ -30,7 +30,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R4
      - The trim lever spans only -0.065 to +0.072 dB. With d2 one unit high no sign change exists and a bisection ran to code 0. The third harmonic of 2.5 MHz folds onto 2.5 MHz.
      - serious
-     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from the ideal criterion's zero crossing moved up by the 1.5 codes that the transistor runs show (``trim::start_code``), steps along the ideal response's slope of the criterion (0.0197 dB a code), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
+     - The trim is a fine adjustment. The coefficient search keeps ripple under 0.45 dB at every code, and the tones run at -12 dBFS. The search runs one code at a time from the ideal criterion's zero crossing moved up by the 1.5 codes that the transistor runs show (``trim::start_code``), steps along the transistors' slope of the criterion (0.0248 dB a code between codes 2 and 3 at tt, where the ideal response's is 0.021), interpolates once two runs straddle zero, and returns the code nearest zero with a note when no sign change exists; it fails past three runs. The whole-filter runs use reltol = 1e-3, not 1e-4, for CPU time, which can move the picked code by one step (about 0.02 dB of flatness).
      - tcltest ``trim-model-start``, ``trim-start-shift``, ``trim-start-nearest``, ``trim-step``, ``trim-bracket``, ``trim-falling``, ``trim-no-crossing-low``, ``trim-no-crossing-high``, ``trim-limit``, ``trim-model-slope``, ``trim-folded-harmonic``, ``trim-folded-harmonic-small``; ``coefficients-ripple-*``; ``trim`` bench.
    * - R5
      - With a noise-safe unit the summing load reaches 11 pF and 0.1 % settling in 40 ns needs 1.5 times the current.

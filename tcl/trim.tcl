@@ -2,7 +2,7 @@
 #
 # The criterion is the gain at 2.5 MHz less the gain at 0.5 MHz, in dB, which the d1 trim
 # moves by about 0.02 dB a code. The search runs one code at a time. From a start code it
-# steps to the code where the model's slope of the criterion (dB per code) puts the zero
+# steps to the code where a given slope of the criterion (dB per code) puts the zero
 # crossing; once two runs straddle zero it interpolates between them instead. It stops at
 # the first code it would run a second time, and fails past a count of runs.
 
@@ -109,7 +109,7 @@ proc trim::search {measure start slope {limit 3}} {
         # Without a straddle, keep the measured code nearest zero
         set code [nearest_zero $measured]
         if {$inside} {
-            set note [format "zero crossing predicted at code %.2f from the run at code %d and the model slope" $crossing $code]
+            set note [format "zero crossing predicted at code %.2f from the run at code %d and the slope" $crossing $code]
         } else {
             set note [format "no sign change over the runs; the model puts the crossing at code %.2f, outside the codes, and code %d is nearest zero" $crossing $code]
         }

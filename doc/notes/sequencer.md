@@ -23,3 +23,6 @@ Synthesis mapped the phase outputs to or2_1, a21o_1 and buf_4 cells, sized for t
 
 ## Buffers added on output ports by synthesis
 The flow's synthesis inserts a buf_4 wherever an output port and an inner net are the same wire (SYNTH_INSBUF), so a phase port was driven by a buf_4 behind the kept buf_16. The flow sets SYNTH_INSBUF to 0, and the SPICE generator joins the nets of each `assign`.
+
+## The flow inside a parallel build
+The first clean-clone CI run with the flow stopped in `make -j4 all`: the flow's own make inherited the four jobs and stopped with "No rule to make target .../2_1_floorplan.sdc, needed by .../2_floorplan.sdc". Run alone, without jobs, it had passed. The Makefile now starts the flow's make with `-j1`, and `make -j4 flow` then passes in a clean clone (176 s of CPU time).
