@@ -32,7 +32,8 @@ proc model_criterion {codes} {
 }
 
 # Return a dict of input frequency and gain in dB from 0 to 15 MHz in 0.1 MHz steps, in
-# three records whose tones fold onto distinct bins
+# three records whose tones fold onto distinct bins. The tones at 5, 10 and 15 MHz are
+# left out, because they fold onto the Nyquist bin or onto DC, where no gain can be read.
 proc model_response {code} {
     global folder params
     set amplitude [expr {$model::full_scale * pow(10, -12 / 20.0) / 51}]
@@ -40,9 +41,9 @@ proc model_response {code} {
     foreach band {0 1 2} {
         set components {}
         for {set i 0} {$i <= 50} {incr i} {
-            set frequency [expr {($band * 50 + $i) * 0.1e6}]
-            if {$band > 0 && $i == 0} continue
-            lappend components $frequency $amplitude
+            set step [expr {$band * 50 + $i}]
+            if {$step > 0 && $step % 50 == 0} continue
+            lappend components [expr {$step * 0.1e6}] $amplitude
         }
         lappend started [list $components [model::start [file join $folder model] response$band $params $code \
             $components $model::settle_periods 100]]

@@ -70,7 +70,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - R12
      - About 21 whole-filter runs per CI run.
      - minor
-     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response and the transistors' measured shift predict and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, each record starts when the ideal filter's start transient has fallen under the figure's resolution and each run ends with its record, and CI runs four benches at a time, because whole-filter runs that share the machine slow each other down. The clean-clone CI run at commit 03390e5 took 157.5 CPU-minutes and 43.0 minutes of wall time.
+     - Measured here, a whole-filter run costs far more than the plan assumed (about 5 minutes per simulated microsecond and 2 minutes of model expansion at tt). The switch driver was cut to six MOSFETs, whole-filter decks run at reltol = 1e-3 on one thread with KLU, the trim starts at the code that the ideal response and the transistors' measured shift predict and steps along the model's slope (one to three runs a corner where the plan had four), the alias bench reads one 12-sample record, each record starts when the ideal filter's start transient has fallen under the figure's resolution and each run ends with its record, and CI runs four benches at a time, because whole-filter runs that share the machine slow each other down. With the model bench, the flow and the phase generator at transistor level (whole-filter runs at a charge tolerance of 1e-13 C, trim stepped along the transistors' slope), the clean-clone CI run at commit e7c80fd took 161.6 CPU-minutes and 44.1 minutes of wall time.
      - CI wall and CPU time, recorded in the design note "Whole-filter runs over the CI budget".
    * - R13
      - The sequencer runs as RTL in the whole-filter runs and draws nothing.

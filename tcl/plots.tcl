@@ -160,15 +160,25 @@ proc plots::main {arguments} {
         switch -- $plot {
             response {
                 # Gather the model curve and the transistor points
-                set model [file join [dict get $options -model] response.txt]
-                read_columns $model 2
+                # Drop the tones on multiples of 5 MHz, which fold onto the Nyquist bin or DC
+                # of the 10 MS/s output, where no gain can be read
+                set source [file join [dict get $options -model] response.txt]
+                set curve {}
+                foreach row [read_columns $source 2] {
+                    lassign $row frequency gain
+                    set step [expr {round($frequency / 5e6)}]
+                    if {$step > 0 && abs($frequency - 5e6 * $step) < 1e3} continue
+                    lappend curve $frequency $gain
+                }
+                set model [file join $work model.txt]
+                write_points $model $curve
                 set filter [file join [dict get $options -filter] command.log]
                 set trim [file join [dict get $options -trim] command.log]
                 set alias [file join [dict get $options -alias] command.log]
                 write_points [file join $work filter.txt] [filter_point $filter]
                 write_points [file join $work trim.txt] [trim_points $trim]
                 write_points [file join $work alias.txt] [alias_points $alias]
-                puts "plots: response from $model, transistor points from $filter, $trim and $alias"
+                puts "plots: response from $source, transistor points from $filter, $trim and $alias"
 
                 # Draw it
                 set png [file join $out response.png]

@@ -80,3 +80,11 @@ Fewer MOSFET instances would cut both the memory traffic and the 90 s that ngspi
 The clean-clone CI run with these changes (commit 03390e5, `/usr/bin/time -v bash .ci/run` with an empty HOME, on the otherwise idle 8-core machine) took 43.0 minutes of wall time and 157.5 CPU-minutes (9,402 s user and 49 s sys), against 37.2 minutes and 213 CPU-minutes at commit 6f22a47. Its nine whole-filter runs took 130 CPU-minutes: three trim runs of 15.8 to 18.1 minutes (code 3 at every corner, in one run each), three filter runs of 12.2 to 13.1 minutes and three alias runs of 12.5 to 13.9 minutes. The twenty `settle` runs took 21.4 minutes. Every figure except the settling times is the same as at 6f22a47 to its printed digit, power included. The settling times read 0.0 to 0.2 ns longer than at 6f22a47, from the interpolated exit: 23.2 to 40.6 ns over the corners, the worst at ss_cold, 85 C, and 28.8 to 31.6 ns over the mismatch samples. The wall time went up by 6 minutes, because nine whole-filter runs of 12 to 18 minutes share four slots.
 
 A second clean-clone CI run, at commit fb42bbf (the crossing interpolation moved into one procedure, with the same samples and settling figures), took 41.7 minutes of wall time and 151.2 CPU-minutes (9,026 s user and 46 s sys). Its figures match those of 03390e5 to the README's and datasheet's printed digits; the worst alias at ss_cold read -38.298 dB against -38.295 dB.
+
+## Seventh pass: the model, the flow and the phase generator at transistor level
+
+The model bench, the flow and the transistor-level phase generator came in together. The phase generator at first roughly doubled each whole-filter run (the design note "Phase generator at transistor level"). With its fingers merged and the whole-filter decks at a charge tolerance of 1e-13 C, the tt filter run took 14.1 CPU-minutes alone.
+
+The first clean-clone CI run with all three (commit afc240c) passed both configurations in 54.6 minutes of wall time but took 202.0 CPU-minutes (12,035 s user and 85 s sys). Its trim search at tt read +0.0109 dB at code 3, and the ideal slope of 0.0197 dB a code put the crossing at 2.45, so it ran code 2 as well (-0.0139 dB), interpolated the crossing at 2.56 and kept code 3: a fourth trim run of about 17 minutes that changed nothing. Between codes 2 and 3 the transistors' criterion rises by 0.0248 dB a code, and the ideal one by 0.021, so the search now steps along the measured 0.0248.
+
+The clean-clone CI run at commit e7c80fd (`/usr/bin/time -v bash .ci/run` with an empty HOME, on the otherwise idle 8-core machine) took 44.1 minutes of wall time and 161.6 CPU-minutes (9,624 s user and 73 s sys). The trim took one run a corner (crossings predicted at 2.56, 2.76 and 3.07). The wall times of its runs, each on one thread with four benches at a time: three trim runs 49.8 minutes in all (17.4 at most), three filter runs with their model block runs 38.5 minutes, three alias runs 37.4 minutes, fourteen `settle` runs 13.4 minutes, and the eleven model bench runs 5.3 minutes of ngspice block runs plus their Icarus runs. The flow takes about 3 CPU-minutes of the build. Every figure is the same as in the run at afc240c to the printed digit.
