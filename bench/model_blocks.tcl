@@ -4,6 +4,7 @@ set model_blocks_root [file dirname [file dirname [file normalize [info script]]
 source [file join $model_blocks_root tcl tones.tcl]
 source [file join $model_blocks_root tcl blocks.tcl]
 source [file join $model_blocks_root tcl units.tcl]
+source [file join $model_blocks_root tcl logs.tcl]
 
 namespace eval model_blocks {
     variable root $::model_blocks_root
@@ -43,23 +44,8 @@ proc model_blocks::simulate {folder name template {extra {}}} {
     if {$status} {
         error "ngspice run $name failed: $message (see $run/run.log)"
     }
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file}} {
-        if {[regexp -- $pattern $log match]} {
-            error "ngspice run $name printed '$match' (see $run/run.log)"
-        }
-    }
+    logs::check_run $log $name $run/run.log
     return $run
-}
-
-# Return the text after 'name =' in a run's log, failing when it is missing
-proc model_blocks::logged {run name} {
-    set channel [open [file join $run run.log] r]
-    set log [read $channel]
-    close $channel
-    if {![regexp -line [format {^%s = (\S+)\s*$} $name] $log -> value]} {
-        error "no $name in $run/run.log"
-    }
-    return [blocks::number $name $value]
 }
 
 # Run every block and write the model's parameter file. Return a dict of the file's
@@ -81,7 +67,9 @@ proc model_blocks::run {folder} {
     # Take the OTA transfer over the swing and its input capacitance
     set run [simulate $folder ota model_ota.sp]
     set transfer [blocks::transfer [file join $run ota_transfer.txt]]
-    set input_f [expr {[logged $run ota_input_capacitance_ff] * 1e-15}]
+    set channel [open [file join $run run.log] r]
+    set input_f [expr {[logs::value [read $channel] ota_input_capacitance_ff] * 1e-15}]
+    close $channel
 
     # Take the switches' worst on-resistance over the input range
     set run [simulate $folder switches model_switch.sp]

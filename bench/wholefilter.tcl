@@ -194,11 +194,7 @@ proc finish {started} {
     if {$reversals > 0} {
         puts "run $name: the Icarus shim saw $reversals rejected time steps"
     }
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file} {mismatched XSPICE/co-simulator}} {
-        if {[regexp -- $pattern $text match]} {
-            error "ngspice run $name printed '$match' (see $log)"
-        }
-    }
+    logs::check_run $text $name $log
     puts "finished run $name"
     flush stdout
     return $text

@@ -14,3 +14,13 @@ proc logs::value {text name} {
     }
     return $value
 }
+
+# Fail when an ngspice log shows an error, a time step too small, an aborted run, a
+# missing input file or a co-simulator whose ports do not match
+proc logs::check_run {text name log} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file} {mismatched XSPICE/co-simulator}} {
+        if {[regexp -- $pattern $text match]} {
+            error "ngspice run $name printed '$match' (see $log)"
+        }
+    }
+}
