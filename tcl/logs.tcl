@@ -16,9 +16,10 @@ proc logs::value {text name} {
 }
 
 # Fail when an ngspice log shows an error, a time step too small, an aborted run, a
-# missing input file or a co-simulator whose ports do not match
+# missing input file or a co-simulator whose ports do not match. A Tcl pattern ends a
+# word with \M, because \b there is a backspace.
 proc logs::check_run {text name log} {
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file} {mismatched XSPICE/co-simulator}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:} {Unable to open input file} {mismatched XSPICE/co-simulator}} {
         if {[regexp -- $pattern $text match]} {
             error "ngspice run $name printed '$match' (see $log)"
         }
