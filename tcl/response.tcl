@@ -38,6 +38,9 @@ proc response::denominator {cd0 cd1 cd2} {
 proc response::gain_db {numerator cfs cw cd0 cd1 cd2 f} {
     variable fs
     variable pi
+    if {[llength $numerator] == 0} {
+        error "no numerator taps"
+    }
     set omega [expr {2.0 * $pi * $f / $fs}]
     set scale [expr {double($cw) / $cd0 / $cfs}]
     set taps {}

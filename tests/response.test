@@ -70,4 +70,65 @@ test response-committed-worst "the committed response is highest at code 0 near 
         [expr {[response::committed_db 8.3e6] > [response::committed_db 8.3e6 {7}]}]
 } -result {1 1}
 
+# Response figures of filters whose extremes lie on the grid ends. Two half taps give
+# |cos(pi f / fs)|, falling over both bands, and a half tap less a half tap gives
+# |sin(pi f / fs)|, rising, with its zero at DC.
+set pi [expr {acos(-1.0)}]
+
+proc db {magnitude} {
+    expr {20 * log10($magnitude)}
+}
+
+test response-figures-falling "a falling response has its ripple from DC to 2.5 MHz and its worst alias at 7.5 MHz" -body {
+    set figures [response::figures {32 32} 64 128 128 0 0]
+    list [near [dict get $figures ripple_db] [expr {-[db [expr {cos($pi / 12)}]]}] 1e-9] \
+        [near [dict get $figures alias_db] [db [expr {cos($pi / 4)}]] 1e-9]
+} -result {1 1}
+
+test response-figures-rising "a rising response has its worst alias at 12.5 MHz and its ripple down to the zero at DC" -body {
+    set figures [response::figures {32 -32} 64 128 128 0 0]
+    list [near [dict get $figures alias_db] [db [expr {sin(5 * $pi / 12)}]] 1e-9] \
+        [near [dict get $figures ripple_db] [expr {[db [expr {sin($pi / 12)}]] + 400}] 1e-9]
+} -result {1 1}
+
+test response-figures-flatness "flatness is the gain at 2.5 MHz less that at 0.5 MHz, of either sign" -body {
+    set falling [response::figures {32 32} 64 128 128 0 0]
+    set rising [response::figures {32 -32} 64 128 128 0 0]
+    list [near [dict get $falling flat_db] [db [expr {cos($pi / 12) / cos($pi / 60)}]] 1e-9] \
+        [near [dict get $rising flat_db] [db [expr {sin($pi / 12) / sin($pi / 60)}]] 1e-9]
+} -result {1 1}
+
+test response-figures-gain "the gain figure is read at 1 MHz" -body {
+    near [dict get [response::figures {32 32} 64 128 128 0 0] gain_1mhz_db] [db [expr {cos($pi / 30)}]] 1e-9
+} -result 1
+
+test response-figures-tie "a worst alias reached at both band edges reads the same value" -body {
+    # Taps of 1 and -1 three samples apart give |sin(pi f / 10 MHz)|: 0.707 at 7.5 and 12.5 MHz, 0 at 10 MHz
+    set figures [response::figures {32 0 0 -32} 64 128 128 0 0]
+    list [near [dict get $figures alias_db] [db [expr {sqrt(0.5)}]] 1e-9] \
+        [near [dict get $figures ripple_db] [expr {[db [expr {sqrt(0.5)}]] + 400}] 1e-9]
+} -result {1 1}
+
+test response-zero "a response zero reads -400 dB" -body {
+    response::gain_db {32 -32} 64 128 128 0 0 0
+} -result -400.0
+
+test response-no-taps "an empty numerator fails" -body {
+    response::figures {} 64 128 128 0 0
+} -returnCodes error -result {no numerator taps}
+
+test response-garbled-tap "a tap that is not a number fails" -body {
+    response::gain_db {32 3x} 64 128 128 0 0 1e6
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test response-committed-order "the highest gain over two codes is found in either order" -body {
+    set forward [response::committed_db 8.3e6 {0 7}]
+    set backward [response::committed_db 8.3e6 {7 0}]
+    list [near $forward [response::committed_db 8.3e6 {0}] 1e-12] [near $backward $forward 1e-12]
+} -result {1 1}
+
+test response-committed-none "no trim code fails" -body {
+    response::committed_db 8.3e6 {}
+} -returnCodes error -result {no trim code given}
+
 cleanupTests
