@@ -137,14 +137,21 @@ proc tones::remove_mean {samples} {
     return $centred
 }
 
-# Return the gain in dB of an output tone against its input amplitude
+# Return the gain in dB of an output tone against its input amplitude. A tone between
+# the record's bins, on DC or on the Nyquist bin fails, because its amplitude would read
+# low, double or phase-dependent there. A record with nothing on the tone's bin fails too.
 proc tones::gain_db {samples rate frequency input_amplitude} {
     if {$input_amplitude <= 0} {
         error "input amplitude must be positive"
     }
     set amplitude [lindex [tone $samples $rate $frequency] 0]
+    set count [llength $samples]
+    set index [bin $frequency $rate $count]
+    if {$index == 0 || 2 * $index == $count} {
+        error "tone at $frequency Hz folds onto DC or the Nyquist bin"
+    }
     if {$amplitude <= 0} {
-        return -400.0
+        error "no tone at $frequency Hz in the samples"
     }
     return [expr {20.0 * log10($amplitude / $input_amplitude)}]
 }

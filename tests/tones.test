@@ -42,6 +42,34 @@ test tones-other-bin "a tone in another bin reads nothing" -body {
     expr {$amplitude < 1e-12}
 } -result 1
 
+test tones-gain-double "twice the input amplitude is +6.02 dB" -body {
+    near [tones::gain_db [sines 40 10e6 {0.2 2.5e6 10}] 10e6 2.5e6 0.1] 6.0206 1e-3
+} -result 1
+
+test tones-gain-zero-input "an input amplitude of zero fails" -body {
+    tones::gain_db [sines 20 10e6 {0.1 1e6 0}] 10e6 1e6 0
+} -returnCodes error -result {input amplitude must be positive}
+
+test tones-gain-no-tone "a record of zeros has no tone and fails" -body {
+    tones::gain_db [lrepeat 20 0.0] 10e6 1e6 0.1
+} -returnCodes error -result {no tone at 1e6 Hz in the samples}
+
+test tones-gain-other-bin "a tone read on the next bin reads under -200 dB" -body {
+    expr {[tones::gain_db [sines 20 10e6 {0.1 1e6 0}] 10e6 1.5e6 0.1] < -200}
+} -result 1
+
+test tones-gain-between-bins "a frequency between the record's bins fails" -body {
+    tones::gain_db [sines 20 10e6 {0.1 1e6 0}] 10e6 1.2e6 0.1
+} -returnCodes error -match glob -result {*falls between the bins*}
+
+test tones-gain-nyquist "a tone on the Nyquist bin fails, since its reading depends on its phase" -body {
+    tones::gain_db [sines 20 10e6 {0.1 5e6 30}] 10e6 5e6 0.1
+} -returnCodes error -result {tone at 5e6 Hz folds onto DC or the Nyquist bin}
+
+test tones-gain-dc "a tone that folds onto DC fails" -body {
+    tones::gain_db [sines 20 10e6 {0.1 1e6 0} 0.1] 10e6 10e6 0.1
+} -returnCodes error -match glob -result {*folds onto DC*}
+
 test tones-fold "12.5 MHz and 7.5 MHz fold onto 2.5 MHz, 9.5 MHz onto 0.5 MHz" -body {
     list [tones::fold 12.5e6 10e6] [tones::fold 7.5e6 10e6] [tones::fold 9.5e6 10e6]
 } -result {2500000.0 2500000.0 500000.0}
@@ -205,6 +233,42 @@ test tones-stopband-keep-dc "a kept tone on DC fails" -body {
 test tones-stopband-garbled "a level that is not a number fails" -body {
     tones::stopband_tones {apply {{f} {return -40x}}} 7.5e6 12.5e6 10e6 20 {}
 } -returnCodes error -match glob -result {*not a number*}
+
+test tones-stopband-upper-edge "a level rising over the band puts its one tone on the upper edge" -body {
+    tones::stopband_tones {apply {{f} {expr {$f / 1e6}}}} 7.5e6 12.5e6 10e6 20 {}
+} -result 12500000.0
+
+test tones-stopband-lower-edge "a level falling over the band puts its one tone on the lower edge" -body {
+    tones::stopband_tones {apply {{f} {expr {-$f / 1e6}}}} 7.5e6 12.5e6 10e6 20 {}
+} -result 7500000.0
+
+test tones-stopband-nyquist "a peak on the Nyquist bin moves to its higher neighbour, on either side" -body {
+    list [tones::stopband_tones {apply {{f} {expr {-abs($f - 5.1e6)}}}} 4e6 6e6 10e6 20 {}] \
+        [tones::stopband_tones {apply {{f} {expr {-abs($f - 4.9e6)}}}} 4e6 6e6 10e6 20 {}]
+} -result {5500000.0 4500000.0}
+
+test tones-stopband-nyquist-taken "a peak on the Nyquist bin whose neighbours share a taken bin gets no tone" -body {
+    tones::stopband_tones {apply {{f} {expr {-abs($f - 5e6)}}}} 4e6 6e6 10e6 20 {4.5e6}
+} -result 4500000.0
+
+test tones-stopband-keep-nyquist "a kept tone on the Nyquist bin fails" -body {
+    tones::stopband_tones {apply {{f} {expr {-abs($f - 5e6)}}}} 4e6 6e6 10e6 20 {5e6}
+} -returnCodes error -match glob -result {*folds onto DC or the Nyquist bin}
+
+test tones-stopband-odd-record "a record of odd length has no Nyquist bin, so its top bin takes a peak" -body {
+    # Grid step 10 MHz / 21, and code 10 at 4.76 MHz is bin 10, the highest
+    set tones [tones::stopband_tones {apply {{f} {expr {-abs($f - 4.77e6)}}}} 4e6 6e6 10e6 21 {}]
+    list [llength $tones] [tones::bin [lindex $tones 0] 10e6 21]
+} -result {1 10}
+
+test tones-stopband-three "a band of three grid frequencies is enough, of two it fails" -body {
+    list [tones::stopband_tones {apply {{f} {return -60}}} 7.5e6 8.5e6 10e6 20 {}] \
+        [catch {tones::stopband_tones {apply {{f} {return -60}}} 7.5e6 8.0e6 10e6 20 {}} message] $message
+} -result {{7500000.0 8000000.0 8500000.0} 1 {the band holds fewer than three frequencies of the record's grid}}
+
+test tones-stopband-reversed "a band whose low edge is above its high edge fails" -body {
+    tones::stopband_tones {apply {{f} {return -60}}} 12.5e6 7.5e6 10e6 20 {}
+} -returnCodes error -match glob -result {*is not a band}
 
 # Return the frequency of the highest ideal gain from 7.5 to 12.5 MHz at one code, in 5 kHz steps
 proc ideal_worst {code} {
