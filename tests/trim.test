@@ -94,6 +94,97 @@ test trim-start-outside "a start code outside 0 to 7 fails" -body {
     trim::search {line_measure 0 0.02} 8 0.02
 } -returnCodes error -match glob -result {start code 8 lies outside*}
 
+# Answer each code from a table of code and criterion and log the codes asked for
+proc table_measure {table codes} {
+    global asked
+    set answers {}
+    foreach code $codes {
+        lappend asked $code
+        dict set answers $code [dict get $table $code]
+    }
+    return $answers
+}
+
+test trim-nearest-tie "of two codes equally near zero the lower is nearest, in either order" -body {
+    list [trim::nearest_zero {2 -0.01 3 0.01}] [trim::nearest_zero {3 0.01 2 -0.01}]
+} -result {2 2}
+
+test trim-nearest-order "the code nearer zero wins in either order" -body {
+    list [trim::nearest_zero {2 -0.02 3 0.01}] [trim::nearest_zero {3 0.01 2 -0.02}] \
+        [trim::nearest_zero {4 0.03 5 -0.02}] [trim::nearest_zero {5 -0.02 4 0.03}]
+} -result {3 3 5 5}
+
+test trim-interpolate-order "the straddle of codes 2 and 3 is interpolated at 2.25 in either order" -body {
+    list [trim::next_code {2 -0.01 3 0.03} 0.02] [trim::next_code {3 0.03 2 -0.01} 0.02]
+} -result {{2 2.25 1} {2 2.25 1}}
+
+test trim-tie-straddle "a straddle with equal distances on both sides rounds its crossing at 2.5 up to code 3" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {table_measure {2 -0.01 3 0.01}} 2 0.02]
+    list [dict get $result code] [dict get $result note] $asked
+} -result {3 {zero crossing interpolated at code 2.50} {2 3}}
+
+test trim-tie-predicted "a prediction that falls halfway to the next code keeps the start run" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {table_measure {2 -0.01 3 0.01}} 3 0.02]
+    list [dict get $result code] [dict get $result runs] $asked
+} -result {3 1 3}
+
+test trim-on-code "a crossing exactly on code 5 is run there and read as found" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {table_measure {3 -0.04 5 0.0}} 3 0.02]
+    list [dict get $result code] [dict get $result flat_db] [dict get $result note] $asked
+} -result {5 0.0 {zero crossing interpolated at code 5.00} {3 5}}
+
+test trim-exact-zero-note "a start run that reads zero is a found crossing, not a prediction" -body {
+    dict get [trim::search {table_measure {3 0.0}} 3 0.02] note
+} -result {zero crossing interpolated at code 3.00}
+
+test trim-limit-reached "a search that needs exactly its limit of runs ends, one run fewer fails" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.0342 0.0185} 3 0.02 2]
+    list [dict get $result code] [dict get $result runs] \
+        [catch {trim::search {line_measure -0.0342 0.0185} 3 0.02 1} message] $message
+} -result {2 2 1 {trim search needs a run at code 2 beyond its limit of 1 runs}}
+
+test trim-limit-code "a search stopped by its limit names the code it would run next" -body {
+    # Codes 7 and 6 read 0.068 and 0.058 dB, and a slope of 0.05 dB a code asks for code 5 next
+    trim::search {line_measure -0.002 0.01} 7 0.05 2
+} -returnCodes error -result {trim search needs a run at code 5 beyond its limit of 2 runs}
+
+test trim-limit-one "a limit of one run is enough where the start code holds the crossing" -body {
+    dict get [trim::search {line_measure -0.066 0.02} 3 0.02 1] runs
+} -result 1
+
+test trim-limit-zero "a limit of zero runs fails" -body {
+    trim::search {line_measure -0.066 0.02} 3 0.02 0
+} -returnCodes error -result {run limit 0 is not a positive count}
+
+test trim-start-ends "codes 0 and 7 are valid starts, -1 is not" -body {
+    list [dict get [trim::search {line_measure 0.02 0.01} 0 0.01] code] \
+        [dict get [trim::search {line_measure -0.09 0.01} 7 0.01] code] \
+        [catch {trim::search {line_measure 0 0.02} -1 0.02} message] $message
+} -result {0 7 1 {start code -1 lies outside 0 to 7}}
+
+test trim-inside-edge "a predicted crossing half a code past either end still counts as a crossing" -body {
+    set low [trim::search {table_measure {0 0.01}} 0 0.02]
+    set high [trim::search {table_measure {7 -0.01}} 7 0.02]
+    list [dict get $low crossing] [dict get $low note] [dict get $high crossing] [dict get $high code]
+} -result {1 {zero crossing predicted at code -0.50 from the run at code 0 and the slope} 1 7}
+
+test trim-outside-edge "a predicted crossing just beyond half a code past the end is no crossing" -body {
+    set result [trim::search {table_measure {0 0.0102}} 0 0.02]
+    list [dict get $result crossing] [string match "no sign change*at code -0.51*" [dict get $result note]]
+} -result {0 1}
+
+test trim-infinite "a measurement of infinity fails" -body {
+    trim::search {apply {{codes} {return {3 -Inf}}}} 3 0.02
+} -returnCodes error -result {flatness figure for code 3 is not a number: -Inf}
+
 test trim-model-slope "the committed counts move the ideal criterion up by 0.015 to 0.025 dB a code" -body {
     set slope [trim::model_slope]
     expr {$slope > 0.015 && $slope < 0.025}
@@ -107,6 +198,10 @@ test trim-model-start "the search starts at code 1, nearest the ideal crossing a
 test trim-start-shift "a shift of 1.5 codes moves the start from code 1 to 3, -1.5 to 0" -body {
     list [trim::start_code 0] [trim::start_code 1.5] [trim::start_code -1.5]
 } -result {1 3 0}
+
+test trim-start-shift-fraction "the start rounds the ideal crossing of 1.35 after its shift" -body {
+    list [trim::start_code 0.2] [trim::start_code -0.8]
+} -result {2 1}
 
 test trim-start-shift-held "a start beyond the codes is held at code 0 or 7" -body {
     list [trim::start_code -9] [trim::start_code 9]
