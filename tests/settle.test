@@ -74,6 +74,34 @@ test settle-lengths "unequal lists fail" -body {
     settle::time {0 1e-9 2e-9} {0 1.0} 0 1.0 1.0 1e-3
 } -returnCodes error -match glob -result {*equal lists*}
 
+test settle-start-point "a point outside the band exactly at the start is judged" -body {
+    near [settle::time {0 1 2 3} {0 0 1 1} 1 1.0 1.0 1e-3] 0.999 1e-12
+} -result 1
+
+test settle-before-start "points outside the band before the start are not judged" -body {
+    settle::time {0 1 2 3} {0 0.5 1 1} 2 1.0 1.0 1e-3
+} -result 0.0
+
+test settle-band-edge "a last point exactly on the band's edge is inside the band" -body {
+    settle::time {0 1 2} {0 0.25 0.5} 0 1.0 1.0 0.5
+} -result 2.0
+
+test settle-negative-band "a negative step gets a band as wide as a positive one" -body {
+    list [settle::time {0 1 2 3} {0 0.4 0.8 1} 0 1.0 -1.0 0.25] [settle::time {0 1 2 3} {0 0.4 0.8 1} 0 1.0 1.0 0.25]
+} -result {1.875 1.875}
+
+test settle-one-point "a waveform of one point fails" -body {
+    settle::time {0} {1.0} 0 1.0 1.0 1e-3
+} -returnCodes error -match glob -result {*two or more points}
+
+test settle-zero-step "a step of zero fails" -body {
+    settle::time {0 1 2} {0 1 1} 0 1.0 0 1e-3
+} -returnCodes error -result {step size must not be zero}
+
+test settle-ends-at-start "a waveform that ends at the step fails" -body {
+    settle::time {0 1} {0 1} 1 1.0 1.0 1e-3
+} -returnCodes error -result {waveform ends before the step at 1}
+
 # Make the output of one long transfer phase: held at before until start, then an
 # exponential of time constant tau towards before + step, sampled every 0.1 ns
 proc long_step {before step tau start stop} {
@@ -116,6 +144,119 @@ test settle-static-error "a step 0.4 mV short of the capacitor ratios reads -0.1
     lassign [long_step 0.0 0.3996 5e-9 200e-9 650e-9] times output
     near [dict get [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3] error_pct] -0.1 1e-6
 } -result 1
+
+# Make a phase output from a command of time on points 0.1 ns apart, each halfway between
+# two multiples of 0.1 ns, so that no point lies on the edge of a window
+proc wave {stop shape} {
+    set times {}
+    set values {}
+    for {set i 0} {$i < int(round(($stop + 20e-9) / 0.1e-9))} {incr i} {
+        set time [expr {($i + 0.5) * 0.1e-9}]
+        lappend times $time
+        lappend values [{*}$shape $time]
+    }
+    return [list $times $values]
+}
+
+# Settle from rest towards 0.4 V, ramp slowly from 20 ns before 650 ns and jump by
+# 0.1 V in the last 1 ns
+proc ramped_step {time} {
+    set value [expr {$time < 200e-9 ? 0.0 : 0.4 * (1 - exp(-($time - 200e-9) / 5e-9))}]
+    if {$time > 630e-9} {
+        set value [expr {$value + 1e4 * ($time - 630e-9)}]
+    }
+    if {$time > 649e-9} {
+        set value [expr {$value + 0.1}]
+    }
+    return $value
+}
+
+test settle-final-window "the final value is the mean of the phase's last 10 ns ahead of its last 1 ns" -body {
+    # The ramp of 10 uV/ns is 14 ns along at the window's centre, 6 ns before the end
+    lassign [wave 650e-9 ramped_step] times output
+    set result [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3]
+    list [near [dict get $result final] 0.40014 1e-8] [near [dict get $result step] 0.40014 1e-8]
+} -result {1 1}
+
+# Hold 0.2 V until 102.5 ns before the phase, 0.25 V until 2.5 ns before it and 0.3 V
+# up to its start, then fall by 0.6 V with a 2 ns time constant
+proc held_step {time} {
+    if {$time < 97.5e-9} {
+        return 0.2
+    } elseif {$time < 197.5e-9} {
+        return 0.25
+    } elseif {$time < 200e-9} {
+        return 0.3
+    }
+    return [expr {0.25 - 0.6 * (1 - exp(-($time - 200e-9) / 2e-9))}]
+}
+
+# Summing output of -0.2 V, moving to 0.5 V 2.5 ns before the phase
+proc summing {time} {
+    expr {$time < 197.5e-9 ? -0.2 : 0.5}
+}
+
+test settle-previous-values "the values before the phase are read 3 ns and 103 ns ahead of its start" -body {
+    lassign [wave 650e-9 held_step] times output
+    lassign [wave 650e-9 summing] times w
+    set result [settle::measure $times $output $w 200e-9 650e-9 7 1e-3]
+    list [near [dict get $result step] -0.6 1e-9] \
+        [near [dict get $result predicted] [expr {(180 * -0.2 - 174 * 0.25 - 36 * 0.2) / 128.0}] 1e-12]
+} -result {1 1}
+
+test settle-measure-start-point "a step that settles within the first interval is judged from the point at the start" -body {
+    # The band's lower edge, 0.3996 V, is crossed 0.999 ns into the 1 ns rise
+    set times {0 100e-9 200e-9 201e-9 640e-9 645e-9 650e-9 660e-9}
+    set output {0 0 0 0.4 0.4 0.4 0.4 0.4}
+    near [dict get [settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3] settle_s] 0.999e-9 1e-15
+} -result 1
+
+test settle-shortest-phase "a phase of exactly 100 ns gives a final value" -body {
+    lassign [wave 300e-9 held_step] times output
+    lassign [wave 300e-9 summing] times w
+    set result [settle::measure $times $output $w 200e-9 300e-9 7 1e-3]
+    list [near [dict get $result settle_s] [expr {2e-9 * log(1000)}] 0.1e-9] [near [dict get $result step] -0.6 1e-9]
+} -result {1 1}
+
+test settle-late-start "a waveform that starts less than 103 ns before the phase fails" -body {
+    lassign [wave 650e-9 held_step] times output
+    set first [lsearch -real -bisect $times 97.5e-9]
+    set times [lrange $times $first end]
+    set output [lrange $output $first end]
+    settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3
+} -returnCodes error -match glob -result {waveform starts after 9.7e-08 s}
+
+test settle-no-final-points "a waveform with no point in the last 10 ns of the phase fails" -body {
+    # Points every 20 ns leave 644 to 654 ns empty
+    set times {}
+    set output {}
+    for {set i 0} {$i <= 40} {incr i} {
+        lappend times [expr {$i * 20e-9}]
+        lappend output [expr {$i < 10 ? 0.0 : 0.4}]
+    }
+    settle::measure $times $output [flat $times $w_step] 200e-9 655e-9 7 1e-3
+} -returnCodes error -result {no point in the last 10 ns of the phase}
+
+# Rise by 0.4 V in a straight line over the 450 ns phase
+proc ramp {time} {
+    expr {$time < 200e-9 ? 0.0 : 0.4 * ($time - 200e-9) / 450e-9}
+}
+
+test settle-still-moving "an output still moving at the end of the phase never settles" -body {
+    # At the window's end, 5 ns after its centre, the ramp is 4.4 mV off the mean, past the 0.4 mV band
+    lassign [wave 650e-9 ramp] times output
+    settle::measure $times $output [flat $times $w_step] 200e-9 650e-9 7 1e-3
+} -returnCodes error -match glob -result {*never settles*}
+
+test settle-zero-prediction "a phase whose ratios predict no step fails" -body {
+    lassign [long_step 0.0 0.4 5e-9 200e-9 650e-9] times output
+    settle::measure $times $output [flat $times 0.0] 200e-9 650e-9 7 1e-3
+} -returnCodes error -result {the predicted step is zero}
+
+test settle-output-length "an output list of another length fails" -body {
+    lassign [long_step 0.0 0.4 5e-9 200e-9 650e-9] times output
+    settle::measure $times [lrange $output 1 end] [flat $times 0.4] 200e-9 650e-9 7 1e-3
+} -returnCodes error -match glob -result {*equal lists*}
 
 test settle-predicted-rest "w of 0.4 V from rest predicts a 0.5625 V step at every code" -body {
     list [settle::predicted_step 0.4 0 0 0] [settle::predicted_step 0.4 0 0 7]
