@@ -5,6 +5,7 @@
 .param cu_side = 5.3
 .param cfs_units = 90
 .param cw_units = 180
+.param load_units = 128
 
 * Supply
 Vdda vdda 0 {vdd}
@@ -66,8 +67,10 @@ XCwp wp vcm units n={cw_units}
 XCwn wn vcm units n={cw_units}
 XCpp rp vcm units n=5.4
 XCpn rn vcm units n=5.4
-XClp rp vcm units n=176
-XCln rn vcm units n=176
+XClp rp lp units n={load_units}
+XCln rn ln units n={load_units}
+XMlp lp ph1off 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMln ln ph1off 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
 * Summing OTA in phase B, C_FS shorted by its reset switch
@@ -82,10 +85,11 @@ XCpn rn vcm units n=9
 XCip inp vcm units n=2
 XCin inn vcm units n=2
 
-* Load of 176 units kept on each summing output, as in the top level. With 8 units
-* the reset loop keeps only 16 degrees at ff_hot, 85 C.
-XClp rp vcm units n=176
-XCln rn vcm units n=176
+* Compensation plates, grounded at their bottom plates in phase B only
+XClp rp lp units n={load_units}
+XCln rn ln units n={load_units}
+XMlp lp ph1on 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMln ln ph1on 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
 * Recursion section frozen in one phase, with its own bias and reference. The loop

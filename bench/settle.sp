@@ -87,7 +87,7 @@ save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd) v(
 * between two points, and against steps of at most 0.2 ns it read 0.026 ns less at tt,
 * 85 C and 0.015 ns less at ss_cold, 85 C on the extracted section, for 68 % and 85 %
 * of the CPU time.
-tran 0.2n 2110n 0 0.5n
+tran 0.2n 2160n 0 0.5n
 wrdata settle.txt v(voutp)-v(voutn) (v(voutp)+v(voutn))/2 v(pb_e) v(wp)-v(wn) (v(trim0)+2*v(trim1)+4*v(trim2))/v(vddd) v(adc_on)
 .endc
 .end

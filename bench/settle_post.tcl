@@ -40,3 +40,16 @@ foreach {name size} {settle 0.4 settle_06 0.6} interval $phases {
     puts [format "%s_ns = %.3f" $name [expr {[dict get $result settle_s] * 1e9}]]
     puts [format "%s_error_pct = %.4f" $name [dict get $result error_pct]]
 }
+
+# Judge the output at the ADC's sample instant in the phase A after each held phase B
+# against the value it holds at the end of that phase A. The output is read 0.5 ns ahead
+# of the instant, because the bench ADC's switch kicks it by about 0.1 mV as it opens.
+set recoveries {}
+foreach interval $phases {
+    set result [settle::recovery $times $output $phase $adc [lindex $interval 1] 0.5e-9]
+    puts [format "phase A after %.1f ns: %.4f V at the ADC instant %.1f ns, %.4f V held, %.4f %%" \
+        [expr {[lindex $interval 1] * 1e9}] [dict get $result sampled] [expr {[dict get $result instant] * 1e9}] \
+        [dict get $result held] [dict get $result error_pct]]
+    lappend recoveries $result
+}
+puts [format "recovery_pct = %.4f" [expr {abs([settle::worst_recovery $recoveries])}]]

@@ -77,7 +77,7 @@ proc deck {name code components settle periods {waves {}}} {
     set stop [expr {$reset_release + $settle + $periods * 100e-9}]
     set lines [list "* whole filter, $name at $env(SIGNOFF_CORNER)"]
     lappend lines ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
-    foreach level {numerator decim} {
+    foreach level {numerator summing decim} {
         lappend lines ".include \"[file join $root spice $level.spice]\""
     }
     lappend lines ".include \"[file join $root build flow seq_phases.spice]\""

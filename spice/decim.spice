@@ -47,22 +47,7 @@ xnum vinp vinn sump sumn vcm trk_e0 trk_e1 trk_e2 trk_l0 trk_l1 trk_l2 pa_e pa_l
 + vdda vssa vddd vssd numerator
 
 * Summing integrator
-xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn vbs sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb
-+ sum_cm sum_cm ota
-xcfs sump wp sumn wn cfs
-xrst_p sump wp sum_rst sum_rstb vdda vssa sw_m
-xrst_n sumn wn sum_rst sum_rstb vdda vssa sw_m
-xrst_drv vddd pb_e sum_rst sum_rstb vddd vssd swdrv
-xsum_ph1 vddd pa_e sum_ph1 sum_ph1b vddd vssd swdrv
-xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
-* The OTA holds its outputs and CMFB at their operating point while the recursion is reset
-xsum_pre vddd rec_rst sum_pre sum_preb vddd vssd swdrv
-
-* Summing output load of 176 Cu a side, one plate each
-* In phase B the reset switch closes the loop at unity feedback, and the OTA's folding
-* pole then needs about 10 pF on each output for 50 degrees at ff_hot, 85 C.
-xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
-xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
+xsummer sump sumn wp wn vcm pa_e pb_e rec_rst vbp vbcp vbcn vbn vbs vdda vssa vddd vssd summing
 
 * Recursion section
 * The OTA outputs and the network's output join here, and so do the CMFB sense and sink-gate nodes

@@ -198,3 +198,201 @@ proc settle::mean_before {times values clock before count} {
     set samples [tones::sample_at $times $values [lrange $instants end-[expr {$count - 1}] end]]
     return [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
 }
+
+# Return a dict of the output's recovery in the phase A that follows a transfer phase
+# ending at stop: the output lead seconds before the first sample instant after stop, so
+# that the sampling switch's own edge is not read, the held value (the
+# mean of the 2 ns that end 3 ns before the next rising crossing of phase B, ahead of
+# the gap in which phase A opens), and their difference in percent of the held value. Sample
+# instants and phase edges are crossings of the halfway level, interpolated between points.
+proc settle::recovery {times output phase clock stop {lead 0.0}} {
+    if {[llength $times] != [llength $output] || [llength $times] != [llength $phase] \
+            || [llength $times] != [llength $clock] || [llength $times] < 2} {
+        error "times, output, phase and clock must be four equal lists of two or more points"
+    }
+    foreach time $times value $output level $phase tick $clock {
+        foreach number [list $time $value $level $tick] {
+            if {![string is double -strict $number]} {
+                error "point at $time is not a number: $number"
+            }
+        }
+    }
+    set edges {}
+    foreach wave [list $clock $phase] {
+        set low [tcl::mathfunc::min {*}$wave]
+        set high [tcl::mathfunc::max {*}$wave]
+        if {$high - $low < 0.1} {
+            error "a clock or phase waveform never switches"
+        }
+        lappend edges [expr {($low + $high) / 2.0}]
+    }
+    lassign $edges clock_level phase_level
+
+    # Find the first sample instant and the next phase B after stop
+    set instant ""
+    set phase_b ""
+    set previous_time [lindex $times 0]
+    set previous_clock [lindex $clock 0]
+    set previous_phase [lindex $phase 0]
+    foreach time $times tick $clock level $phase {
+        if {$previous_time > $stop} {
+            if {$instant eq "" && $previous_clock >= $clock_level && $tick < $clock_level} {
+                set instant [tones::crossing $previous_time $previous_clock $time $tick $clock_level]
+            }
+            if {$previous_phase < $phase_level && $level >= $phase_level} {
+                set phase_b [tones::crossing $previous_time $previous_phase $time $level $phase_level]
+                break
+            }
+        }
+        set previous_time $time
+        set previous_clock $tick
+        set previous_phase $level
+    }
+    if {$instant eq "" || $phase_b eq ""} {
+        error "no sample instant and phase B edge after [format %.4g $stop] s"
+    }
+    if {$instant >= $phase_b - 5e-9} {
+        error "the sample instant at [format %.4g $instant] s falls in the last 5 ns before phase B"
+    }
+
+    # Average the held value before the next phase B
+    set total 0.0
+    set count 0
+    foreach time $times value $output {
+        if {$time >= $phase_b - 5e-9 && $time <= $phase_b - 3e-9} {
+            set total [expr {$total + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no point from 5 to 3 ns before phase B at [format %.4g $phase_b] s"
+    }
+    set held [expr {$total / $count}]
+    if {$held == 0} {
+        error "the held value is zero"
+    }
+    if {![string is double -strict $lead] || $lead < 0 || $instant - $lead <= $stop} {
+        error "a lead of $lead s reads the output before the phase starts"
+    }
+    set sampled [lindex [tones::sample_at $times $output [list [expr {$instant - $lead}]]] 0]
+    return [dict create instant $instant held $held sampled $sampled \
+        error_pct [expr {($sampled - $held) / abs($held) * 100.0}]]
+}
+
+# Return the recovery error of largest size from a list of settle::recovery results
+proc settle::worst_recovery {results} {
+    if {[llength $results] == 0} {
+        error "no recovery result"
+    }
+    set worst [dict get [lindex $results 0] error_pct]
+    foreach result [lrange $results 1 end] {
+        set value [dict get $result error_pct]
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Return the smallest input size at which the slope of a large-signal transfer falls to
+# fraction of its slope at zero, on either side of zero. The slope between two points of
+# a rising sweep is placed midway between them and interpolated there.
+proc settle::linear_range {inputs outputs fraction} {
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 4} {
+        error "inputs and outputs must be equal lists of four or more points"
+    }
+    if {![string is double -strict $fraction] || $fraction <= 0 || $fraction >= 1} {
+        error "fraction $fraction is not between 0 and 1"
+    }
+    foreach input $inputs output $outputs {
+        if {![string is double -strict $input] || ![string is double -strict $output]} {
+            error "sweep point is not a number: $input $output"
+        }
+    }
+    if {[lindex $inputs 0] >= 0 || [lindex $inputs end] <= 0} {
+        error "the sweep does not span zero"
+    }
+
+    # Take the slope of every interval at its midpoint
+    set middles {}
+    set slopes {}
+    foreach left [lrange $inputs 0 end-1] right [lrange $inputs 1 end] \
+            low [lrange $outputs 0 end-1] high [lrange $outputs 1 end] {
+        if {$right <= $left} {
+            error "the sweep does not rise at $right"
+        }
+        lappend middles [expr {($left + $right) / 2.0}]
+        lappend slopes [expr {($high - $low) / ($right - $left)}]
+    }
+
+    # Find the slope at zero between the two midpoints around it
+    set index 0
+    while {[lindex $middles $index+1] < 0} {
+        incr index
+    }
+    set zero_slope [expr {[lindex $slopes $index] + ([lindex $slopes $index+1] - [lindex $slopes $index]) \
+        * (0.0 - [lindex $middles $index]) / ([lindex $middles $index+1] - [lindex $middles $index])}]
+    if {$zero_slope <= 0} {
+        error "the transfer does not rise through zero"
+    }
+    set level [expr {$fraction * $zero_slope}]
+
+    # Walk outward on each side to where the slope falls under the level
+    set ranges {}
+    foreach step {1 -1} start [list [expr {$index + 1}] $index] {
+        set previous $start
+        for {set next [expr {$start + $step}]} {$next >= 0 && $next < [llength $slopes]} {incr next $step} {
+            set slope [lindex $slopes $next]
+            if {$slope < $level} {
+                lappend ranges [expr {abs([tones::crossing [lindex $middles $previous] [lindex $slopes $previous] \
+                    [lindex $middles $next] $slope $level])}]
+                break
+            }
+            set previous $next
+        }
+    }
+    if {[llength $ranges] != 2} {
+        error "the slope of the transfer stays above [expr {$fraction * 100}] % of its value at zero on a side"
+    }
+    return [tcl::mathfunc::min {*}$ranges]
+}
+
+# Return the time from start until the input last stays inside plus or minus range,
+# the end of slewing, before stop; zero where it never leaves the range
+proc settle::slewing {times input range start stop} {
+    if {[llength $times] != [llength $input] || [llength $times] < 2} {
+        error "times and input must be equal lists of two or more points"
+    }
+    if {![string is double -strict $range] || $range <= 0} {
+        error "range $range is not positive"
+    }
+    if {$stop <= $start || [lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "the waveform does not cover [format %.4g $start] to [format %.4g $stop] s"
+    }
+    set last ""
+    set previous_time ""
+    set previous_size ""
+    foreach time $times value $input {
+        if {![string is double -strict $value]} {
+            error "input at $time is not a number: $value"
+        }
+        set size [expr {abs($value)}]
+        if {$time >= $start && $time <= $stop && $previous_time ne "" && $previous_time >= $start} {
+            if {$previous_size > $range && $size <= $range} {
+                set last [tones::crossing $previous_time $previous_size $time $size $range]
+            } elseif {$size > $range} {
+                set last ""
+                set outside 1
+            }
+        }
+        set previous_time $time
+        set previous_size $size
+    }
+    if {[info exists outside] && $last eq ""} {
+        error "the input is still outside the linear range at [format %.4g $stop] s"
+    }
+    if {$last eq ""} {
+        return 0.0
+    }
+    return [expr {$last - $start}]
+}

@@ -373,4 +373,191 @@ test settle-long-phases-flat "a phase waveform that never switches fails" -body 
     settle::long_phases {0 1e-9 2e-9} {0 0 0} 200e-9
 } -returnCodes error -match glob -result {*never switches*}
 
+
+# Make a phase A after a transfer phase ending at 10 ns: phase B high until 10 ns and
+# again from 60 ns, the sample clock falling at 43.3 ns, and the output at held plus
+# offset until 50 ns and at held after it
+proc recovery_waves {held offset {clock_fall 43.3e-9}} {
+    # A dip in the gap before phase B must not reach the held value
+    set times {}
+    set output {}
+    set phase {}
+    set clock {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        lappend times $time
+        lappend output [expr {$time < 50e-9 ? $held + $offset : ($time > 58e-9 ? $held - 0.1 : $held)}]
+        lappend phase [expr {($time < 10e-9 || $time >= 60e-9) ? 1.8 : 0.0}]
+        lappend clock [expr {$time < $clock_fall ? 1.8 : 0.0}]
+    }
+    return [list $times $output $phase $clock]
+}
+
+test settle-recovery-known "a 2 mV shortfall on a 0.4 V held output reads 0.5 %" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    set result [settle::recovery $times $output $phase $clock 10e-9]
+    list [near [dict get $result error_pct] 0.5 1e-9] [near [dict get $result held] 0.4 1e-12] \
+        [near [dict get $result instant] 43.3e-9 0.06e-9]
+} -result {1 1 1}
+
+test settle-recovery-sign "an output below its held value reads negative" -body {
+    lassign [recovery_waves 0.4 -0.004] times output phase clock
+    near [dict get [settle::recovery $times $output $phase $clock 10e-9] error_pct] -1.0 1e-9
+} -result 1
+
+test settle-recovery-negative-held "a negative held output is judged against its size" -body {
+    lassign [recovery_waves -0.4 -0.002] times output phase clock
+    near [dict get [settle::recovery $times $output $phase $clock 10e-9] error_pct] -0.5 1e-9
+} -result 1
+
+test settle-recovery-after-stop "a sample instant before stop is not taken" -body {
+    lassign [recovery_waves 0.4 0.002 5e-9] times output phase clock
+    settle::recovery $times $output $phase $clock 10e-9
+} -returnCodes error -match glob -result "no sample instant*"
+
+test settle-recovery-late-sample "a sample instant in the last 5 ns before phase B fails" -body {
+    lassign [recovery_waves 0.4 0.002 56e-9] times output phase clock
+    settle::recovery $times $output $phase $clock 10e-9
+} -returnCodes error -match glob -result "*last 5 ns*"
+
+test settle-recovery-no-phase "a phase that never switches fails" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    settle::recovery $times $output [lmap value $phase {expr 1.8}] $clock 10e-9
+} -returnCodes error -match glob -result "*never switches"
+
+test settle-recovery-garbled "a garbled point fails" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    settle::recovery $times [lreplace $output 5 5 x] $phase $clock 10e-9
+} -returnCodes error -match glob -result "point at *"
+
+test settle-recovery-lengths "lists of other lengths fail" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    settle::recovery $times [lrange $output 1 end] $phase $clock 10e-9
+} -returnCodes error -match glob -result "times, output, phase and clock*"
+
+test settle-recovery-zero-held "a held value of zero fails" -body {
+    lassign [recovery_waves 0.0 0.002] times output phase clock
+    settle::recovery $times $output $phase $clock 10e-9
+} -returnCodes error -result "the held value is zero"
+
+test settle-recovery-worst "the larger error wins in either order and keeps its sign" -body {
+    set small [dict create error_pct 0.03]
+    set large [dict create error_pct -0.08]
+    list [settle::worst_recovery [list $small $large]] [settle::worst_recovery [list $large $small]]
+} -result {-0.08 -0.08}
+
+test settle-recovery-worst-empty "no results fail" -body {
+    settle::worst_recovery {}
+} -returnCodes error -result "no recovery result"
+
+test settle-recovery-lead "the output is read the lead ahead of the sample instant" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    set output [lmap time $times value $output {expr {$time > 43.0e-9 && $time < 45e-9 ? 0.5 : $value}}]
+    list [near [dict get [settle::recovery $times $output $phase $clock 10e-9 0.5e-9] error_pct] 0.5 1e-9] \
+        [expr {[dict get [settle::recovery $times $output $phase $clock 10e-9] error_pct] > 20}]
+} -result {1 1}
+
+test settle-recovery-lead-too-long "a lead that reaches back past stop fails" -body {
+    lassign [recovery_waves 0.4 0.002] times output phase clock
+    settle::recovery $times $output $phase $clock 10e-9 40e-9
+} -returnCodes error -match glob -result "a lead of *"
+
+# Make a large-signal transfer of two tanh halves of equal slope at zero, the one of
+# scale_positive above zero
+proc tanh_sweep {scale_positive scale_negative} {
+    set inputs {}
+    set outputs {}
+    for {set i -300} {$i <= 300} {incr i} {
+        set input [expr {$i * 1e-3}]
+        lappend inputs $input
+        set scale [expr {$input >= 0 ? $scale_positive : $scale_negative}]
+        lappend outputs [expr {$scale / $scale_positive * tanh($input / $scale)}]
+    }
+    return [list $inputs $outputs]
+}
+
+test settle-linear-range-tanh "a tanh of 50 mV falls to a tenth of its slope at 90.9 mV" -body {
+    lassign [tanh_sweep 0.05 0.05] inputs outputs
+    near [settle::linear_range $inputs $outputs 0.1] [expr {0.05 * log(sqrt(10) + 3)}] 2e-4
+} -result 1
+
+test settle-linear-range-sides "the narrower side wins in either orientation" -body {
+    lassign [tanh_sweep 0.05 0.03] inputs outputs
+    set first [settle::linear_range $inputs $outputs 0.1]
+    lassign [tanh_sweep 0.03 0.05] inputs outputs
+    set second [settle::linear_range $inputs $outputs 0.1]
+    list [near $first [expr {0.03 * log(sqrt(10) + 3)}] 2e-4] [near $second [expr {0.03 * log(sqrt(10) + 3)}] 2e-4]
+} -result {1 1}
+
+test settle-linear-range-creep "a slow rise after the knee does not move the range" -body {
+    lassign [tanh_sweep 0.05 0.05] inputs outputs
+    set outputs [lmap input $inputs output $outputs {expr {$output + 0.02 * $input}}]
+    expr {[settle::linear_range $inputs $outputs 0.1] < 0.1}
+} -result 1
+
+test settle-linear-range-garbled "a garbled sweep point fails" -body {
+    lassign [tanh_sweep 0.05 0.05] inputs outputs
+    settle::linear_range $inputs [lreplace $outputs 10 10 nan?] 0.1
+} -returnCodes error -match glob -result "sweep point is not a number*"
+
+test settle-linear-range-one-side "a sweep that stays on one side of zero fails" -body {
+    settle::linear_range {0.01 0.02 0.03 0.04} {0.1 0.2 0.3 0.4} 0.1
+} -returnCodes error -result "the sweep does not span zero"
+
+test settle-linear-range-straight "a straight transfer has no edge and fails" -body {
+    settle::linear_range {-0.02 -0.01 0 0.01 0.02} {-2 -1 0 1 2} 0.1
+} -returnCodes error -match glob -result "the slope of the transfer stays above*"
+
+test settle-linear-range-falling "a falling transfer fails" -body {
+    settle::linear_range {-0.02 -0.01 0 0.01 0.02} {2 1 0 -1 -2} 0.1
+} -returnCodes error -result "the transfer does not rise through zero"
+
+test settle-linear-range-fraction "a fraction of 1 fails" -body {
+    lassign [tanh_sweep 0.05 0.05] inputs outputs
+    settle::linear_range $inputs $outputs 1.0
+} -returnCodes error -match glob -result "fraction 1.0 *"
+
+# Make an input that decays from size with a 2 ns time constant after start
+proc decay {size start points} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set time [expr {$i * 0.05e-9}]
+        lappend times $time
+        lappend values [expr {$time < $start ? 0.0 : $size * exp(-($time - $start) / 2e-9)}]
+    }
+    return [list $times $values]
+}
+
+test settle-slewing-decay "a 0.2 V input decaying by 2 ns leaves 20 mV after 4.6 ns" -body {
+    lassign [decay 0.2 10e-9 1000] times values
+    near [settle::slewing $times $values 0.02 10e-9 45e-9] [expr {2e-9 * log(10)}] 0.01e-9
+} -result 1
+
+test settle-slewing-negative "a negative input slews for the same time" -body {
+    lassign [decay -0.2 10e-9 1000] times values
+    near [settle::slewing $times $values 0.02 10e-9 45e-9] [expr {2e-9 * log(10)}] 0.01e-9
+} -result 1
+
+test settle-slewing-inside "an input that stays inside the range does not slew" -body {
+    lassign [decay 0.01 10e-9 1000] times values
+    settle::slewing $times $values 0.02 10e-9 45e-9
+} -result 0.0
+
+test settle-slewing-last-exit "the last exit counts when the input leaves the range twice" -body {
+    lassign [decay 0.2 10e-9 1000] times values
+    set values [lmap time $times value $values {expr {$time >= 20e-9 && $time < 25e-9 ? 0.05 : $value}}]
+    near [settle::slewing $times $values 0.02 10e-9 45e-9] 15e-9 0.06e-9
+} -result 1
+
+test settle-slewing-unfinished "an input still outside at stop fails" -body {
+    lassign [decay 0.2 10e-9 1000] times values
+    settle::slewing $times $values 0.02 10e-9 13e-9
+} -returnCodes error -match glob -result "*still outside*"
+
+test settle-slewing-short "a waveform that ends before stop fails" -body {
+    lassign [decay 0.2 10e-9 1000] times values
+    settle::slewing $times $values 0.02 10e-9 60e-9
+} -returnCodes error -match glob -result "the waveform does not cover*"
+
 cleanupTests
