@@ -66,6 +66,9 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_REPORT := build/flow/reports/sky130hd/decim_seq/base/decim_seq_corners.rpt
 FLOW_NETLIST := build/flow/results/sky130hd/decim_seq/base/1_2_yosys.v
+# The flow's tools take as many threads as the machine has cores, at most four, which is
+# what CI allots the build
+FLOW_CORES := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 FLOW_SOURCES := rtl/decim_seq.sv rtl/seq_core.sv rtl/seq_phases.sv rtl/seq_dly.sv rtl/seq_buf.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 
 .PHONY: flow
@@ -78,7 +81,7 @@ $(FLOW_REPORT): $(FLOW_SOURCES)
 	rm -rf build/flow
 	@mkdir -p build/flow
 	/usr/bin/time -v -o build/flow/time.txt $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) \
-	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) > build/flow/flow.log 2>&1 \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) > build/flow/flow.log 2>&1 \
 	  || { tail -n 30 build/flow/flow.log; echo "flow: failed, see build/flow/flow.log"; exit 1; }
 	@test -s $@ || { echo "flow: no corner report written"; exit 1; }
 	@awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "flow: %.0f s of CPU time\n", cpu }' build/flow/time.txt
