@@ -69,6 +69,18 @@ xadc_nn hold_n adc_on voutn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16
 xadc_pn hold_n adc_off voutn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xadc_cn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 
+* Hold the capacitor plates that only open switches reach at vcm for the operating
+* point, which ngspice does not find otherwise. The phases start low, so these plates float
+* until the first phase edge.
+.ic v(xrec.cwt_p)=0.9 v(xrec.cwt_n)=0.9
+.ic v(xrec.cwb_p)=0.9 v(xrec.cwb_n)=0.9
+.ic v(xrec.cet_p)=0.9 v(xrec.cet_n)=0.9
+.ic v(xrec.ceb_p)=0.9 v(xrec.ceb_n)=0.9
+.ic v(xrec.d2at_p)=0.9 v(xrec.d2at_n)=0.9
+.ic v(xrec.d2ab_p)=0.9 v(xrec.d2ab_n)=0.9
+.ic v(xrec.d2bt_p)=0.9 v(xrec.d2bt_n)=0.9
+.ic v(xrec.d2bb_p)=0.9 v(xrec.d2bb_n)=0.9
+
 .control
 save v(voutp) v(voutn) v(pb_e) v(wp) v(wn) v(trim0) v(trim1) v(trim2) v(vddd) v(adc_on)
 tran 0.2n 570n 0 0.5n

@@ -32,7 +32,7 @@ Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
 Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
+Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b rst rstb cm cm ota
 
 * C_FS with its reset switch
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
@@ -65,6 +65,16 @@ XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*s
 XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
 XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
 XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
+
+* Start from the OTA's reset state, with its outputs at vcm and its CMFB sense node at
+* vbs, released before the first phase edge. Without it the sense node and the OTA's
+* inputs float at the operating point, the outputs started near 0.13 V at tt, and their
+* common mode was still 58 mV short of its final value at 400 ns, where the step is
+* fitted. The OTA's inputs and the capacitor plates, which only open switches reach, are
+* held at vcm for the operating point.
+Vrst rst 0 pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
+Vrstb rstb 0 pwl(0 0 0.2n 0 0.4n {vdd})
+.ic v(inp)=0.9 v(inn)=0.9 v(tp)=0.9 v(bp)=0.9 v(tn)=0.9 v(bn)=0.9 v(wp)=0.9 v(wn)=0.9
 
 .control
 save v(outp) v(outn) v(ph1)

@@ -6,6 +6,7 @@ source [file join $root tcl trim.tcl]
 source [file join $root tcl response.tcl]
 source [file join $root tcl units.tcl]
 source [file join $root tcl power.tcl]
+source [file join $root tcl model.tcl]
 
 set mode [lindex $argv 0]
 foreach name {DIR HEADER NETLIST VDD VDDD CORNER} {
@@ -66,6 +67,47 @@ proc settle_in {code groups count resolution_db {centred 0}} {
     return [expr {($periods + $pipeline_periods) * 100e-9}]
 }
 
+# Return the initial conditions that hold the nodes of the reset state at the operating
+# point. The co-simulated sequencer has not run there, so every one of its outputs reads
+# 0: the switches are open and rec_rst is low, though the sequencer raises rec_rst at the
+# first clock edge and holds it through reset. The reset drives of both OTAs are held at
+# their reset levels, downstream of rec_rst, because a hold on rec_rst itself fights the
+# bridge's ideal source and moves nothing. The capacitor plates that only open switches
+# reach are held at vcm, except the recursion OTA's CMFB refresh capacitors, whose
+# extracted nodes are named after device terminals. ngspice releases the holds when the
+# transient starts.
+proc held_nodes {} {
+    set held [list xdut.sum_pre {vddd} xdut.sum_preb 0 xdut.xrec.rst {vddd} xdut.xrec.rstb 0 \
+        xdut.sump 0.9 xdut.sumn 0.9]
+
+    # Numerator copies
+    for {set branch 0} {$branch < 3} {incr branch} {
+        for {set copy 0} {$copy < [model::copies $branch]} {incr copy} {
+            foreach plate {tp bp tn bn} {
+                lappend held xdut.xnum.b$branch$plate$copy 0.9
+            }
+        }
+    }
+
+    # Recursion capacitors between their switches
+    foreach plate {cwt cwb cet ceb d2at d2ab d2bt d2bb} {
+        foreach side {p n} {
+            lappend held xdut.xrec.${plate}_$side 0.9
+        }
+    }
+
+    # Summing OTA's CMFB refresh capacitors
+    foreach plate {cmfsa outa_p outa_n cmfsb outb_p outb_n} {
+        lappend held xdut.xsum.$plate 0.9
+    }
+
+    set lines {}
+    foreach {node value} $held {
+        lappend lines ".ic v($node)=$value"
+    }
+    return $lines
+}
+
 # Return the deck of one run
 proc deck {name code components settle periods {waves {}}} {
     global root env clock_period reset_release vddd
@@ -89,7 +131,8 @@ proc deck {name code components settle periods {waves {}}} {
     # kit cells of the phase generator hold internal nodes of a few fF whose edges otherwise
     # set the time step: the filter run at tt took 14.1 in place of about 25 CPU-minutes, with
     # its gain 0.0004 dB and its power 0.0005 mW apart.
-    lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+    lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" {*}[held_nodes]
+    lappend lines "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
@@ -266,7 +309,6 @@ switch -- $mode {
 
         # Run the model at the same corner, seed and code from its own block runs
         source [file join $root bench model_blocks.tcl]
-        source [file join $root tcl model.tcl]
         set blocks [model_blocks::run [file join $folder blocks]]
         model::compile [file join $folder model]
         set model_gain [model::gain_db [file join $folder model] [dict get $blocks path] $code 1e6 $amplitude]
