@@ -48,6 +48,15 @@ set full_scale 0.4
 # at 0.9 us. Four periods are added, so the first sample comes after 1.1, 1.1 and 1.3 us.
 set pipeline_periods 4
 
+# The THD record waits until the ideal filter's start transient, read on the bins of
+# harmonics 2 to 4, has stayed under -90 dB of the fundamental for three periods
+# running, four periods of circuit delay added. A start residue 30 dB under a harmonic
+# at the -60 dB stretch limit moves that harmonic by 0.3 dB at most. The transient falls
+# by 5.5 dB a period, so this takes 14 periods at codes 2 and 3, where the gain alone
+# takes 7.
+set distortion_level_db -90
+set distortion_orders {2 3 4}
+
 # The transistor criterion crosses zero 1.4 to 1.6 codes above the ideal one (1.35): at
 # codes 2.71, 2.75 and 2.94 at tt, ss_cold and ff_hot in the clean-clone CI run of
 # 23 December 2026. Starting there saves a whole-filter run a corner.
@@ -64,6 +73,13 @@ set trim_slope 0.0248
 proc settle_in {code groups count resolution_db {centred 0}} {
     global pipeline_periods
     set periods [response::settle_periods $code $groups $count $resolution_db $centred]
+    return [expr {($periods + $pipeline_periods) * 100e-9}]
+}
+
+# Return the settle-in in seconds for a distortion reading of a tone from count samples
+proc distortion_settle_in {code frequency count} {
+    global pipeline_periods distortion_level_db distortion_orders
+    set periods [response::harmonic_settle_periods $code $frequency $count $distortion_orders $distortion_level_db]
     return [expr {($periods + $pipeline_periods) * 100e-9}]
 }
 
@@ -288,31 +304,44 @@ proc trim_measure {codes} {
 
 switch -- $mode {
     filter {
-        set code 2
-        set amplitude [expr {$full_scale / 2}]
+        # Run at the code that the trim predicts, at full scale. Harmonics 2 to 4 of 1 MHz
+        # fall on bins 2 to 4 of a 10-sample record, each on its own.
+        set code [trim::start_code $trim_shift]
+        set amplitude $full_scale
         set components [list 1e6 $amplitude]
-        set settle [settle_in $code {{1e6}} 10 0.01]
-        puts [format "settle-in %.1f us" [expr {$settle * 1e6}]]
+        set samples_count 10
+        set settle [expr {max([settle_in $code {{1e6}} $samples_count 0.01], \
+            [distortion_settle_in $code 1e6 $samples_count])}]
+        puts [format "trim code %d from the trim's prediction, settle-in %.1f us" $code [expr {$settle * 1e6}]]
         set waves {v(xdut.sump) v(xdut.sumn) v(xdut.wp) v(xdut.wn) v(voutp) v(voutn) v(vcm) v(xdut.pa_e) v(xdut.pb_e) v(clk_adc)}
-        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components $settle 10 $waves]]]
-        lassign [held_samples tone $settle 10] samples common
+        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components $settle $samples_count $waves]]]
+        lassign [held_samples tone $settle $samples_count] samples common
         set gain [tones::gain_db $samples $output_rate 1e6 $amplitude]
+        set thd [tones::thd_db $samples $output_rate 1e6 [lindex $distortion_orders end]]
         set worst_common 0.0
         foreach value $common {
             set worst_common [expr {max($worst_common, abs($value - 0.9))}]
         }
         set power [power::filter_mw $text $env(SIGNOFF_VDD) $vddd 0.9]
+
+        # Print each harmonic against the fundamental
+        set fundamental [lindex [tones::tone $samples $output_rate 1e6] 0]
+        foreach order $distortion_orders {
+            set level [lindex [tones::tone $samples $output_rate [tones::fold [expr {$order * 1e6}] $output_rate]] 0]
+            puts [format "harmonic %d: %.2f dB" $order [expr {$level > 0 ? 20 * log10($level / $fundamental) : -400.0}]]
+        }
         puts "trim code $code, 1 MHz tone at [format %.3f $amplitude] V differential peak"
         puts [format "gain_db = %.4f" $gain]
+        puts [format "thd_db = %.2f" $thd]
         puts [format "power_mw = %.4f" $power]
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
 
-        # Run the model at the same corner, seed and code from its own block runs
+        # Run the model at the same corner, seed, code and amplitude from its own block runs
         source [file join $root bench model_blocks.tcl]
         set blocks [model_blocks::run [file join $folder blocks]]
         model::compile [file join $folder model]
         set model_gain [model::gain_db [file join $folder model] [dict get $blocks path] $code 1e6 $amplitude]
-        puts [format "model gain at 1 MHz %.4f dB at code %d" $model_gain $code]
+        puts [format "model gain at 1 MHz %.4f dB at code %d, %.3f V differential peak" $model_gain $code $amplitude]
         puts [format "agree_db = %.4f" [expr {$model_gain - $gain}]]
     }
     trim {
@@ -328,8 +357,10 @@ switch -- $mode {
         puts [format "flat_db = %.4f" [dict get $result flat_db]]
     }
     alias {
-        # Put the tones on the peaks of the ideal stopband response in one short record
-        set code 2
+        # Put the tones on the peaks of the ideal stopband response in one short record, at
+        # the code that the trim predicts
+        set code [trim::start_code $trim_shift]
+        puts "trim code $code from the trim's prediction"
         set samples_count $response::alias_samples
         set spread [response::alias_tones]
         set amplitude [expr {$full_scale / [llength $spread]}]

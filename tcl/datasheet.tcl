@@ -44,6 +44,8 @@ namespace eval datasheet {
         power               {Power at typical}
         thd                 {THD at 1 MHz, 0.8 Vpp}
         thd_stretch         {THD at 1 MHz, stretch}
+        thd_transistor      {THD at 1 MHz, 0.8 Vpp, transistors}
+        thd_transistor_stretch {THD at 1 MHz, transistors, stretch}
         model_agreement     {Model gain less transistor gain at 1 MHz}
     }
 }

@@ -320,40 +320,10 @@ proc model::gain_db {folder params code frequency amplitude {samples 100}} {
         $components] 0]
 }
 
-# Return THD in dB of samples at the output rate for an input tone: harmonics 2 to last,
-# each folded into the output band. A harmonic on the Nyquist bin counts its sampled part
-# alone, and one that folds onto DC or the fundamental fails.
+# Return THD in dB of samples at the output rate for an input tone, harmonics 2 to last
 proc model::thd_db {samples frequency {last 5}} {
     variable output_rate
-    set count [llength $samples]
-    set fundamental [tones::bin $frequency $output_rate $count]
-    if {$fundamental == 0 || 2 * $fundamental == $count} {
-        error "the fundamental at $frequency Hz folds onto DC or the Nyquist bin"
-    }
-    set signal [lindex [tones::tone $samples $output_rate [tones::fold $frequency $output_rate]] 0]
-    if {$signal <= 0} {
-        error "no fundamental at $frequency Hz"
-    }
-    set taken {}
-    set power 0.0
-    for {set order 2} {$order <= $last} {incr order} {
-        set harmonic [expr {$order * $frequency}]
-        set index [tones::bin $harmonic $output_rate $count]
-        if {$index == 0 || $index == $fundamental} {
-            error "harmonic $order of $frequency Hz folds onto DC or the fundamental"
-        }
-        if {[dict exists $taken $index]} continue
-        dict set taken $index $order
-        set amplitude [lindex [tones::tone $samples $output_rate [tones::fold $harmonic $output_rate]] 0]
-        if {2 * $index == $count} {
-            set amplitude [expr {$amplitude / 2.0}]
-        }
-        set power [expr {$power + $amplitude * $amplitude}]
-    }
-    if {$power <= 0.0} {
-        return -400.0
-    }
-    return [expr {10.0 * log10($power / ($signal * $signal))}]
+    return [tones::thd_db $samples $output_rate $frequency $last]
 }
 
 # Start the THD run at one code: 1 MHz at 0.4 V differential peak, 200 samples

@@ -92,6 +92,54 @@ proc response::committed_db {f {codes {0 1 2 3 4 5 6 7}}} {
     return $highest
 }
 
+# Return the taps of the numerator for unit counts, scaled by C_W / C_D0 / C_FS
+proc response::taps {numerator cfs cw cd0} {
+    set scale [expr {double($cw) / $cd0 / $cfs}]
+    set taps {}
+    foreach units $numerator {
+        lappend taps [expr {$units * $scale}]
+    }
+    return $taps
+}
+
+# Return length outputs of the ideal filter at the input rate, from rest, for a unit
+# sine of frequency that starts at input sample 0 with phase in radians
+proc response::start_run {taps d1 d2 frequency phase length} {
+    variable fs
+    variable pi
+    set inputs {}
+    set outputs {}
+    for {set n 0} {$n < $length} {incr n} {
+        lappend inputs [expr {sin(2.0 * $pi * $frequency * $n / $fs + $phase)}]
+        set value 0.0
+        set k 0
+        foreach tap $taps {
+            if {$n - $k >= 0} {
+                set value [expr {$value + $tap * [lindex $inputs $n-$k]}]
+            }
+            incr k
+        }
+        if {$n >= 3} {
+            set value [expr {$value - $d1 * [lindex $outputs $n-3]}]
+        }
+        if {$n >= 6} {
+            set value [expr {$value - $d2 * [lindex $outputs $n-6]}]
+        }
+        lappend outputs $value
+    }
+    return $outputs
+}
+
+# Return the output samples of one output phase (offset 0 to 2) from a skip of output
+# periods on, count of them
+proc response::decimate {outputs offset skip count} {
+    set samples {}
+    for {set m $skip} {$m < $skip + $count} {incr m} {
+        lappend samples [lindex $outputs [expr {3 * $m + $offset}]]
+    }
+    return $samples
+}
+
 # Return, for each skip of 0 to last output periods, the largest error of a tone's
 # amplitude read from count output samples after that skip, relative to its input
 # amplitude. The tone starts with an input sample of the ideal filter, whose output
@@ -107,11 +155,7 @@ proc response::start_residues {numerator cfs cw cd0 cd1 cd2 frequency count last
     if {![string is integer -strict $count] || $count < 4} {
         error "record of $count samples is too short"
     }
-    set scale [expr {double($cw) / $cd0 / $cfs}]
-    set taps {}
-    foreach units $numerator {
-        lappend taps [expr {$units * $scale}]
-    }
+    set taps [taps $numerator $cfs $cw $cd0]
     set d1 [expr {double($cd1) / $cd0}]
     set d2 [expr {double($cd2) / $cd0}]
     set rate [expr {$fs / 3.0}]
@@ -121,42 +165,73 @@ proc response::start_residues {numerator cfs cw cd0 cd1 cd2 frequency count last
     set worst [lrepeat [expr {$last + 1}] 0.0]
 
     for {set start 0} {$start < 8} {incr start} {
-        set phase [expr {$pi * $start / 8.0}]
-
-        # Run the filter at the input rate
-        set inputs {}
-        set outputs {}
-        for {set n 0} {$n < $length} {incr n} {
-            lappend inputs [expr {sin(2.0 * $pi * $frequency * $n / $fs + $phase)}]
-            set value 0.0
-            set k 0
-            foreach tap $taps {
-                if {$n - $k >= 0} {
-                    set value [expr {$value + $tap * [lindex $inputs $n-$k]}]
-                }
-                incr k
-            }
-            if {$n >= 3} {
-                set value [expr {$value - $d1 * [lindex $outputs $n-3]}]
-            }
-            if {$n >= 6} {
-                set value [expr {$value - $d2 * [lindex $outputs $n-6]}]
-            }
-            lappend outputs $value
-        }
+        set outputs [start_run $taps $d1 $d2 $frequency [expr {$pi * $start / 8.0}] $length]
 
         # Read the tone from every output phase and skip
         for {set offset 0} {$offset < 3} {incr offset} {
             for {set skip 0} {$skip <= $last} {incr skip} {
-                set samples {}
-                for {set m $skip} {$m < $skip + $count} {incr m} {
-                    lappend samples [lindex $outputs [expr {3 * $m + $offset}]]
-                }
+                set samples [decimate $outputs $offset $skip $count]
                 if {$centred} {
                     set samples [tones::remove_mean $samples]
                 }
                 set error [expr {abs([lindex [tones::tone $samples $rate $folded] 0] - $steady)}]
                 lset worst $skip [expr {max([lindex $worst $skip], $error)}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Return, for each skip of 0 to last output periods, the largest amplitude that a tone's
+# start leaves on the bins of its listed harmonic orders in a record of count output
+# samples after that skip, relative to the tone's steady output amplitude. The ideal
+# filter is linear, so whatever these bins hold is start transient. The worst case is
+# taken over eight start phases, the three output phases and the orders. A harmonic
+# whose bin is DC or the fundamental's fails.
+proc response::harmonic_residues {numerator cfs cw cd0 cd1 cd2 frequency count orders last} {
+    variable fs
+    variable pi
+    if {![string is integer -strict $last] || $last < 0} {
+        error "last skip $last is not a count of periods"
+    }
+    if {![string is integer -strict $count] || $count < 4} {
+        error "record of $count samples is too short"
+    }
+    if {[llength $orders] == 0} {
+        error "no harmonic order given"
+    }
+    set rate [expr {$fs / 3.0}]
+    set fundamental [tones::bin $frequency $rate $count]
+    set folded {}
+    foreach order $orders {
+        if {![string is integer -strict $order] || $order < 2} {
+            error "harmonic order $order is not an integer of 2 or more"
+        }
+        set harmonic [expr {$order * $frequency}]
+        set index [tones::bin $harmonic $rate $count]
+        if {$index == 0 || $index == $fundamental} {
+            error "harmonic $order of $frequency Hz falls on DC or the fundamental"
+        }
+        lappend folded [tones::fold $harmonic $rate]
+    }
+    set taps [taps $numerator $cfs $cw $cd0]
+    set d1 [expr {double($cd1) / $cd0}]
+    set d2 [expr {double($cd2) / $cd0}]
+    set steady [expr {pow(10, [gain_db $numerator $cfs $cw $cd0 $cd1 $cd2 $frequency] / 20.0)}]
+    set length [expr {3 * ($last + $count + 1)}]
+    set worst [lrepeat [expr {$last + 1}] 0.0]
+
+    for {set start 0} {$start < 8} {incr start} {
+        set outputs [start_run $taps $d1 $d2 $frequency [expr {$pi * $start / 8.0}] $length]
+
+        # Read every harmonic bin from every output phase and skip
+        for {set offset 0} {$offset < 3} {incr offset} {
+            for {set skip 0} {$skip <= $last} {incr skip} {
+                set samples [decimate $outputs $offset $skip $count]
+                foreach frequency_out $folded {
+                    set level [expr {[lindex [tones::tone $samples $rate $frequency_out] 0] / $steady}]
+                    lset worst $skip [expr {max([lindex $worst $skip], $level)}]
+                }
             }
         }
     }
@@ -208,6 +283,27 @@ proc response::settle_periods {code groups count resolution_db {centred 0} {last
         }
     }
     error "the start error stays above $resolution_db dB for $last periods"
+}
+
+# Return the output periods to wait after a tone starts before the first sample of a
+# distortion reading, for the committed counts at one code: the first skip after which,
+# for three periods running, the start transient on the bin of every listed harmonic
+# order stays under level_db relative to the tone's output (units.tcl must be sourced)
+proc response::harmonic_settle_periods {code frequency count orders level_db {last 40}} {
+    if {![string is double -strict $level_db] || $level_db >= 0} {
+        error "level $level_db dB is not a negative number"
+    }
+    set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+    set residues [harmonic_residues $units::numerator $units::cfs $units::cw $units::cd0 $cd1 $units::cd2 \
+        $frequency $count $orders $last]
+    set limit [expr {pow(10, $level_db / 20.0)}]
+    for {set skip 0} {$skip <= $last - 2} {incr skip} {
+        if {[lindex $residues $skip] < $limit && [lindex $residues $skip+1] < $limit \
+            && [lindex $residues $skip+2] < $limit} {
+            return $skip
+        }
+    }
+    error "the start transient stays above $level_db dB for $last periods"
 }
 
 # Return the alias tones of the committed counts for the alias record, 7.5 MHz among them

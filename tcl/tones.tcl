@@ -160,6 +160,49 @@ proc tones::bin {frequency rate samples} {
     return $index
 }
 
+# Return THD in dB of samples at rate for an input tone: harmonics 2 to last, each
+# folded into the output band. A harmonic on the Nyquist bin counts its sampled part
+# alone, and one that folds onto DC or the fundamental fails.
+proc tones::thd_db {samples rate frequency {last 5}} {
+    if {![string is integer -strict $last] || $last < 2} {
+        error "last harmonic $last is not an integer of 2 or more"
+    }
+    set count [llength $samples]
+    if {$count < 4} {
+        error "too few samples for THD ($count)"
+    }
+    set fundamental [bin $frequency $rate $count]
+    if {$fundamental == 0 || 2 * $fundamental == $count} {
+        error "the fundamental at $frequency Hz folds onto DC or the Nyquist bin"
+    }
+    set signal [lindex [tone $samples $rate [fold $frequency $rate]] 0]
+    if {$signal <= 0} {
+        error "no fundamental at $frequency Hz"
+    }
+
+    # Add the power of each harmonic bin once
+    set taken {}
+    set power 0.0
+    for {set order 2} {$order <= $last} {incr order} {
+        set harmonic [expr {$order * $frequency}]
+        set index [bin $harmonic $rate $count]
+        if {$index == 0 || $index == $fundamental} {
+            error "harmonic $order of $frequency Hz folds onto DC or the fundamental"
+        }
+        if {[dict exists $taken $index]} continue
+        dict set taken $index $order
+        set amplitude [lindex [tone $samples $rate [fold $harmonic $rate]] 0]
+        if {2 * $index == $count} {
+            set amplitude [expr {$amplitude / 2.0}]
+        }
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    if {$power <= 0.0} {
+        return -400.0
+    }
+    return [expr {10.0 * log10($power / ($signal * $signal))}]
+}
+
 # Return {worst_db input_frequency} over alias tones, with the mean removed
 proc tones::worst_alias {samples rate input_frequencies input_amplitude} {
     set count [llength $samples]

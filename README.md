@@ -71,7 +71,7 @@ Do what CI does, from a clean clone:
 
 This builds everything from source and runs `signoff run` on `signoff/decim.toml` and `signoff/recursion.toml`. It takes about 45 minutes of wall time on 8 cores, and about 160 CPU-minutes (user plus sys; 161.6 in the run at commit e7c80fd). Where those minutes go, and what was cut, is in the design note "Whole-filter runs over the CI budget".
 
-Run the whole filter at the typical corner and print its gain, power and agreement with the model, in about 12 minutes on a fresh clone (the build, the flow included, and one whole-filter run):
+Run the whole filter at the typical corner, with a full-scale 1 MHz tone at the trim code that the trim predicts, and print its gain, THD, power and agreement with the model, in about 15 minutes on a fresh clone (the build, the flow included, and one whole-filter run):
 
     make filter
 

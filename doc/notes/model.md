@@ -58,7 +58,7 @@ The model leaves out charge injection and clock feedthrough of the switches and 
 | `model::ripple GAINS` | highest less lowest gain in dB |
 | `model::gain_db FOLDER PARAMS CODE FREQUENCY AMPLITUDE` | gain of one tone in dB |
 | `model::thd FOLDER PARAMS CODE` | THD in dB at 1 MHz and 0.4 V differential peak, harmonics 2 to 5 folded into the output band, 200 samples |
-| `model::thd_db SAMPLES FREQUENCY ?LAST?` | THD of a record; the fifth harmonic of 1 MHz lies on the Nyquist bin, where only its sampled part counts |
+| `model::thd_db SAMPLES FREQUENCY ?LAST?` | THD of a record at the output rate, read by `tones::thd_db`, which the filter bench uses on the transistors' samples as well; the fifth harmonic of 1 MHz lies on the Nyquist bin, where only its sampled part counts |
 
 Every run settles in for 40 output periods, after which the recursion's start transient is 2e-11 of its size. A run takes about 0.5 to 1 s, and three passband records and a THD run side by side take about 1.3 s.
 

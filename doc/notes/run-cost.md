@@ -88,3 +88,9 @@ The model bench, the flow and the transistor-level phase generator came in toget
 The first clean-clone CI run with all three (commit afc240c) passed both configurations in 54.6 minutes of wall time but took 202.0 CPU-minutes (12,035 s user and 85 s sys). Its trim search at tt read +0.0109 dB at code 3, and the ideal slope of 0.0197 dB a code put the crossing at 2.45, so it ran code 2 as well (-0.0139 dB), interpolated the crossing at 2.56 and kept code 3: a fourth trim run of about 17 minutes that changed nothing. Between codes 2 and 3 the transistors' criterion rises by 0.0248 dB a code, and the ideal one by 0.021, so the search now steps along the measured 0.0248.
 
 The clean-clone CI run at commit e7c80fd (`/usr/bin/time -v bash .ci/run` with an empty HOME, on the otherwise idle 8-core machine) took 44.1 minutes of wall time and 161.6 CPU-minutes (9,624 s user and 73 s sys). The trim took one run a corner (crossings predicted at 2.56, 2.76 and 3.07). The wall times of its runs, each on one thread with four benches at a time: three trim runs 49.8 minutes in all (17.4 at most), three filter runs with their model block runs 38.5 minutes, three alias runs 37.4 minutes, fourteen `settle` runs 13.4 minutes, and the eleven model bench runs 5.3 minutes of ngspice block runs plus their Icarus runs. The flow takes about 3 CPU-minutes of the build. Every figure is the same as in the run at afc240c to the printed digit.
+
+## Eighth pass: a full-scale filter run with its THD
+
+The filter bench now runs at the code that the trim predicts (code 3 at every corner) with a full-scale tone (0.4 V differential peak), and reads THD from the same 10 samples, where harmonics 2 to 4 of 1 MHz lie on bins of their own. Its record starts 1.8 us after reset release, where it started 1.1 us after, because the ideal filter's start transient has to fall under -90 dB of the fundamental on the harmonic bins (14 periods, four periods of circuit delay added). The run simulates 3.0 us, where it simulated 2.3 us.
+
+Both versions of the bench were run at tt with `/usr/bin/time -v signoff sim signoff/decim.toml filter --corner tt -j 1`, each with its model block runs and the model, while other simulations shared the machine. The old bench (code 2, half scale) took 18.6 CPU-minutes (1,108 s user and 5 s sys) and the new one 21.5 CPU-minutes (1,288 s user and 5 s sys), 3.0 CPU-minutes more. The new run read a gain of -0.1421 dB, a THD of -57.65 dB (the third harmonic at -57.77 dB, the second at -85.64 dB and the fourth at -73.60 dB), 8.1879 mW and an agreement of -0.0146 dB, where the old one read -0.0364 dB, 8.1836 mW and -0.0268 dB. Three corners at that rate add about 9 CPU-minutes to the 161.6 of the run at commit e7c80fd, about 171 in all. A clean-clone CI run with this bench has not been made. The alias bench at code 3 took 18.6 CPU-minutes at tt under the same load, with the same 12-sample record and 1.3 us settle-in as at code 2. `make filter` from a fresh clone has not been timed again, and its 12 minutes with the 3.0 CPU-minutes added come to about 15.
