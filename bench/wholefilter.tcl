@@ -6,6 +6,7 @@ source [file join $root tcl trim.tcl]
 source [file join $root tcl response.tcl]
 source [file join $root tcl units.tcl]
 source [file join $root tcl power.tcl]
+source [file join $root tcl model.tcl]
 
 set mode [lindex $argv 0]
 foreach name {DIR HEADER NETLIST VDD VDDD CORNER} {
@@ -47,6 +48,15 @@ set full_scale 0.4
 # at 0.9 us. Four periods are added, so the first sample comes after 1.1, 1.1 and 1.3 us.
 set pipeline_periods 4
 
+# The THD record waits until the ideal filter's start transient, read on the bins of
+# harmonics 2 to 4, has stayed under -90 dB of the fundamental for three periods
+# running, four periods of circuit delay added. A start residue 30 dB under a harmonic
+# at the -60 dB stretch limit moves that harmonic by 0.3 dB at most. The transient falls
+# by 5.5 dB a period, so this takes 14 periods at codes 2 and 3, where the gain alone
+# takes 7.
+set distortion_level_db -90
+set distortion_orders {2 3 4}
+
 # The transistor criterion crosses zero 1.4 to 1.6 codes above the ideal one (1.35): at
 # codes 2.71, 2.75 and 2.94 at tt, ss_cold and ff_hot in the clean-clone CI run of
 # 23 December 2026. Starting there saves a whole-filter run a corner.
@@ -64,6 +74,54 @@ proc settle_in {code groups count resolution_db {centred 0}} {
     global pipeline_periods
     set periods [response::settle_periods $code $groups $count $resolution_db $centred]
     return [expr {($periods + $pipeline_periods) * 100e-9}]
+}
+
+# Return the settle-in in seconds for a distortion reading of a tone from count samples
+proc distortion_settle_in {code frequency count} {
+    global pipeline_periods distortion_level_db distortion_orders
+    set periods [response::harmonic_settle_periods $code $frequency $count $distortion_orders $distortion_level_db]
+    return [expr {($periods + $pipeline_periods) * 100e-9}]
+}
+
+# Return the initial conditions that hold the nodes of the reset state at the operating
+# point. The co-simulated sequencer has not run there, so every one of its outputs reads
+# 0: the switches are open and rec_rst is low, though the sequencer raises rec_rst at the
+# first clock edge and holds it through reset. The reset drives of both OTAs are held at
+# their reset levels, downstream of rec_rst, because a hold on rec_rst itself fights the
+# bridge's ideal source and moves nothing. The capacitor plates that only open switches
+# reach are held at vcm, except the recursion OTA's CMFB refresh capacitors, whose
+# extracted nodes are named after device terminals. ngspice releases the holds when the
+# transient starts.
+proc held_nodes {} {
+    set held [list xdut.sum_pre {vddd} xdut.sum_preb 0 xdut.xrec.rst {vddd} xdut.xrec.rstb 0 \
+        xdut.sump 0.9 xdut.sumn 0.9]
+
+    # Numerator copies
+    for {set branch 0} {$branch < 3} {incr branch} {
+        for {set copy 0} {$copy < [model::copies $branch]} {incr copy} {
+            foreach plate {tp bp tn bn} {
+                lappend held xdut.xnum.b$branch$plate$copy 0.9
+            }
+        }
+    }
+
+    # Recursion capacitors between their switches
+    foreach plate {cwt cwb cet ceb d2at d2ab d2bt d2bb} {
+        foreach side {p n} {
+            lappend held xdut.xrec.${plate}_$side 0.9
+        }
+    }
+
+    # Summing OTA's CMFB refresh capacitors
+    foreach plate {cmfsa outa_p outa_n cmfsb outb_p outb_n} {
+        lappend held xdut.xsum.$plate 0.9
+    }
+
+    set lines {}
+    foreach {node value} $held {
+        lappend lines ".ic v($node)=$value"
+    }
+    return $lines
 }
 
 # Return the deck of one run
@@ -89,7 +147,8 @@ proc deck {name code components settle periods {waves {}}} {
     # kit cells of the phase generator hold internal nodes of a few fF whose edges otherwise
     # set the time step: the filter run at tt took 14.1 in place of about 25 CPU-minutes, with
     # its gain 0.0004 dB and its power 0.0005 mW apart.
-    lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
+    lappend lines ".option reltol=1e-3 klu num_threads=1 chgtol=1e-13" {*}[held_nodes]
+    lappend lines "" "xdut vinp vinn voutp voutn vcm ibias clk rst_n trim2 trim1 trim0 clk_adc vdda vssa vddd vssd decim"
 
     # Supplies, bias and reference
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0" "vddd vddd 0 {vddd}" "vssd vssd 0 0"
@@ -245,32 +304,44 @@ proc trim_measure {codes} {
 
 switch -- $mode {
     filter {
-        set code 2
-        set amplitude [expr {$full_scale / 2}]
+        # Run at the code that the trim predicts, at full scale. Harmonics 2 to 4 of 1 MHz
+        # fall on bins 2 to 4 of a 10-sample record, each on its own.
+        set code [trim::start_code $trim_shift]
+        set amplitude $full_scale
         set components [list 1e6 $amplitude]
-        set settle [settle_in $code {{1e6}} 10 0.01]
-        puts [format "settle-in %.1f us" [expr {$settle * 1e6}]]
+        set samples_count 10
+        set settle [expr {max([settle_in $code {{1e6}} $samples_count 0.01], \
+            [distortion_settle_in $code 1e6 $samples_count])}]
+        puts [format "trim code %d from the trim's prediction, settle-in %.1f us" $code [expr {$settle * 1e6}]]
         set waves {v(xdut.sump) v(xdut.sumn) v(xdut.wp) v(xdut.wn) v(voutp) v(voutn) v(vcm) v(xdut.pa_e) v(xdut.pb_e) v(clk_adc)}
-        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components $settle 10 $waves]]]
-        lassign [held_samples tone $settle 10] samples common
+        set text [finish [start tone [deck "1 MHz tone at code $code" $code $components $settle $samples_count $waves]]]
+        lassign [held_samples tone $settle $samples_count] samples common
         set gain [tones::gain_db $samples $output_rate 1e6 $amplitude]
+        set thd [tones::thd_db $samples $output_rate 1e6 [lindex $distortion_orders end]]
         set worst_common 0.0
         foreach value $common {
             set worst_common [expr {max($worst_common, abs($value - 0.9))}]
         }
         set power [power::filter_mw $text $env(SIGNOFF_VDD) $vddd 0.9]
+
+        # Print each harmonic against the fundamental
+        set fundamental [lindex [tones::tone $samples $output_rate 1e6] 0]
+        foreach order $distortion_orders {
+            set level [lindex [tones::tone $samples $output_rate [tones::fold [expr {$order * 1e6}] $output_rate]] 0]
+            puts [format "harmonic %d: %.2f dB" $order [expr {$level > 0 ? 20 * log10($level / $fundamental) : -400.0}]]
+        }
         puts "trim code $code, 1 MHz tone at [format %.3f $amplitude] V differential peak"
         puts [format "gain_db = %.4f" $gain]
+        puts [format "thd_db = %.2f" $thd]
         puts [format "power_mw = %.4f" $power]
         puts [format "output_cm_error_mv = %.2f" [expr {$worst_common * 1e3}]]
 
-        # Run the model at the same corner, seed and code from its own block runs
+        # Run the model at the same corner, seed, code and amplitude from its own block runs
         source [file join $root bench model_blocks.tcl]
-        source [file join $root tcl model.tcl]
         set blocks [model_blocks::run [file join $folder blocks]]
         model::compile [file join $folder model]
         set model_gain [model::gain_db [file join $folder model] [dict get $blocks path] $code 1e6 $amplitude]
-        puts [format "model gain at 1 MHz %.4f dB at code %d" $model_gain $code]
+        puts [format "model gain at 1 MHz %.4f dB at code %d, %.3f V differential peak" $model_gain $code $amplitude]
         puts [format "agree_db = %.4f" [expr {$model_gain - $gain}]]
     }
     trim {
@@ -286,8 +357,10 @@ switch -- $mode {
         puts [format "flat_db = %.4f" [dict get $result flat_db]]
     }
     alias {
-        # Put the tones on the peaks of the ideal stopband response in one short record
-        set code 2
+        # Put the tones on the peaks of the ideal stopband response in one short record, at
+        # the code that the trim predicts
+        set code [trim::start_code $trim_shift]
+        puts "trim code $code from the trim's prediction"
         set samples_count $response::alias_samples
         set spread [response::alias_tones]
         set amplitude [expr {$full_scale / [llength $spread]}]
