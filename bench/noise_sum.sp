@@ -23,17 +23,27 @@ Ccm vcm 0 100p
 Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
 Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
 
-* C_FS feedback, dumping capacitors and C_W, switches left out because their noise is a kT/C term
+* C_FS feedback, dumping capacitors and C_W behind its phase A switch. The switches' own noise
+* is a kT/C term, so it is taken out of the total below; the switch still filters the OTA's
+* noise on its way to C_W.
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
 XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
 XCdp inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
 XCdn inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
-XCwp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
-XCwn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
+XSwp outp cwp ph1 ph1b vdda 0 sw_l
+XSwn outn cwn ph1 ph1b vdda 0 sw_l
+XCwp cwp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
+XCwn cwn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
 XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
 XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
-XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
-XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
+
+* Compensation plates, their bottoms floating behind the open ground switch in phase A
+XClp outp lp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XCln outn ln sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
+XMlp lp ph2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMln ln ph2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+Rlp lp 0 1g noisy=0
+Rln ln 0 1g noisy=0
 
 * Bench-only DC paths, noiseless
 Rfp outp inn 1g noisy=0
@@ -56,10 +66,19 @@ if abs(odm) > 0.005
   echo "Error: differential output is $&odm V"
 end
 
-* Integrate the differential output noise over the closed-loop bandwidth
-noise v(outp,outn) Vcm dec 20 1 10g
+* Integrate the differential noise on C_W over the closed-loop bandwidth, less the switches' own
+noise v(cwp,cwn) Vcm dec 20 1 10g 10000
 setplot noise2
-let onoise_v = onoise_total
+let switches = 0
+foreach side p n
+  foreach device xmn1.msky130_fd_pr__nfet_01v8_lvt xmn2.msky130_fd_pr__nfet_01v8_lvt xmp1.msky130_fd_pr__pfet_01v8_lvt xmp2.msky130_fd_pr__pfet_01v8_lvt
+    let switches = switches + onoise_total.m.xsw{$side}.{$device}^2
+  end
+  let switches = switches + onoise_total.m.xml{$side}.msky130_fd_pr__nfet_01v8^2
+end
+let onoise_v = sqrt(onoise_total^2 - switches)
+let switches_v = sqrt(switches)
+echo "switch noise on C_W $&switches_v V, taken out"
 echo "onoise_sum_v = $&onoise_v"
 .endc
 .end

@@ -90,11 +90,12 @@ proc distortion_settle_in {code frequency count} {
 # their reset levels, downstream of rec_rst, because a hold on rec_rst itself fights the
 # bridge's ideal source and moves nothing. The capacitor plates that only open switches
 # reach are held at vcm, except the recursion OTA's CMFB refresh capacitors, whose
-# extracted nodes are named after device terminals. ngspice releases the holds when the
+# extracted nodes are named after device terminals, and the bottoms of the summing
+# output's compensation plates, which phase B grounds. ngspice releases the holds when the
 # transient starts.
 proc held_nodes {} {
-    set held [list xdut.sum_pre {vddd} xdut.sum_preb 0 xdut.xrec.rst {vddd} xdut.xrec.rstb 0 \
-        xdut.sump 0.9 xdut.sumn 0.9]
+    set held [list xdut.xsummer.sum_pre {vddd} xdut.xsummer.sum_preb 0 xdut.xrec.rst {vddd} xdut.xrec.rstb 0 \
+        xdut.sump 0.9 xdut.sumn 0.9 xdut.xsummer.comp_p 0 xdut.xsummer.comp_n 0]
 
     # Numerator copies
     for {set branch 0} {$branch < 3} {incr branch} {
@@ -114,7 +115,7 @@ proc held_nodes {} {
 
     # Summing OTA's CMFB refresh capacitors
     foreach plate {cmfsa outa_p outa_n cmfsb outb_p outb_n} {
-        lappend held xdut.xsum.$plate 0.9
+        lappend held xdut.xsummer.xsum.$plate 0.9
     }
 
     set lines {}
