@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots ota-explore
 
 all: netlists seq layout flow build/flow/seq_phases.spice
 
@@ -176,3 +176,16 @@ layout-cells:
 	@mkdir -p build/layout
 	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/build_cells.tcl </dev/null 2>&1 \
 	  | grep --line-buffered '^layout-cells:'
+
+# OTA sizing study at five corners, outside CI, with its figures in the OTA note
+EXPLORE_CORNERS := tt ss_low_supply_hot ff_low_supply_hot ff_hot ff_cold
+
+.PHONY: ota-explore
+
+ota-explore:
+	@mkdir -p build/explore
+	for corner in $(EXPLORE_CORNERS); do \
+	  signoff sim bench/explore.toml ota_explore --corner $$corner > build/explore/$$corner.log 2>&1 \
+	    || { tail -n 5 build/explore/$$corner.log; exit 1; }; \
+	  grep '^ota_explore' build/explore/$$corner.log; \
+	done
