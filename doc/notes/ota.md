@@ -41,6 +41,48 @@ The project row `ota_noise_factor` holds the noise factor at 2 or less at every 
 
 The project row `ota_gain_edge` holds the open-loop gain at 0.45 V differential output at 55 dB or more at every corner, at -40 and 85 C, and at 1.62 and 1.98 V, which includes ff at 1.62 V and 85 C. The worst figures are 55.9 dB at ff, 1.62 V, 85 C and 56.2 dB at ss, 1.62 V, 85 C (`signoff sim` and CI's `ota` runs at commit 6f22a47, schematic OTA with the extracted bias generator). The gain at the output common mode is 63 to 73 dB. The margin is set by the folding-source resistor: a longer one starves the cascode at ss, where the resistor is high, and a shorter one starves the source at ff, where it is low.
 
+## Folding ratio, cascodes and the common-mode loop
+
+A full-scale step drives the OTA's input past 100 mV, where the input device takes more than the 0.98 mA of its folding source (the tail carries 1.44 mA). The folding node then falls towards the tail, the PMOS cascode turns off, and the node must be recharged before linear settling starts. The summing transfer and the recursion's recovery in phase A both show it (design notes "Summing section" and "Linearity"). Three changes were weighed: folding sources of at least 1.2 times the tail, shorter and denser PMOS cascodes so that the summing outputs need no compensation plate, and a common-mode loop with gain over its reference.
+
+`make ota-explore` runs the OTA's core in five variants at five corners (`bench/ota_explore.tcl`, `bench/explore.toml`, outside CI). Ideal current sources feed one-finger replicas of each device for the bias gates, and a controlled source closes the common-mode loop, so that each variant is judged on its own sizes rather than on a bias cell drawn for the present ones. The study's present OTA reads within 0.6 dB of the `ota` bench's gain at the swing edge and within 0.07 of its noise factor. Its unity-feedback margin is taken into 3.5 pF a side, about the summing output's load in phase B without its plate.
+
+| Variant | Change from the present OTA |
+|---|---|
+| present | none |
+| dense_cascodes | PMOS cascodes lvt 400/0.5 in place of 800/1 |
+| fold_ratio | tail 0.8 mA (folding sources 1.22 times the tail), input pair 960/0.5, dense cascodes, NMOS cascodes 240/1, sinks 128/4 at 0.45 V |
+| cross_coupled | dense cascodes, and a cross-coupled lvt pair of 10/1 at 50 uA on the folding nodes, a negative conductance for differential signals |
+| boosted_fold_ratio | fold_ratio, and each PMOS cascode's gate driven by a five-transistor booster that holds its folding node at the bias cell's replica drop, 2 pF on each booster output |
+
+Figures of `make ota-explore` at commit 6b475d9. The corners are those of `bench/explore.toml`: ss and ff at 1.62 V and 85 C, ff at 1.98 V and 85 C and at -40 C, and tt.
+
+| Variant | Figure | tt | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C | ff, 1.98 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|
+| present | gain at the swing edge | 66.8 dB | 56.8 dB | 56.5 dB | 65.8 dB | 70.9 dB |
+| | noise factor | 1.78 | 1.74 | 1.76 | 1.77 | 1.88 |
+| | unity-feedback margin | 26.7 deg | 26.2 deg | 21.7 deg | 22.0 deg | 30.1 deg |
+| dense_cascodes | gain at the swing edge | 58.6 dB | 51.1 dB | 51.2 dB | 58.5 dB | 62.8 dB |
+| | noise factor | 1.73 | 1.70 | 1.71 | 1.71 | 1.82 |
+| | unity-feedback margin | 49.3 deg | 47.8 deg | 46.3 deg | 47.5 deg | 53.1 deg |
+| fold_ratio | gain at the swing edge | 56.3 dB | 46.1 dB | 45.5 dB | 55.1 dB | 61.2 dB |
+| | noise factor | 2.36 | 2.28 | 2.33 | 2.34 | 2.58 |
+| cross_coupled | gain at the swing edge | 84.2 dB, negative | 61.7 dB | 64.3 dB | 89.2 dB, negative | 68.7 dB, negative |
+| boosted_fold_ratio | gain at the swing edge | 76.4 dB | 67.5 dB | 67.8 dB | 69.3 dB | 83.1 dB |
+| | noise factor | 2.48 | 2.47 | 2.50 | 2.54 | 2.67 |
+| | unity-feedback margin | 49.5 deg | 49.8 deg | 48.1 deg | 48.1 deg | 51.5 deg |
+
+The figures decide the three changes:
+
+- Short, dense cascodes lift the unity-feedback margin from about 25 to 47 degrees, but their low intrinsic gain at the swing edge costs 5 to 6 dB of gain there, and the project row `ota_gain_edge` (55 dB at 1.62 V) would fail at 51 dB.
+- Folding sources of 1.2 times the tail put 0.6 of the tail current into each output branch, where it was 0.15. The output resistance falls with the square of that current, so the gain at the swing edge drops by a further 5 dB, and the sources' and sinks' noise grows against the smaller input pair's: the noise factor rises from 1.74 to 2.3, over the project row's 2. The output noise estimate, 245.5 uVrms at ff_hot, 85 C with the present OTA, rises with the OTA terms' power by the noise factor's ratio and would reach about 265 uVrms against the specification's 250.
+- A cross-coupled pair restores the gain at 85 C but cancels the folding node's conductance almost exactly at -40 C and at tt, where the open-loop gain turns negative. Its cancellation follows the devices' mobility, not the output conductance, and no bias current holds both ends of the temperature range.
+- Gain boosting restores the gain with dense cascodes and a 1.22 ratio, but leaves the noise factor at 2.5. At a ratio under 1 the boosters would also be driven to their rails whenever the folding node collapses, and their 2 pF outputs would take tens of nanoseconds to recover.
+
+The OTA therefore keeps its sizes. The summing outputs' compensation is grounded in phase B only, which halves the load that the branch current slews in phase A (design note "Summing section"), and the folding ratio of 0.68 stays, with its collapse under a full step written down as the cause of the transfer figures and of the recursion's slow recovery at ss_cold.
+
+The common-mode loop was not changed either. The output common mode at the loop bench's operating points reads -2.1 to +11.9 mV from vcm at ss_cold, -0.8 to +10.9 mV at tt and -0.2 to +9.6 mV at ff_hot over -40 and 85 C, and -10.1 to -5.9 mV at the crossing ss, 1.62 V, -40 C with low resistance (`signoff sim` of `loop` in both configurations at commit 6b475d9, summing and recursion copies in every phase). The 20 mV window of the start-up row holds, but the common mode leaves the 10 mV aimed at by up to 1.9 mV at ss_cold and tt and by 0.1 mV at the crossing.
+
 ## Failures met
 
 ### Output common mode 20.6 mV off at ss, -40 C with low resistance
