@@ -19,6 +19,7 @@ namespace eval datasheet {
         noise  {schematic OTA}
         ota    {schematic OTA}
         startup {schematic OTA}
+        sum    {schematic OTA}
         seq    {RTL}
         flow   {flow}
     }
