@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots wires
 
 all: netlists seq layout flow build/flow/seq_phases.spice
 
@@ -53,6 +53,17 @@ build/layout/bias.gds: layout/bias.tcl layout/cells.tcl
 	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null 2>&1 \
 	  | grep --line-buffered '^bias: [^0-9]'
 	@test -s $@ || { echo "bias: no GDS written"; exit 1; }
+
+# Wire-load figures from the recursion section's extraction, for the estimates in
+# spice/: the switch cells extracted alone, the routing of every net, and the fit.
+.PHONY: wires
+
+wires: SHELL := /bin/bash
+wires: build/layout/recursion_extracted.spice $(NETLISTS)
+	set -o pipefail; magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_caps.tcl </dev/null 2>&1 \
+	  | grep --line-buffered '^wires:'
+	klayout -b -r layout/wires.rb -rd gds=build/layout/recursion.gds -rd out=build/layout/wires.txt
+	set -o pipefail; tclsh layout/wire_loads.tcl | tee build/layout/wire_loads.txt
 
 # Plot of the recursion section for the documents, committed with its script
 .PHONY: layout-plot

@@ -65,12 +65,17 @@ XSwp rp wp ph1on ph1off vdda 0 sw_l
 XSwn rn wn ph1on ph1off vdda 0 sw_l
 XCwp wp vcm units n={cw_units}
 XCwn wn vcm units n={cw_units}
-XCpp rp vcm units n=5.4
-XCpn rn vcm units n=5.4
 XClp rp lp units n={load_units}
 XCln rn ln units n={load_units}
 XMlp lp ph1off 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMln ln ph1off 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* Wire loads of spice/ in phase A. The summing node carries 572 fF of its own and the top
+* plates of the 11 dumping copies (203 fF), the output 417 fF.
+Cip inp 0 775f
+Cin inn 0 775f
+Cpp rp 0 417f
+Cpn rn 0 417f
 .ends
 
 * Summing OTA in phase B, C_FS shorted by its reset switch
@@ -80,10 +85,12 @@ XCfp rp inn units n={cfs_units}
 XCfn rn inp units n={cfs_units}
 XSrp rp inn ph1on ph1off vdda 0 sw_l
 XSrn rn inp ph1on ph1off vdda 0 sw_l
-XCpp rp vcm units n=9
-XCpn rn vcm units n=9
-XCip inp vcm units n=2
-XCin inn vcm units n=2
+
+* Wire loads of spice/ in phase B, with every dump switch open
+Cip inp 0 572f
+Cin inn 0 572f
+Cpp rp 0 417f
+Cpn rn 0 417f
 
 * Compensation plates, grounded at their bottom plates in phase B only
 XClp rp lp units n={load_units}

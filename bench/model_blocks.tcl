@@ -12,9 +12,9 @@ namespace eval model_blocks {
     # Source resistance of the bench's input, per side
     variable source_ohm 100.0
 
-    # Estimated wire loads on each summing node, from the levels above the leaves
-    # (spice/decim.spice and spice/numerator.spice)
-    variable sum_wire_f 140e-15
+    # Estimated wire loads on each summing node in phase A, from the levels above the
+    # leaves in spice/, with the top plates of the dumping copies
+    variable sum_wire_f 775e-15
 
     # The bench ADC's sampling capacitor on each output
     variable adc_f 0.5e-12

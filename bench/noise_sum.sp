@@ -34,8 +34,13 @@ XSwp outp cwp ph1 ph1b vdda 0 sw_l
 XSwn outn cwn ph1 ph1b vdda 0 sw_l
 XCwp cwp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
 XCwn cwn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
-XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
-XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
+
+* Wire loads of spice/ in phase A. The summing node carries 572 fF of its own and the top
+* plates of the 11 dumping copies (203 fF), the output 417 fF.
+Cip inp 0 775f
+Cin inn 0 775f
+Cpp outp 0 417f
+Cpn outn 0 417f
 
 * Compensation plates, their bottoms floating behind the open ground switch in phase A
 XClp outp lp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1

@@ -53,10 +53,14 @@ x9 top bot unit
 * tracks in phase B and dumps in phase A, so that each phase A transfers the full-scale
 * step of a DC input: 98 units over the 90 of C_FS. Each copy has its own dump drivers, as
 * in the numerator, and two drivers serve every copy's tracking switches to keep the run short.
+* Each tap carries the numerator's plate loads: 0.95 and 1.08 fF a top and bottom unit, and
+* the c sides of its two switches on each plate.
 xd1 vddd trk_l s1 s1b vddd vssd swdrv
 xd2 vddd trk_e s2 s2b vddd vssd swdrv
 .subckt tap0 top bot
 xu0 top bot unit
+cwt top 0 {1*0.95e-15 + 7.58e-15}
+cwb bot 0 {1*1.08e-15 + 7.58e-15}
 .ends
 xtap0p tp0 bp0 tap0
 xtap0n tn0 bn0 tap0
@@ -75,6 +79,8 @@ xu0 top bot unit
 xu1 top bot unit
 xu2 top bot unit
 xu3 top bot unit
+cwt top 0 {4*0.95e-15 + 7.58e-15}
+cwb bot 0 {4*1.08e-15 + 7.58e-15}
 .ends
 xtap1p tp1 bp1 tap1
 xtap1n tn1 bn1 tap1
@@ -98,6 +104,8 @@ xu5 top bot unit
 xu6 top bot unit
 xu7 top bot unit
 xu8 top bot unit
+cwt top 0 {9*0.95e-15 + 9.18e-15}
+cwb bot 0 {9*1.08e-15 + 9.18e-15}
 .ends
 xtap2p tp2 bp2 tap2
 xtap2n tn2 bn2 tap2
@@ -117,6 +125,8 @@ xu0 top bot unit
 xu1 top bot unit
 xu2 top bot unit
 xu3 top bot unit
+cwt top 0 {14*0.95e-15 + 12.98e-15}
+cwb bot 0 {14*1.08e-15 + 12.98e-15}
 .ends
 xtap3p tp3 bp3 tap3
 xtap3n tn3 bn3 tap3
@@ -139,6 +149,8 @@ xu3 top bot unit
 xu4 top bot unit
 xu5 top bot unit
 xu6 top bot unit
+cwt top 0 {17*0.95e-15 + 12.98e-15}
+cwb bot 0 {17*1.08e-15 + 12.98e-15}
 .ends
 xtap4p tp4 bp4 tap4
 xtap4n tn4 bn4 tap4
@@ -160,6 +172,8 @@ xu2 top bot unit
 xu3 top bot unit
 xu4 top bot unit
 xu5 top bot unit
+cwt top 0 {16*0.95e-15 + 12.98e-15}
+cwb bot 0 {16*1.08e-15 + 12.98e-15}
 .ends
 xtap5p tp5 bp5 tap5
 xtap5n tn5 bn5 tap5
@@ -179,6 +193,8 @@ xu0 top bot unit
 xu1 top bot unit
 xu2 top bot unit
 xu3 top bot unit
+cwt top 0 {14*0.95e-15 + 12.98e-15}
+cwb bot 0 {14*1.08e-15 + 12.98e-15}
 .ends
 xtap6p tp6 bp6 tap6
 xtap6n tn6 bn6 tap6
@@ -194,6 +210,8 @@ xs3n6 bn6 vcm s3_6 s3b_6 vdda vssa sw_l
 xs4n6 tn6 sumn s4_6 s4b_6 vdda vssa sw_l
 .subckt tap7 top bot
 xt0 top bot ten
+cwt top 0 {10*0.95e-15 + 9.18e-15}
+cwb bot 0 {10*1.08e-15 + 9.18e-15}
 .ends
 xtap7p tp7 bp7 tap7
 xtap7n tn7 bn7 tap7
@@ -215,6 +233,8 @@ xu3 top bot unit
 xu4 top bot unit
 xu5 top bot unit
 xu6 top bot unit
+cwt top 0 {7*0.95e-15 + 9.18e-15}
+cwb bot 0 {7*1.08e-15 + 9.18e-15}
 .ends
 xtap8p tp8 bp8 tap8
 xtap8n tn8 bn8 tap8
@@ -233,6 +253,8 @@ xu0 top bot unit
 xu1 top bot unit
 xu2 top bot unit
 xu3 top bot unit
+cwt top 0 {4*0.95e-15 + 7.58e-15}
+cwb bot 0 {4*1.08e-15 + 7.58e-15}
 .ends
 xtap9p tp9 bp9 tap9
 xtap9n tn9 bn9 tap9
@@ -249,6 +271,8 @@ xs4n9 tn9 sumn s4_9 s4b_9 vdda vssa sw_s
 .subckt tap10 top bot
 xu0 top bot unit
 xu1 top bot unit
+cwt top 0 {2*0.95e-15 + 7.58e-15}
+cwb bot 0 {2*1.08e-15 + 7.58e-15}
 .ends
 xtap10p tp10 bp10 tap10
 xtap10n tn10 bn10 tap10
@@ -293,11 +317,14 @@ xsw1n cwt_n wn wa wab vdda vssa sw_l
 xsw2p cwt_p vcm wb wbb vdda vssa sw_l
 xsw2n cwt_n vcm wb wbb vdda vssa sw_l
 
-* Wire loads as estimated in the top level
-cw_wp wp vssa 60f
-cw_wn wn vssa 60f
-cw_sump sump vssa 40f
-cw_sumn sumn vssa 40f
+* Wire loads as estimated in spice/ (the summing level's own come with it). The output
+* carries the top level's 80 fF and the recursion's extracted wiring and C_W switches on
+* wp and wn (107 and 111 fF). The summing node carries the top level's 42 fF, the
+* numerator's 105 fF and the x sides of its 33 dump switches (335 fF).
+cw_wp wp vssa 189f
+cw_wn wn vssa 189f
+cw_sump sump vssa 482f
+cw_sumn sumn vssa 482f
 
 * Open-loop copy for the large-signal transfer, outputs held at vcm
 xlin vdda vssa lin_p lin_n lin_op lin_on vcm vbp vbcp vbcn vbn vbs vddd vssd vssd vddd vssd vddd vbs vbs ota

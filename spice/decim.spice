@@ -61,16 +61,22 @@ xbias vdda vssa ibias vbp vbcp vbcn vbn vbs bias
 xclk_adc seq_clk_adc vddd clk_adc clk_adcb vddd vssd swdrv
 
 * Estimated wire loads
-* Summing output runs from the OTA to C_W across the recursion array
-cw_wp wp vssa 60f
-cw_wn wn vssa 60f
-* Summing nodes from the numerator arrays to the OTA and C_FS
-cw_sump sump vssa 40f
-cw_sumn sumn vssa 40f
-* Bias lines shared by both OTAs
-cw_vbp vbp vssa 50f
-cw_vbcp vbcp vssa 50f
-cw_vbcn vbcn vssa 50f
-cw_vbn vbn vssa 50f
-cw_vbs vbs vssa 50f
+* Figures from the recursion section's C-only extraction (make wires). The summing output
+* runs about 400 um from the OTA across the recursion array to C_W, at 0.20 fF/um, the figure
+* of the recursion's own outputs yp and yn less their plates and switch pins.
+cw_wp wp vssa 80f
+cw_wn wn vssa 80f
+* Summing nodes from the numerator's edge to the OTA and C_FS, about 200 um at 0.21 fF/um,
+* the figure of the recursion's summing nodes xs_p and xs_n
+cw_sump sump vssa 42f
+cw_sumn sumn vssa 42f
+* Bias lines shared by both OTAs, about 300 um from the bias cell to each, at 0.16 fF/um,
+* the figure of the recursion's drive and phase lines, which run in the same unshielded
+* group. The recursion's own bias lines are about 30 um long, and their 32 to 505 fF
+* are the OTA's wiring.
+cw_vbp vbp vssa 96f
+cw_vbcp vbcp vssa 96f
+cw_vbcn vbcn vssa 96f
+cw_vbn vbn vssa 96f
+cw_vbs vbs vssa 96f
 .ends decim

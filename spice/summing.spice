@@ -28,4 +28,16 @@ xcomp_n wn comp_n sky130_fd_pr__cap_mim_m3_1 W=59.81 L=59.81 MF=1
 xcomp_sw_p comp_p sum_comp vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xcomp_sw_n comp_n sum_comp vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xcomp_drv vddd pb_e sum_comp sum_compb vddd vssd swdrv
+
+* Estimated wire loads
+* Figures from the recursion section's C-only extraction (make wires): 0.95 fF a top plate
+* and 1.08 fF a bottom plate, and the reset switch's sw_m pins as extracted alone. Its
+* coupling across the switch (6.25 fF) is counted on the output side.
+* Summing node: 90 C_FS top plates (85.5 fF) and the reset switch's c side (4.59 fF)
+cw_sump sump vssa 90.1f
+cw_sumn sumn vssa 90.1f
+* Output: 90 C_FS bottom plates (97.2 fF), the reset switch's x side (9.47 fF) and the
+* compensation plate's top, taken as 128 units (121.6 fF)
+cw_wp wp vssa 228f
+cw_wn wn vssa 228f
 .ends

@@ -126,7 +126,7 @@ proc blocks::copy_switches {text} {
     regsub -all {\n\+} $text { } text
     set result {}
     foreach line [split $text \n] {
-        if {[regexp {^xb([0-2])c([0-9]+)\s.*\sncopy_([sml])\s*$} $line -> branch copy size]} {
+        if {[regexp {^xb([0-2])c([0-9]+)\s.*\sncopy_([sml])(?:\s+\w+=\S+)*\s*$} $line -> branch copy size]} {
             dict set result [list $branch $copy] $size
         }
     }

@@ -122,6 +122,10 @@ test blocks-copy-switches "switch sizes read from continued instance lines" -bod
     blocks::copy_switches "xb0c0 a b c\n+ trk0_0 dmp0_0 vdda vssa vddd vssd ncopy_s\nxb2c8 a\n+ b ncopy_l\nxother a ncopy_m"
 } -result {{0 0} s {2 8} l}
 
+test blocks-copy-switches-units "a copy's unit count after its subcircuit leaves its size as it is" -body {
+    blocks::copy_switches "xb1c4 a b\n+ trk1_4 dmp1_4 vdda vssa vddd vssd ncopy_l units=17\nxb1c5 a\n+ b ncopy_m units=10"
+} -result {{1 4} l {1 5} m}
+
 # OTA transfer with a gain of 1000, an input offset of 2 mV and optional sign flip
 proc transfer_rows {gain offset sign} {
     set rows {}

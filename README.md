@@ -100,19 +100,23 @@ Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swd
 
 `CELLS="sw_l ota"` draws only the cells named. The procedures are in `layout/cells.tcl`, which the scripts of the `recursion` and `bias` cells source. The comment above each procedure gives the cell's size and the position and metal of every pin. `make layout-plot` redraws `doc/recursion_layout.png` from the recursion GDS.
 
+Print the figures that the estimated wire loads in `spice/` are built from, taken from the recursion section's extraction (per um of line, per capacitor unit and per switch pin, with the nets they come from). The design note "Wire loads" gives the estimates and how they moved the block figures:
+
+    make wires
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (OTA, bias, switches, switch driver, capacitor arrays, the recursion section) and the array generator |
-| `spice/` | hand-written levels above the leaves: `numerator` and `decim`, with their estimated wire loads |
+| `spice/` | hand-written levels above the leaves: `numerator`, `summing` and `decim`, with their estimated wire loads |
 | `rtl/`, `tb/` | the sequencer `decim_seq` (`seq_core` and `seq_phases`), the models of its kept cells and its testbenches |
 | `model/` | the real-number model of the whole filter and its tone testbench |
 | `flow/` | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
 | `bench/` | ngspice decks and the Tcl drivers of the whole-filter runs |
-| `tcl/` | response, coefficient search, tone, settling, noise, power, log reading, kT/C, trim and Liberty code, and the datasheet's results tables and curves |
+| `tcl/` | response, coefficient search, tone, settling, noise, power, log reading, kT/C, trim, Liberty and wire-load code, and the datasheet's results tables and curves |
 | `tests/` | tcltest suite; `tests/cases/` holds inputs written for it, `tests/faults/` the planted faults |
-| `layout/` | Magic Tcl scripts that draw the recursion section and the bias generator, the transistor cells they use, and their build driver |
+| `layout/` | Magic Tcl scripts that draw the recursion section and the bias generator with their transistor cells and build driver, and the scripts that take the wire-load figures from the recursion section |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the crossing-corner configuration and its driver, outside CI |
 | `doc/` | datasheet, design review table, design notes and plots |
