@@ -23,8 +23,10 @@ Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda
 * C_D0 feedback with the summing node's wiring, C_E and C_D2 at code 7 (210 units) and the ADC at the output
 XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
 XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
-XCip inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(2)-0.15} L={cu_side*sqrt(2)-0.15} MF=1 m=1
-XCin inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(2)-0.15} L={cu_side*sqrt(2)-0.15} MF=1 m=1
+* Wiring of the summing nodes xs_p and xs_n, 1.41 pF each in the recursion section's
+* extraction without the coupling between C_D0's own plates (design note "Wire loads")
+cxs_p inp vcm 1.41p
+cxs_n inn vcm 1.41p
 XCep outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(210)-0.15} L={cu_side*sqrt(210)-0.15} MF=1 m=1
 XCen outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(210)-0.15} L={cu_side*sqrt(210)-0.15} MF=1 m=1
 XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} MF=1 m=1

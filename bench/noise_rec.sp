@@ -27,6 +27,10 @@ XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*s
 XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(128)-0.15} L={cu_side*sqrt(128)-0.15} MF=1 m=1
 XCip inp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units+210)-0.15} L={cu_side*sqrt(cw_units+210)-0.15} MF=1 m=1
 XCin inn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units+210)-0.15} L={cu_side*sqrt(cw_units+210)-0.15} MF=1 m=1
+* Wiring of the summing nodes xs_p and xs_n, 1.41 pF each in the recursion section's
+* extraction without the coupling between C_D0's own plates (design note "Wire loads")
+cxs_p inp vcm 1.41p
+cxs_n inn vcm 1.41p
 XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} MF=1 m=1
 XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*3-0.15} L={cu_side*3-0.15} MF=1 m=1
 
