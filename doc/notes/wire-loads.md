@@ -80,4 +80,4 @@ The three benches ran with `signoff sim signoff/decim.toml BENCH --corner C` at 
 
 Every row keeps its limit. The recursion and common-mode margins do not move, because the recursion section is simulated from its extraction in both runs. The summing OTA's noise term rises by 2 to 3 uVrms, because the larger summing node lowers its feedback factor in phase A, and the summing reset loop loses at most 0.9 degrees.
 
-The noise estimate at ff_hot, 85 C is now 246.63 uVrms, 3.4 uVrms inside the specification's 250 uVrms and 21.6 uVrms over the design target of 225 uVrms. At tt, 85 C it is 228.08 uVrms, 3.1 uVrms over the target. The recursion OTA's noise decks held 2 units (112 fF) for the wiring of the recursion's summing node in the phase A hold and none in phase B, against 1.41 pF on xs_p in the extraction once the coupling between C_D0's own plates is left out. Both decks now carry 1.41 pF on each summing node, which lowers the recursion loop's feedback factor in both phases. With it the estimate reads 249.21 uVrms at ff_hot, 85 C, 0.8 uVrms inside the specification's 250 uVrms and 24.2 uVrms over the 225 uVrms target, and 230.40 uVrms at tt, 85 C and 210.19 uVrms at ss_cold, 85 C (`signoff sim signoff/decim.toml noise` at each corner, before the merge commit that follows 00e4f6c). The recursion OTA's terms at ff_hot, 85 C rise from 115.5 to 118.7 uVrms in phase B and from 93.8 to 95.8 uVrms in the hold. The `filter` bench ran once at tt with these estimates, and only after the change: gain -0.1366 dB, THD -69.98 dB, power 8.234 mW and model agreement -0.0205 dB, each within its row. The `trim` and `alias` benches, the `filter` bench at the other corners, the model bench and the `settle` and `startup` benches were not rerun with these estimates.
+The noise estimate at ff_hot, 85 C is now 246.63 uVrms, 3.4 uVrms inside the specification's 250 uVrms and 21.6 uVrms over the design target of 225 uVrms. At tt, 85 C it is 228.08 uVrms, 3.1 uVrms over the target. The recursion OTA's noise decks held 2 units (112 fF) for the wiring of the recursion's summing node in the phase A hold and none in phase B, against 1.41 pF on xs_p in the extraction once the coupling between C_D0's own plates is left out. Both decks now carry 1.41 pF on each summing node, which lowers the recursion loop's feedback factor in both phases. With it the estimate reads 249.21 uVrms at ff_hot, 85 C, 0.8 uVrms inside the specification's 250 uVrms and 24.2 uVrms over the 225 uVrms target, and 230.40 uVrms at tt, 85 C and 210.19 uVrms at ss_cold, 85 C (`signoff sim signoff/decim.toml noise` at each corner at commit 79b4dd3). The recursion OTA's terms at ff_hot, 85 C rise from 115.5 to 119.1 uVrms in phase B and from 93.8 to 96.1 uVrms in the hold. The `filter` bench ran once at tt with these estimates, and only after the change: gain -0.1366 dB, THD -69.98 dB, power 8.234 mW and model agreement -0.0205 dB, each within its row. The `trim` and `alias` benches, the `filter` bench at the other corners, the model bench and the `settle` and `startup` benches were not rerun with these estimates.
