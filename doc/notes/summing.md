@@ -25,7 +25,7 @@ The post-processor `bench/sum_transfer_post.tcl` prints two figures, each the wo
 - `slew_ns`, the time from the start of phase A until the OTA's differential input last returns inside its linear range. The range is the input at which the transconductance of an open-loop copy of the OTA, swept in the same run, falls to a tenth of its value at zero (`settle::linear_range`).
 - `error_pct`, the output 0.5 ns before phase A ends against the ideal transfer of 98 units onto 90.
 
-The project rows `summing_slewing` (at most 10 ns) and `summing_transfer_error` (within 1 %) hold them at every corner and at -40 and 85 C. The planted fault `tests/faults/comp_plate_phase_a.patch` grounds the plates in phase A instead of phase B, the slip that loads phase A with them again, and the transfer rows catch it.
+The project rows `summing_slewing` (at most 10 ns) and `summing_transfer_error` (within 1 %) hold them at every corner and at -40 and 85 C. The planted fault `tests/faults/comp_plate_phase_a.patch` grounds the plates in phase A instead of phase B, the slip that loads phase A with them again, and the slewing row catches it (18.2 ns at tt, 85 C in a `signoff sim` of `sum` on a patched copy, where the error stayed at -0.14 %).
 
 ## Failures met
 
