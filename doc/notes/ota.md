@@ -83,6 +83,20 @@ The OTA therefore keeps its sizes. The summing outputs' compensation is grounded
 
 The common-mode loop was not changed either. The output common mode at the loop bench's operating points reads -2.1 to +11.9 mV from vcm at ss_cold, -0.8 to +10.9 mV at tt and -0.2 to +9.6 mV at ff_hot over -40 and 85 C, and -10.1 to -5.9 mV at the crossing ss, 1.62 V, -40 C with low resistance (`signoff sim` of `loop` in both configurations at commit 6b475d9, summing and recursion copies in every phase). The 20 mV window of the start-up row holds, but the common mode leaves the 10 mV aimed at by up to 1.9 mV at ss_cold and tt and by 0.1 mV at the crossing.
 
+## Recovery in phase A at ss_cold
+
+The project row `recursion_recovery` judges the recursion's output at the ADC's sample instant, 33 ns into phase A, against the value it holds at the end of that phase A, after C_E and the idle C_D2 copy have joined the output empty. It is met at tt and ff_hot (0.007 % and 0.003 % at worst, `signoff sim signoff/recursion.toml settle` at commit 564b7b6) and missed at ss_cold, -40 C: 0.170 % after the 0.6 V step, against 0.1 %. The row stands in `signoff/pending`.
+
+The load step kicks the output by 0.17 V at the start of phase A. The OTA's input then exceeds its linear range, and a probe of the schematic recursion section at ss_cold, -40 C shows the folding node on one side falling from 1.31 V to 0.25 V for about 7 ns. The folding node returns within 10 mV of its quiescent value only 12 ns later, and the summing node's error decays from 6 mV to 0.4 mV over the 20 ns before the ADC instant. Three attempts were run on the schematic section (`signoff sim signoff/recursion.toml settle --corner ss_cold --schematic`):
+
+| Attempt | Recovery at ss_cold, -40 C |
+|---|---|
+| the section as drawn (schematic) | 0.115 % |
+| the C_E switches on the output side doubled, 14 `sw_l` a side | 0.119 % |
+| every C_D2 switch doubled | 0.119 % |
+
+Neither switch group sets the tail, so the recovery is the OTA's own and shares its cause with the summing transfer: a folding ratio under 1. The study above shows why that ratio stays. The extraction adds wiring on the summing node and reads 0.170 %.
+
 ## Failures met
 
 ### Output common mode 20.6 mV off at ss, -40 C with low resistance
