@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2), and a third round read the first whole filter's netlists, benches and measurement code and ran short block benches at the failing corners (D1 to D13). The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2), a third round read the first whole filter's netlists, benches and measurement code and ran short block benches at the failing corners (D1 to D13), and a fourth read the signed-off filter, its layout and benches (E1 to E10). The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,57 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - serious
      - ``recursion`` is an xschem leaf and the LVS reference; the OTA outputs and the network's output, and the CMFB sense node and sink gates, are separate pins joined above.
      - ``loop`` probes the recursion section's loops on its extraction; LVS of the drawn cell against the leaf's netlist.
+
+   * - E1
+     - A 100 mV input drives the OTA's input device past its folding source's 0.94 mA (tail 1.42 mA), the folding node collapses and the cascode turns off. A 0.44 V summing step at ss, 85 C ended phase A 2.3 % short.
+     - serious
+     - The folding ratio stays at 0.68: at 1.2 the noise factor rises to 2.3 and the gain at the swing edge falls to 46 dB, which break ``ota_noise_factor``, ``ota_gain_edge`` and ``noise`` (sizing study, design note "OTA design notes"). The summing outputs' compensation plates are grounded in phase B only, so phase A slews C_W alone, and the summing step ends 0.11 % short at ss_cold, 85 C. The collapse remains and is written down as the cause of the recursion's slow recovery at ss_cold.
+     - Project rows ``summing_slewing`` and ``summing_transfer_error`` (``sum`` bench) at every corner, -40 and 85 C; planted fault ``comp_plate_phase_a.patch``; ``thd_transistor`` at every corner.
+   * - E2
+     - The summing reset loop held 45 degrees only with a 176-unit plate on each output, which doubled the phase A load.
+     - serious
+     - Short, dense cascodes cost 5 dB of gain at the swing edge (51 dB against the 55 dB row), so the plates stay but move to 128 units with their bottoms grounded in phase B only, through a 20/0.15 NMOS whose zero adds margin. The reset margin is 56.5 degrees at ff_hot, 85 C, where it was 49.5.
+     - ``loop`` reset row at every corner and temperature; ``sum`` bench.
+   * - E3
+     - The recursion section is twice the area it needs, and its halves are interleaved rather than mirrored.
+     - serious
+     - Not redrawn: the section's circuit did not change here. The extraction's p and n balance and the area stand as in the design note "Recursion section layout".
+     - ``recursion_settling`` on the extraction in both configurations.
+   * - E4
+     - The CMFB steers only the sinks, so the output common mode carries the whole error of the replica ``vbs`` (20.6 mV at ss, 1.62 V, -40 C with low resistance).
+     - serious
+     - Not changed. The loop bench's operating points read -10.1 to +11.9 mV over the corners, temperatures and that crossing, inside the start-up row's 20 mV and up to 1.9 mV outside the 10 mV aimed at.
+     - ``startup`` and ``loop`` operating-point checks (20 mV); the design note "OTA design notes".
+   * - E5
+     - The numerator's summing node carried 140 fF of estimated wiring where the drawn recursion's smaller summing node extracts 1.75 pF.
+     - serious
+     - Wire loads per um and per unit from the recursion section's extraction (``make wires``) in ``spice/`` and in the benches that mirror those nets, the recursion's noise decks included. The noise estimate reads 249.2 uVrms at ff_hot, 85 C.
+     - ``noise`` and ``loop`` at every corner and temperature; ``tests/wires.test``; the design note "Wire loads".
+   * - E6
+     - At ss, -40 C into seven ``sw_l``, the driver's NMOS stays on 0.77 ns past its PMOS.
+     - minor
+     - Not changed, and not compared with the early and late phase offsets here. The whole-filter runs at ss_cold simulate the drivers as drawn.
+     - none on its own
+   * - E7
+     - The OTA's folding sources, cascodes and sinks are drawn as mirrored halves, not interdigitated.
+     - minor
+     - Not redrawn here.
+     - ``recursion_offset`` under the mismatch samples shows the section's total offset.
+   * - E8
+     - The bias replica comments gave densities that the devices do not run at.
+     - minor
+     - Not changed here.
+     - none
+   * - E9
+     - No row judged the recursion's recovery in phase A from the C_E and C_D2 load step before the ADC samples.
+     - minor
+     - Project row ``recursion_recovery``, the output at the ADC instant against its held value on the extraction. It is met at tt and ff_hot and missed at ss_cold (0.170 % against 0.1 %), where the OTA's folding node collapses under the step. The row stands in ``signoff/pending`` with three recorded attempts.
+     - ``settle`` bench (``settle::recovery``, tcltest ``settle-recovery-*``).
+   * - E10
+     - Fifteen of 28 planted changes to the measurement code passed the test suite.
+     - minor
+     - Known-answer cases at the boundaries and branches of the response figures, the trim, the settling measures, ``tones::gain_db``, the stopband tones, the Liberty writer, the datasheet block, the coefficient search and every pattern of ``logs::check_run``. Of 102 further planted changes, 101 were caught; the one missed is a tie in ``tones::worst_alias``, which two measured tones never reach.
+     - ``make test``.
 
 Not changed
 -----------
