@@ -334,6 +334,9 @@ vlin_d lin_d 0 0
 elin_p lin_p vcm lin_d 0 0.5
 elin_n lin_n vcm lin_d 0 -0.5
 
+* A relative tolerance of 1e-3, as in the whole-filter runs, takes a third off the run. At
+* ss_cold it moved the slewing by 0.005 ns and the error by 0.003 % against 1e-4.
+.options reltol=1e-3
 .control
 * Take the output current against the differential input of the open-loop copy
 dc vlin_d -0.3 0.3 2m
