@@ -104,6 +104,10 @@ Print the figures that the estimated wire loads in `spice/` are built from, take
 
     make wires
 
+Run the OTA sizing study, five variants of the OTA's core (present sizes, dense cascodes, a folding ratio of 1.22, a cross-coupled pair on the folding nodes, and boosted cascodes) at five corners, each printing its gain at the swing edge, noise factor and unity-feedback margin. It runs outside CI in about 2 minutes, and the design note "OTA design notes" keeps its figures:
+
+    make ota-explore
+
 ## Layout of the repository
 
 | Folder | Contents |
