@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots
+.PHONY: all netlists seq test clean coefficients filter signoff layout-cells crossings datasheet plots linearity
 
 all: netlists seq layout flow build/flow/seq_phases.spice
 
@@ -164,6 +164,22 @@ CROSSING_RUNS ?= $(foreach corner,$(CROSSING_CORNERS),$(addsuffix @$(corner),$(C
 
 crossings: all
 	tclsh crossings/run.tcl $(CROSSING_RUNS)
+
+# Linearity of each block at full scale, one run after another and outside CI. The
+# logs go to build/linearity/. LINEARITY_RUNS="sum@tt" repeats one run.
+LINEARITY_BENCHES := sample sum rec
+LINEARITY_CORNERS := tt ss_cold ff_hot
+LINEARITY_RUNS ?= $(foreach bench,$(LINEARITY_BENCHES),$(addprefix $(bench)@,$(LINEARITY_CORNERS)))
+
+linearity: all
+	@mkdir -p build/linearity
+	@for run in $(LINEARITY_RUNS); do \
+	  bench=$${run%@*}; corner=$${run#*@}; \
+	  echo "linearity: $$bench at $$corner"; \
+	  signoff sim bench/linearity.toml $$bench --corner $$corner > build/linearity/$$bench.$$corner.log 2>&1 \
+	    || { tail -n 5 build/linearity/$$bench.$$corner.log; exit 1; }; \
+	  grep -E '^(sample|sum|rec) ' build/linearity/$$bench.$$corner.log; \
+	done
 
 # Recursion section transistor cells, as .mag and .gds under build/layout.
 # CELLS="sw_l swdrv" draws only those.

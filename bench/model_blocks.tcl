@@ -30,6 +30,7 @@ proc model_blocks::simulate {folder name template {extra {}}} {
     set channel [open [file join $root bench $template] r]
     set lines [split [read $channel] \n]
     close $channel
+    set lines [lmap line $lines {string map [list {$ROOT} $root] $line}]
     set deck [list [lindex $lines 0] ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" {*}$extra {*}[lrange $lines 1 end]]
     set channel [open [file join $run deck.sp] w]
     puts $channel [join $deck \n]
@@ -75,10 +76,16 @@ proc model_blocks::run {folder} {
     set run [simulate $folder switches model_switch.sp]
     set resistance [blocks::switch_resistance [file join $run switch_resistance.txt]]
 
-    # Fit the summing step of the phase A from 400.5 to 445.5 ns, after the CMFB has settled
+    # Fit the settling law to the summing steps' errors from 36 to 60 ns into each long
+    # phase A. The window holds the end of the filter's phase A at every corner, where a
+    # step that slews longer leaves more of its error.
     set run [simulate $folder summing model_sum.sp]
-    lassign [tones::read_wrdata [file join $run summing_step.txt] {1}] times values
-    lassign [blocks::step_figures $times $values 400.5e-9 445.5e-9] sum_tau sum_slew
+    lassign [tones::read_wrdata [file join $run summing_step.txt] {1 2}] times values phase
+    set steps [blocks::phase_steps $times $values $phase [expr {$env(SIGNOFF_VDDD) / 2.0}] 400e-9 36e-9 60e-9]
+    if {[llength $steps] != 10} {
+        error "[llength $steps] summing steps found, 10 driven"
+    }
+    lassign [blocks::settling_law $steps] sum_tau sum_slew sum_delay sum_misfit
 
     # Fit the recursion step of the held phase B from 451 ns on, over 20 time constants
     set run [simulate $folder recursion model_rec.sp]
@@ -115,17 +122,17 @@ proc model_blocks::run {folder} {
     # Write the parameter file
     set path [file join $folder model.params]
     set channel [open $path w]
-    puts $channel [blocks::params_text $capacitors $transfer [list $sum_tau $sum_slew] [list $rec_tau $rec_slew] \
+    puts $channel [blocks::params_text $capacitors $transfer [list $sum_tau $sum_slew $sum_delay] [list $rec_tau $rec_slew 0.0] \
         $tracks $sum_node $rec_node $rec_out]
     close $channel
 
     set unit [expr {[dict get $capacitors {d0 p}] / 128.0}]
     puts [format "model blocks: unit %.2f fF, OTA gain %.1f dB at 0.1 V and %.1f dB at 0.45 V output, input %.0f fF" \
         [expr {$unit * 1e15}] [blocks::gain_at $transfer 0.1] [blocks::gain_at $transfer 0.45] [expr {$input_f * 1e15}]]
-    puts [format "model blocks: summing tau %.2f ns, slew %.3f V/ns; recursion tau %.2f ns, slew %.3f V/ns" \
-        [expr {$sum_tau * 1e9}] [expr {$sum_slew * 1e-9}] [expr {$rec_tau * 1e9}] [expr {$rec_slew * 1e-9}]]
+    puts [format "model blocks: summing tau %.2f ns, slew %.4f V/ns, delay %.2f ns (%.2f rms in the log of the error); recursion tau %.2f ns, slew %.3f V/ns" \
+        [expr {$sum_tau * 1e9}] [expr {$sum_slew * 1e-9}] [expr {$sum_delay * 1e9}] $sum_misfit [expr {$rec_tau * 1e9}] [expr {$rec_slew * 1e-9}]]
     puts [format "model blocks: switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion input node %.0f fF, output load %.0f fF" \
         [dict get $resistance s] [dict get $resistance m] [dict get $resistance l] [expr {$rec_node * 1e15}] [expr {$rec_out * 1e15}]]
     flush stdout
-    return [dict create path $path unit_f $unit sum_tau $sum_tau rec_tau $rec_tau]
+    return [dict create path $path unit_f $unit sum_tau $sum_tau sum_slew $sum_slew sum_delay $sum_delay rec_tau $rec_tau]
 }

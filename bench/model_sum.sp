@@ -1,74 +1,94 @@
-* Summing OTA step, for the model
+* Summing OTA steps, for the model
+.include "$ROOT/spice/numerator.spice"
 .options num_threads=1
 
-* Unit side and the C_FS and C_W counts
-.param cu_side = 5.3
+* Ten steps of summing output from 0.1 to 0.55 V, alternating in sign, from the third
+* period on, and the units that the numerator dumps each period
+.param first = 400n
+.param feed_units = 98
 .param cfs_units = 90
-.param cw_units = 180
-.csparam cfs_count = {cfs_units}
+.func step_size(k) {(0.1 + 0.05 * k) * (1 - 2 * (k - 2 * floor(k / 2)))}
+
+* Phases with the sequencer's early and late edges and phase B's length, every phase A held
+* 98 ns so that each step reaches its final value
+vpb_e pb_e 0 pulse(0 {vddd} 1.0n 0.2n 0.2n 48.45n 150n)
+vpb_l pb_l 0 pulse(0 {vddd} 1.2n 0.2n 0.2n 48.95n 150n)
+vpa_e pa_e 0 pulse(0 {vddd} 51.0n 0.2n 0.2n 97.6n 150n)
+vpa_l pa_l 0 pulse(0 {vddd} 51.2n 0.2n 0.2n 98.1n 150n)
+
+* Charge feeder
+* The 98 units that the numerator dumps each period, as one copy that tracks the input in
+* phase B and dumps in phase A. Seven sets of the large copy's switches in parallel match
+* the conductance of the eleven copies that dump together, which sets how hard the dump
+* kicks the summing node. The input changes in the middle of phase A.
+xfeed ftp fbp ftn fbn cfs
+xfeed_p1 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p2 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p3 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p4 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p5 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p6 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p7 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_p8 ftp fbp sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n1 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n2 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n3 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n4 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n5 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n6 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n7 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xfeed_n8 ftn fbn sky130_fd_pr__cap_mim_m3_1 W=5.15 L=5.15 MF=1 m=1
+xsw1 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw2 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw3 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw4 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw5 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw6 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+xsw7 ftp fbp ftn fbn feedp feedn sump sumn vcm pb_e pb_l pa_e pa_l vddd vddd vdda vssa vddd vssd ncopy_l
+bfeed_p feedp_source 0 v = 0.9 + u(time - first) * step_size(floor((time - first) / 150n)) * cfs_units / feed_units / 2
+bfeed_n feedn_source 0 v = 0.9 - u(time - first) * step_size(floor((time - first) / 150n)) * cfs_units / feed_units / 2
+rfeed_p feedp_source feedp 100
+rfeed_n feedn_source feedn 100
+
+* Summing integrator, as at the top level
+xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn vbs sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb
++ sum_cm sum_cm ota
+xcfs sump wp sumn wn cfs
+xrst_p sump wp sum_rst sum_rstb vdda vssa sw_m
+xrst_n sumn wn sum_rst sum_rstb vdda vssa sw_m
+xrst_drv vddd pb_e sum_rst sum_rstb vddd vssd swdrv
+xsum_ph1 vddd pa_e sum_ph1 sum_ph1b vddd vssd swdrv
+xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
+xsum_pre vssd vddd sum_pre sum_preb vddd vssd swdrv
+xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
+xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
+* Recursion section held in reset, the summing output's own load with C_W, its switches
+* and their wiring as drawn
+xrec wp wn voutp voutn voutp voutn rec_cm rec_cm vcm pa_e pa_l pb_e pb_l vssd vssd vssd vssd vddd
++ vddd vddd vssd vbp vbcp vbcn vbn vbs vdda vssa vddd vssd recursion
+cout_p voutp 0 0.5p
+cout_n voutn 0 0.5p
+xbias vdda vssa ibias vbp vbcp vbcn vbn vbs bias
+
+* Wire loads of the top level and the numerator
+cw_wp wp vssa 60f
+cw_wn wn vssa 60f
+cw_sump sump vssa 140f
+cw_sumn sumn vssa 140f
 
 * Supplies and reference
-Vdda vdda 0 {vdd}
-Ib vdda ibias 20u
-Rib vdda ibias 10meg
-Vcm vcm_src 0 0.9
-Rcm vcm_src vcm 50
-Ccm vcm 0 100p
-
-* Phases at 10 MHz with 0.2 ns edges and 5 ns gaps, through 100 ohm
-Vph1 ph1_src 0 pulse(0 {vddd} 0.5n 0.2n 0.2n 44.8n 100n)
-Vph1b ph1b_src 0 pulse({vddd} 0 0.5n 0.2n 0.2n 44.8n 100n)
-Vph2 ph2_src 0 pulse(0 {vddd} 50.5n 0.2n 0.2n 44.8n 100n)
-Vph2b ph2b_src 0 pulse({vddd} 0 50.5n 0.2n 0.2n 44.8n 100n)
-Rph1 ph1_src ph1 100
-Rph1b ph1b_src ph1b 100
-Rph2 ph2_src ph2 100
-Rph2b ph2b_src ph2b 100
-
-* Input of 0.4 V differential, changing sign while phase A holds the bottom plates at vcm
-Vinp vinp_src 0 pulse(0.7 1.1 110n 1n 1n 99n 200n)
-Vinn vinn_src 0 pulse(1.1 0.7 110n 1n 1n 99n 200n)
-Rinp vinp_src vinp 100
-Rinn vinn_src vinn 100
-
-Xbias vdda 0 ibias vbp vbcp vbcn vbn vbs bias
-Xota vdda 0 inp inn outp outn vcm vbp vbcp vbcn vbn vbs ph1 ph1b ph2 ph2b 0 vdda cm cm ota
-
-* C_FS with its reset switch
-XCfp outp inn sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
-XCfn outn inp sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cfs_units)-0.15} L={cu_side*sqrt(cfs_units)-0.15} MF=1 m=1
-XSrp inn outp ph2 ph2b vdda 0 sw_l
-XSrn inp outn ph2 ph2b vdda 0 sw_l
-
-* Dumping capacitors, sampling in phase B and dumping in phase A
-XCdp tp bp sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
-XCdn tn bn sky130_fd_pr__cap_mim_m3_1 W={cu_side*10-0.15} L={cu_side*10-0.15} MF=1 m=1
-XStp1 tp vcm ph2 ph2b vdda 0 sw_l
-XStn1 tn vcm ph2 ph2b vdda 0 sw_l
-XSbp1 bp vinp ph2 ph2b vdda 0 sw_l
-XSbn1 bn vinn ph2 ph2b vdda 0 sw_l
-XStp2 tp inn ph1 ph1b vdda 0 sw_l
-XStn2 tn inp ph1 ph1b vdda 0 sw_l
-XSbp2 bp vcm ph1 ph1b vdda 0 sw_l
-XSbn2 bn vcm ph1 ph1b vdda 0 sw_l
-
-* C_W samples in phase A and is emptied into the recursion in phase B
-XCwp wp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
-XCwn wn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(cw_units)-0.15} L={cu_side*sqrt(cw_units)-0.15} MF=1 m=1
-XSwp1 wp outp ph1 ph1b vdda 0 sw_l
-XSwn1 wn outn ph1 ph1b vdda 0 sw_l
-XSwp2 wp vcm ph2 ph2b vdda 0 sw_l
-XSwn2 wn vcm ph2 ph2b vdda 0 sw_l
-
-* Wire and switch parasitics and the 176-unit load kept at the output
-XCpp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
-XCpn outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(5.4)-0.15} L={cu_side*sqrt(5.4)-0.15} MF=1 m=1
-XClp outp vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
-XCln outn vcm sky130_fd_pr__cap_mim_m3_1 W={cu_side*sqrt(176)-0.15} L={cu_side*sqrt(176)-0.15} MF=1 m=1
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vddd vddd 0 {vddd}
+vssd vssd 0 0
+ibias vdda ibias 20u
+vcm_source vcm_source 0 0.9
+rcm vcm_source vcm 50
+ccm vcm 0 100p
 
 .control
-save v(outp) v(outn) v(ph1)
-tran 0.05n 450n 0 0.2n
-wrdata summing_step.txt v(outp)-v(outn) v(ph1)
+save v(wp) v(wn) v(pa_e)
+tran 0.05n 1.96u 0 0.2n
+wrdata summing_step.txt v(wp)-v(wn) v(pa_e)
 .endc
 .end

@@ -56,7 +56,7 @@ module decim_model #(
   int ota_count = 0;
 
   // Settling and tracking
-  real sum_tau, sum_slew, rec_tau, rec_slew;
+  real sum_tau, sum_slew, sum_delay, rec_tau, rec_slew, rec_delay;
   real track_tau[3][14];
 
   function automatic int copies(input int branch);
@@ -122,7 +122,7 @@ module decim_model #(
     int fd, number, count, side, branch, copy, group;
     string line, text;
     string w0, w1, w2, w3, w4, w5, w6;
-    real value, second;
+    real value, second, third;
 
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "decim_model: no +params=FILE given");
     fd = $fopen(params_path, "r");
@@ -188,18 +188,22 @@ module decim_model #(
 
       // Settling and tracking
       end else if (w0 == "settle") begin
-        if (count != 4 || !is_number(w2) || !is_number(w3))
-          bad_line(number, line, "expected settle sum|rec TAU SLEW");
+        if (count != 5 || !is_number(w2) || !is_number(w3) || !is_number(w4))
+          bad_line(number, line, "expected settle sum|rec TAU SLEW DELAY");
         value = w2.atoreal();
         second = w3.atoreal();
+        third = w4.atoreal();
         if (value <= 0.0 || second <= 0.0) bad_line(number, line, "time constant and slew must be positive");
+        if (third < -value || third > 10.0 * value) bad_line(number, line, "delay out of range");
         if (w1 == "sum" && !seen_sum) begin
           sum_tau = value;
           sum_slew = second;
+          sum_delay = third;
           seen_sum = 1'b1;
         end else if (w1 == "rec" && !seen_rec) begin
           rec_tau = value;
           rec_slew = second;
+          rec_delay = third;
           seen_rec = 1'b1;
         end else bad_line(number, line, "unknown or repeated loop");
       end else if (w0 == "track") begin
@@ -304,14 +308,17 @@ module decim_model #(
     return 0.5 * (low + high);
   endfunction
 
-  // Return a first-order step from start to target after elapsed seconds, slewing at slew
-  // until the linear part is left
+  // Return a first-order step from start to target after elapsed seconds: it waits for
+  // delay, slews at slew until the linear part is left, and then settles with tau. A
+  // negative delay is a head start.
   function automatic real settled(input real start, input real target, input real elapsed, input real tau,
-                                  input real slew);
+                                  input real slew, input real delay);
     real step, size, direction, slewing;
     step = target - start;
     size = step < 0.0 ? -step : step;
     direction = step < 0.0 ? -1.0 : 1.0;
+    if (elapsed <= 0.0) return start;
+    elapsed = elapsed - delay;
     if (elapsed <= 0.0) return start;
     if (size <= slew * tau) return target - step * $exp(-elapsed / tau);
     slewing = (size - slew * tau) / slew;
@@ -341,11 +348,11 @@ module decim_model #(
   real w_charge[2], e_charge[2], d2a_charge[2], d2b_charge[2];
 
   function automatic real sum_output(input realtime now);
-    return settled(sum_start, sum_target, (now - sum_time) * 1e-9, sum_tau, sum_slew);
+    return settled(sum_start, sum_target, (now - sum_time) * 1e-9, sum_tau, sum_slew, sum_delay);
   endfunction
 
   function automatic real rec_output(input realtime now);
-    return settled(rec_start, rec_target, (now - rec_time) * 1e-9, rec_tau, rec_slew);
+    return settled(rec_start, rec_target, (now - rec_time) * 1e-9, rec_tau, rec_slew, rec_delay);
   endfunction
 
   function automatic real half(input int side, input real difference);

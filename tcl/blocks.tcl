@@ -253,6 +253,194 @@ proc blocks::step_figures {times values start stop} {
     return [list [expr {-1.0 / $slope}] $slew $final $step]
 }
 
+# Return the steps of a record in which each phase A holds a step until it has settled:
+# for each rise and fall of the phase after the time after, a dict of its size (final
+# less start), its final value and its error points, the distance still to go along the
+# step at each elapsed time from first to last seconds after the rise. The final value
+# is read 2 ns before the fall, ahead of the kick that the opening switches give.
+proc blocks::phase_steps {times values phase threshold after first last {spacing 0.5e-9}} {
+    if {[llength $times] != [llength $values] || [llength $times] != [llength $phase]} {
+        error "times, values and phase must be lists of one length"
+    }
+    if {$first < 0 || $last <= $first || $spacing <= 0} {
+        error "window from $first to $last s in steps of $spacing s is empty"
+    }
+    set rises {}
+    set falls {}
+    set previous_time [lindex $times 0]
+    set previous [number "phase" [lindex $phase 0]]
+    foreach time $times level $phase {
+        number "phase" $level
+        if {$previous < $threshold && $level >= $threshold && $time > $after} {
+            lappend rises [tones::crossing $previous_time $previous $time $level $threshold]
+        }
+        if {$previous >= $threshold && $level < $threshold && [llength $rises] > [llength $falls]} {
+            lappend falls [tones::crossing $previous_time $previous $time $level $threshold]
+        }
+        set previous_time $time
+        set previous $level
+    }
+    set steps {}
+    foreach rise $rises fall $falls {
+        if {$fall eq {}} break
+        if {$fall - $rise < $last + 2e-9} {
+            error [format "phase A from %.1f ns lasts %.1f ns, the window needs %.1f ns" \
+                [expr {$rise * 1e9}] [expr {($fall - $rise) * 1e9}] [expr {$last * 1e9}]]
+        }
+        lassign [tones::sample_at $times $values [list $rise [expr {$fall - 2e-9}]]] start final
+        set size [expr {$final - $start}]
+        set instants {}
+        for {set elapsed $first} {$elapsed <= $last + 1e-15} {set elapsed [expr {$elapsed + $spacing}]} {
+            lappend instants [expr {$rise + $elapsed}]
+        }
+        set points {}
+        foreach instant $instants value [tones::sample_at $times $values $instants] {
+            lappend points [expr {$instant - $rise}] [expr {($final - $value) * ($size < 0 ? -1 : 1)}]
+        }
+        lappend steps [dict create size $size final $final points $points]
+    }
+    if {[llength $steps] == 0} {
+        error "no phase A after [format %.1f [expr {$after * 1e9}]] ns"
+    }
+    return $steps
+}
+
+# Return the error left after elapsed seconds of a step of size (positive) that waits for
+# delay, slews at slew until the linear part is left and then settles with time constant
+# tau. The model's settled function follows the same law.
+proc blocks::settling_error {size elapsed tau slew delay} {
+    set active [expr {$elapsed - $delay}]
+    if {$active <= 0} {
+        return $size
+    }
+    set linear [expr {$slew * $tau}]
+    if {$size <= $linear} {
+        return [expr {$size * exp(-$active / $tau)}]
+    }
+    set slewing [expr {($size - $linear) / $slew}]
+    if {$active < $slewing} {
+        return [expr {$size - $slew * $active}]
+    }
+    return [expr {$linear * exp(-($active - $slewing) / $tau)}]
+}
+
+# Return {tau slew delay} of the settling law that best fits the errors of several steps,
+# in the log of the error, so that small and large steps weigh alike
+proc blocks::settling_law {steps {floor 1e-5}} {
+    set points {}
+    set largest 0.0
+    foreach step $steps {
+        set size [expr {abs([number "step size" [dict get $step size]])}]
+        set largest [expr {max($largest, $size)}]
+        foreach {elapsed error} [dict get $step points] {
+            number "settling error" $error
+            if {$error > $floor * $size} {
+                lappend points $size $elapsed [expr {log($error)}]
+            }
+        }
+    }
+    if {[llength $steps] < 3 || [llength $points] < 60} {
+        error "[llength $steps] steps with [expr {[llength $points] / 3}] error points, 3 steps and 20 points at least"
+    }
+
+    # Start from the decay of the error and the growth of its log with the step size,
+    # each a straight-line fit
+    set sums {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0}
+    lassign $sums ss st sy sss stt ssy sty sst syy count
+    foreach {size elapsed logarithm} $points {
+        set ss [expr {$ss + $size}]
+        set st [expr {$st + $elapsed}]
+        set sy [expr {$sy + $logarithm}]
+        set sss [expr {$sss + $size * $size}]
+        set stt [expr {$stt + $elapsed * $elapsed}]
+        set sst [expr {$sst + $size * $elapsed}]
+        set ssy [expr {$ssy + $size * $logarithm}]
+        set sty [expr {$sty + $elapsed * $logarithm}]
+        incr count
+    }
+    set time_slope [expr {($count * $sty - $st * $sy) / ($count * $stt - $st * $st)}]
+    set size_slope [expr {($count * $ssy - $ss * $sy) / ($count * $sss - $ss * $ss)}]
+    if {$time_slope >= 0} {
+        error "the steps' errors do not fall with time"
+    }
+    set tau [expr {-1.0 / $time_slope}]
+    set slew [expr {$size_slope > 0 ? 1.0 / ($size_slope * $tau) : 2.0 * $largest / $tau}]
+
+    # Refine log tau, log slew and the delay in ns by the downhill simplex method
+    set cost {{points x} {
+        lassign $x log_tau log_slew delay_ns
+        set tau [expr {exp($log_tau)}]
+        set slew [expr {exp($log_slew)}]
+        set delay [expr {$delay_ns * 1e-9}]
+        set sum 0.0
+        foreach {size elapsed logarithm} $points {
+            set model [blocks::settling_error $size $elapsed $tau $slew $delay]
+            set sum [expr {$sum + ($model > 0 ? ($logarithm - log($model)) ** 2 : 1e6)}]
+        }
+        return $sum
+    }}
+    set best [list [expr {log($tau)}] [expr {log($slew)}] 0.0]
+    foreach restart {1 2 3} {
+        set simplex [list $best]
+        foreach offset {{0.1 0 0} {0 0.1 0} {0 0 0.5}} {
+            lappend simplex [lmap value $best change $offset {expr {$value + $change}}]
+        }
+        set best [downhill $cost $points $simplex]
+    }
+    lassign $best log_tau log_slew delay_ns
+    set rms [expr {sqrt([apply $cost $points $best] / $count)}]
+    if {$rms > 0.5} {
+        error [format "the settling law leaves %.2f of rms error in the log of the steps' errors" $rms]
+    }
+    return [list [expr {exp($log_tau)}] [expr {exp($log_slew)}] [expr {$delay_ns * 1e-9}] $rms]
+}
+
+# Return the point of least cost found by the downhill simplex method from a simplex of
+# four points in three dimensions. The cost is a lambda of the data and a point.
+proc blocks::downhill {cost data simplex} {
+    set points $data
+    set values [lmap x $simplex {apply $cost $points $x}]
+    for {set iteration 0} {$iteration < 2000} {incr iteration} {
+        set order [lsort -real -indices $values]
+        set simplex [lmap i $order {lindex $simplex $i}]
+        set values [lmap i $order {lindex $values $i}]
+        if {[lindex $values end] - [lindex $values 0] < 1e-14 * (1 + [lindex $values 0])} break
+        set centre {0.0 0.0 0.0}
+        foreach x [lrange $simplex 0 end-1] {
+            set centre [lmap c $centre v $x {expr {$c + $v / 3.0}}]
+        }
+        set worst [lindex $simplex end]
+        set reflected [lmap c $centre w $worst {expr {2 * $c - $w}}]
+        set reflected_value [apply $cost $points $reflected]
+        if {$reflected_value < [lindex $values 0]} {
+            set expanded [lmap c $centre w $worst {expr {3 * $c - 2 * $w}}]
+            set expanded_value [apply $cost $points $expanded]
+            if {$expanded_value < $reflected_value} {
+                lset simplex end $expanded
+                lset values end $expanded_value
+            } else {
+                lset simplex end $reflected
+                lset values end $reflected_value
+            }
+        } elseif {$reflected_value < [lindex $values end-1]} {
+            lset simplex end $reflected
+            lset values end $reflected_value
+        } else {
+            set contracted [lmap c $centre w $worst {expr {0.5 * ($c + $w)}}]
+            set contracted_value [apply $cost $points $contracted]
+            if {$contracted_value < [lindex $values end]} {
+                lset simplex end $contracted
+                lset values end $contracted_value
+            } else {
+                set best [lindex $simplex 0]
+                set simplex [lmap x $simplex {lmap b $best v $x {expr {0.5 * ($b + $v)}}}]
+                set values [lmap x $simplex {apply $cost $points $x}]
+            }
+        }
+    }
+    return [lindex $simplex [lindex [lsort -real -indices $values] 0]]
+}
+
 # Return the worst on-resistance of each switch size from model_switch.sp's wrdata file
 proc blocks::switch_resistance {path} {
     lassign [tones::read_wrdata $path {1 2 3}] level small medium large
@@ -319,8 +507,8 @@ proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_n
     foreach point $transfer {
         lappend lines [format "ota %.6e %.6e" {*}$point]
     }
-    lappend lines [format "settle sum %.6e %.6e" {*}$sum_settle]
-    lappend lines [format "settle rec %.6e %.6e" {*}$rec_settle]
+    lappend lines [format "settle sum %.6e %.6e %.6e" {*}$sum_settle]
+    lappend lines [format "settle rec %.6e %.6e %.6e" {*}$rec_settle]
     dict for {key tau} $tracks {
         lappend lines [format "track %s %.6e" [join $key] $tau]
     }

@@ -58,12 +58,12 @@ proc model::cubic_table {gain cubic {edge 1.0} {steps 41}} {
 proc model::ideal_parameters {} {
     variable cu
     return [dict create cu $cu scale {} sum_node 0 rec_node 0 rec_out 1e-12 \
-        ota [cubic_table 1e7 0.0] sum {1e-15 1e15} rec {1e-15 1e15} track 1e-15]
+        ota [cubic_table 1e7 0.0] sum {1e-15 1e15 0} rec {1e-15 1e15 0} track 1e-15]
 }
 
 # Write a parameter file. Options: cu (F), scale (dict of group and factor, with groups
 # num fs w d0 e trim d2a d2b, or GROUP_p and GROUP_n for one side), sum_node, rec_node,
-# rec_out (F), ota {vin vout ...}, sum and rec {tau slew}, track (tau), title (comment)
+# rec_out (F), ota {vin vout ...}, sum and rec {tau slew delay}, track (tau), title (comment)
 proc model::write_params {path options} {
     set options [dict merge [ideal_parameters] $options]
     set cu [number "unit capacitance" [dict get $options cu]]
@@ -118,8 +118,11 @@ proc model::write_params {path options} {
         lappend lines [format "ota %.9e %.9e" [number "OTA input" $vin] [number "OTA output" $vout]]
     }
     foreach loop {sum rec} {
-        lassign [dict get $options $loop] tau slew
-        lappend lines "settle $loop [number "$loop tau" $tau] [number "$loop slew" $slew]"
+        if {[llength [dict get $options $loop]] != 3} {
+            error "$loop settling needs a time constant, a slew rate and a delay"
+        }
+        lassign [dict get $options $loop] tau slew delay
+        lappend lines "settle $loop [number "$loop tau" $tau] [number "$loop slew" $slew] [number "$loop delay" $delay]"
     }
     set track [dict get $options track]
     for {set branch 0} {$branch < 3} {incr branch} {

@@ -238,4 +238,111 @@ test blocks-spice-value "SPICE suffixes scale, a garbled value fails" -body {
     list [near [blocks::spice_value 2.5f] 2.5e-15 1e-24] [blocks::spice_value 1meg] [blocks::spice_value 3] [catch {blocks::spice_value 1x2}]
 } -result {1 1000000.0 3.0 1}
 
+# Settling law
+
+test blocks-law-slewing "a 0.4 V step at 0.02 V/ns, 6 ns and 0.5 ns of delay leaves 0.45 mV at 48 ns" -body {
+    near [blocks::settling_error 0.4 48e-9 6e-9 0.02e9 0.5e-9] 4.512e-4 1e-7
+} -result 1
+
+test blocks-law-linear "a 0.1 V step that never slews decays with tau alone" -body {
+    near [blocks::settling_error 0.1 48e-9 6e-9 0.02e9 0.5e-9] [expr {0.1 * exp(-47.5 / 6.0)}] 1e-12
+} -result 1
+
+test blocks-law-ramp "inside the ramp the error falls at the slew rate" -body {
+    list [near [blocks::settling_error 0.4 10e-9 6e-9 0.02e9 0.5e-9] 0.21 1e-12] \
+        [blocks::settling_error 0.4 0.3e-9 6e-9 0.02e9 0.5e-9]
+} -result {1 0.4}
+
+# Make a record of long phases A, each a step of the listed sizes that follows the law,
+# with phase B between them at zero
+proc law_record {sizes tau slew delay} {
+    set times {}
+    set values {}
+    set phase {}
+    set period 200e-9
+    set index 0
+    foreach size $sizes {
+        set begin [expr {$index * $period}]
+        for {set i 0} {$i < 400} {incr i} {
+            set time [expr {$begin + $i * 0.5e-9}]
+            if {$i < 100 || $i > 396} {
+                set value 0.0
+                set level 0.0
+            } else {
+                set error [blocks::settling_error [expr {abs($size)}] [expr {($i - 100) * 0.5e-9}] $tau $slew $delay]
+                set value [expr {$size < 0 ? -(abs($size) - $error) : $size - $error}]
+                set level [expr {$i == 100 || $i == 396 ? 0.9 : 1.8}]
+            }
+            lappend times $time
+            lappend values $value
+            lappend phase $level
+        }
+        incr index
+    }
+    return [list $times $values $phase]
+}
+
+test blocks-phase-steps "each long phase gives its size, final value and the error along the step" -body {
+    lassign [law_record {0.3 -0.3} 6e-9 0.02e9 0.5e-9] times values phase
+    set steps [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9]
+    lassign $steps up down
+    lassign [lrange [dict get $up points] 48 49] time up_error
+    set down_error [lindex [dict get $down points] 49]
+    list [llength $steps] [near [dict get $up size] 0.3 1e-6] [near [dict get $down size] -0.3 1e-6] [near $time 48e-9 1e-15] \
+        [near $up_error [blocks::settling_error 0.3 48e-9 6e-9 0.02e9 0.5e-9] 1e-9] \
+        [near $down_error [blocks::settling_error 0.3 48e-9 6e-9 0.02e9 0.5e-9] 1e-9]
+} -result {2 1 1 1 1 1}
+
+test blocks-phase-steps-short "a phase A shorter than the window fails" -body {
+    lassign [law_record {0.3 -0.3} 6e-9 0.02e9 0.5e-9] times values phase
+    blocks::phase_steps $times $values $phase 0.9 0 36e-9 160e-9
+} -returnCodes error -match glob -result {*the window needs*}
+
+test blocks-phase-steps-none "a record with no phase A fails" -body {
+    blocks::phase_steps {0 1e-9 2e-9} {0 0 0} {0 0 0} 0.9 0 36e-9 60e-9
+} -returnCodes error -match glob -result {no phase A*}
+
+test blocks-phase-steps-garbled "a garbled phase level fails" -body {
+    blocks::phase_steps {0 1e-9 2e-9} {0 0 0} {0 1.8x 0} 0.9 0 36e-9 60e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+set sizes {0.1 -0.1 0.15 -0.15 0.2 -0.2 0.25 -0.25 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.45 -0.45 0.5 -0.5 0.55 -0.55}
+
+test blocks-law-fit "the law of 6 ns, 0.02 V/ns and 0.5 ns is found from its steps" -body {
+    lassign [law_record $sizes 6e-9 0.02e9 0.5e-9] times values phase
+    lassign [blocks::settling_law [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9]] tau slew delay
+    list [near $tau 6e-9 0.06e-9] [near $slew 0.02e9 0.0002e9] [near $delay 0.5e-9 0.1e-9]
+} -result {1 1 1}
+
+test blocks-law-fit-other "a faster law of 4 ns, 0.05 V/ns and no delay is found as well" -body {
+    lassign [law_record $sizes 4e-9 0.05e9 0] times values phase
+    lassign [blocks::settling_law [blocks::phase_steps $times $values $phase 0.9 0 20e-9 40e-9]] tau slew delay
+    list [near $tau 4e-9 0.04e-9] [near $slew 0.05e9 0.0005e9] [near $delay 0 0.1e-9]
+} -result {1 1 1}
+
+test blocks-law-few "two steps are too few for the law" -body {
+    lassign [law_record {0.3 -0.3} 6e-9 0.02e9 0.5e-9] times values phase
+    blocks::settling_law [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9]
+} -returnCodes error -match glob -result {*3 steps*}
+
+test blocks-law-growing "errors that grow with time fail" -body {
+    set steps {}
+    foreach size {0.2 0.3 0.4} {
+        set points {}
+        for {set i 0} {$i < 30} {incr i} {
+            lappend points [expr {(36 + $i) * 1e-9}] [expr {$size * 1e-3 * exp($i / 6.0)}]
+        }
+        lappend steps [dict create size $size final $size points $points]
+    }
+    blocks::settling_law $steps
+} -returnCodes error -match glob -result {*do not fall*}
+
+test blocks-law-garbled "a garbled error point fails" -body {
+    lassign [law_record {0.2 0.3 0.4} 6e-9 0.02e9 0.5e-9] times values phase
+    set steps [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9]
+    set first [lindex $steps 0]
+    dict set first points [lreplace [dict get $first points] 3 3 abc]
+    blocks::settling_law [lreplace $steps 0 0 $first]
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -226,6 +226,28 @@ test model-thd-compressing "a cubic OTA table reads within 0.3 dB of the hand fi
     near $measured $hand 0.3
 } -result 1
 
+# A summing loop that slews 0.02 V/ns with 5 ns leaves part of a 0.43 V step at the end of
+# phase A, a part that a delay of the law grows and a head start shrinks
+test model-settle-delay "a delayed slew reads low and a head start reads high, in either order" -setup {
+    foreach {name delay} {late 2e-9 early -2e-9 prompt 0} {
+        set $name [model::write_params [file join $folder slew_$name.params] [list sum [list 5e-9 0.02e9 $delay]]]
+    }
+} -body {
+    set levels {}
+    foreach params [list $late $prompt $early] {
+        lappend levels [lindex [model::component_gains [model::run $folder level $params 2 {0 0.4} 40 4] {0 0.4}] 0]
+    }
+    lassign $levels late_db prompt_db early_db
+    list [expr {$late_db < $prompt_db - 0.001}] [expr {$early_db > $prompt_db + 0.001}]
+} -result {1 1}
+
+test model-settle-stalled "a delay longer than phase A leaves the summing output at its reset" -setup {
+    set stalled [model::write_params [file join $folder stalled.params] {sum {10e-9 0.02e9 60e-9}}]
+} -body {
+    set samples [model::run $folder stalled $stalled 2 {0 0.4} 40 4]
+    expr {[tcl::mathfunc::max {*}[lmap sample $samples {expr {abs($sample)}}]] < 1e-6}
+} -result 1
+
 test model-nominal "the typical parameters run, with gain within 0.1 dB of ideal and THD under -50 dB" -body {
     set nominal [file join $here cases model_nominal.params]
     set gain [model::gain_db $folder $nominal 1 1e6 0.1]
@@ -256,6 +278,14 @@ test model-params-incomplete "a missing copy stops the model" -body {
 test model-params-repeated "an entry given twice stops the model" -body {
     run_error [variant repeated {^(settle rec .*)} "\\1\n\\1"]
 } -match glob -result "*unknown or repeated loop*"
+
+test model-params-settle-short "a settle line without its delay stops the model" -body {
+    run_error [variant no_delay {^settle sum (\S+) (\S+) \S+$} {settle sum \1 \2}]
+} -match glob -result "*expected settle sum|rec TAU SLEW DELAY*"
+
+test model-params-settle-delay "a head start longer than the time constant stops the model" -body {
+    run_error [variant head_start {^settle sum (\S+) (\S+) \S+$} {settle sum 1e-9 \2 -2e-9}]
+} -match glob -result "*delay out of range*"
 
 test model-params-short-table "an OTA table of fewer than 20 points stops the model" -body {
     run_error [variant short {^ota \S+ (-|\S*e-0[1-9])} -]
