@@ -72,9 +72,10 @@ proc model_blocks::run {folder} {
     set input_f [expr {[logs::value [read $channel] ota_input_capacitance_ff] * 1e-15}]
     close $channel
 
-    # Take the switches' worst on-resistance over the input range
+    # Take the switches' on-resistance over the input range
     set run [simulate $folder switches model_switch.sp]
     set resistance [blocks::switch_resistance [file join $run switch_resistance.txt]]
+    set resistances [blocks::switch_table [file join $run switch_resistance.txt]]
 
     # Fit the settling law to the summing steps' errors from 36 to 60 ns into each long
     # phase A. The window holds the end of the filter's phase A at every corner, where a
@@ -92,17 +93,14 @@ proc model_blocks::run {folder} {
     lassign [tones::read_wrdata [file join $run recursion_step.txt] {1}] times values
     lassign [blocks::step_figures $times $values 451e-9 569e-9] rec_tau rec_slew
 
-    # Track time constants: source, bottom-plate and top-plate switch in series with the copy
+    # Track resistance of each copy besides its bottom-plate switch: the source and the
+    # top-plate switch at vcm. The model adds the bottom-plate switch at the input level.
     set channel [open [file join $root spice numerator.spice] r]
     set sizes [blocks::copy_switches [read $channel]]
     close $channel
     set tracks {}
     dict for {key size} $sizes {
-        set largest 0.0
-        foreach side {p n} {
-            set largest [expr {max($largest, [dict get $capacitors [list num {*}$key $side]])}]
-        }
-        dict set tracks $key [expr {($source_ohm + 2 * [dict get $resistance $size]) * $largest}]
+        dict set tracks $key [list [expr {$source_ohm + [blocks::resistance_at [dict get $resistances $size] 0.9]}] $size]
     }
     if {[dict size $tracks] != 33} {
         error "switch sizes of [dict size $tracks] numerator copies found, 33 drawn"
@@ -123,7 +121,7 @@ proc model_blocks::run {folder} {
     set path [file join $folder model.params]
     set channel [open $path w]
     puts $channel [blocks::params_text $capacitors $transfer [list $sum_tau $sum_slew $sum_delay] [list $rec_tau $rec_slew 0.0] \
-        $tracks $sum_node $rec_node $rec_out]
+        $tracks $resistances $sum_node $rec_node $rec_out]
     close $channel
 
     set unit [expr {[dict get $capacitors {d0 p}] / 128.0}]
@@ -131,7 +129,7 @@ proc model_blocks::run {folder} {
         [expr {$unit * 1e15}] [blocks::gain_at $transfer 0.1] [blocks::gain_at $transfer 0.45] [expr {$input_f * 1e15}]]
     puts [format "model blocks: summing tau %.2f ns, slew %.4f V/ns, delay %.2f ns (%.2f rms in the log of the error); recursion tau %.2f ns, slew %.3f V/ns" \
         [expr {$sum_tau * 1e9}] [expr {$sum_slew * 1e-9}] [expr {$sum_delay * 1e9}] $sum_misfit [expr {$rec_tau * 1e9}] [expr {$rec_slew * 1e-9}]]
-    puts [format "model blocks: switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion input node %.0f fF, output load %.0f fF" \
+    puts [format "model blocks: worst switch on-resistance sw_s %.0f, sw_m %.0f, sw_l %.0f ohm; recursion input node %.0f fF, output load %.0f fF" \
         [dict get $resistance s] [dict get $resistance m] [dict get $resistance l] [expr {$rec_node * 1e15}] [expr {$rec_out * 1e15}]]
     flush stdout
     return [dict create path $path unit_f $unit sum_tau $sum_tau sum_slew $sum_slew sum_delay $sum_delay rec_tau $rec_tau]

@@ -17,8 +17,8 @@ Vml dl nl 0
 Xl nl a vdda 0 vdda 0 sw_l
 
 .control
-* Sweep the input side over a full-scale input, 0.9 V plus and minus 0.2 V
-dc Va 0.7 1.1 0.1
+* Sweep the input side past a full-scale input, 0.9 V plus and minus 0.25 V
+dc Va 0.65 1.15 0.025
 let sw_s = 1m / i(Vms)
 let sw_m = 1m / i(Vmm)
 let sw_l = 1m / i(Vml)

@@ -57,7 +57,13 @@ module decim_model #(
 
   // Settling and tracking
   real sum_tau, sum_slew, sum_delay, rec_tau, rec_slew, rec_delay;
-  real track_tau[3][14];
+  real track_ohms[3][14];
+  int track_size[3][14];
+
+  // On-resistance of each switch size (s, m, l) against its level, sorted by level
+  real ron_level[3][MaxPoints];
+  real ron_ohms[3][MaxPoints];
+  int ron_count[3] = '{0, 0, 0};
 
   function automatic int copies(input int branch);
     return branch == 0 ? 10 : branch == 1 ? 14 : 9;
@@ -88,6 +94,10 @@ module decim_model #(
     if (word.len() == 0) return 1'b0;
     for (int i = 0; i < word.len(); i++) if (word[i] < "0" || word[i] > "9") return 1'b0;
     return 1'b1;
+  endfunction
+
+  function automatic int size_of(input string word);
+    return word == "s" ? 0 : word == "m" ? 1 : word == "l" ? 2 : -1;
   endfunction
 
   function automatic int side_of(input string word);
@@ -207,16 +217,29 @@ module decim_model #(
           seen_rec = 1'b1;
         end else bad_line(number, line, "unknown or repeated loop");
       end else if (w0 == "track") begin
-        if (count != 4 || !is_index(w1) || !is_index(w2) || !is_number(w3))
-          bad_line(number, line, "expected track BRANCH COPY TAU");
+        if (count != 5 || !is_index(w1) || !is_index(w2) || !is_number(w3) || size_of(w4) < 0)
+          bad_line(number, line, "expected track BRANCH COPY OHMS s|m|l");
         branch = w1.atoi();
         copy = w2.atoi();
         if (branch > 2 || copy >= copies(branch)) bad_line(number, line, "no such copy");
         if (seen_track[branch][copy]) bad_line(number, line, "given twice");
         value = w3.atoreal();
-        if (value <= 0.0) bad_line(number, line, "time constant must be positive");
-        track_tau[branch][copy] = value;
+        if (value <= 0.0) bad_line(number, line, "resistance must be positive");
+        track_ohms[branch][copy] = value;
+        track_size[branch][copy] = size_of(w4);
         seen_track[branch][copy] = 1'b1;
+
+      // Switch on-resistance point
+      end else if (w0 == "ron") begin
+        if (count != 4 || size_of(w1) < 0 || !is_number(w2) || !is_number(w3))
+          bad_line(number, line, "expected ron s|m|l LEVEL OHMS");
+        group = size_of(w1);
+        if (ron_count[group] >= MaxPoints) bad_line(number, line, "too many resistance points");
+        value = w3.atoreal();
+        if (value <= 0.0) bad_line(number, line, "resistance must be positive");
+        ron_level[group][ron_count[group]] = w2.atoreal();
+        ron_ohms[group][ron_count[group]] = value;
+        ron_count[group]++;
       end else begin
         bad_line(number, line, "unknown key");
       end
@@ -237,6 +260,7 @@ module decim_model #(
     end
     if (!seen_sum || !seen_rec) $fatal(1, "decim_model: %s lacks a settle sum or settle rec line", params_path);
     check_ota();
+    check_ron();
     $display("decim_model: read %s, %0d OTA points", params_path, ota_count);
   endtask
 
@@ -260,6 +284,40 @@ module decim_model #(
       $fatal(1, "decim_model: %s OTA table spans %g to %g V of output, -0.8 to 0.8 V needed", params_path,
              ota_out[0], ota_out[ota_count-1]);
   endtask
+
+  // Sort each switch size's resistance points by level and check them
+  task automatic check_ron();
+    real swap;
+    for (int size = 0; size < 3; size++) begin
+      if (ron_count[size] < 2) $fatal(1, "decim_model: %s has %0d ron points for size %0d, 2 needed", params_path,
+                                       ron_count[size], size);
+      for (int i = 1; i < ron_count[size]; i++)
+        for (int j = i; j > 0 && ron_level[size][j] < ron_level[size][j-1]; j--) begin
+          swap = ron_level[size][j];
+          ron_level[size][j] = ron_level[size][j-1];
+          ron_level[size][j-1] = swap;
+          swap = ron_ohms[size][j];
+          ron_ohms[size][j] = ron_ohms[size][j-1];
+          ron_ohms[size][j-1] = swap;
+        end
+      for (int i = 1; i < ron_count[size]; i++)
+        if (ron_level[size][i] <= ron_level[size][i-1])
+          $fatal(1, "decim_model: %s gives size %0d two resistances at %g V", params_path, size, ron_level[size][i]);
+    end
+  endtask
+
+  // Return a switch's on-resistance at a level, held at the end values past the table
+  function automatic real switch_ohms(input int size, input real level);
+    int last;
+    last = ron_count[size] - 1;
+    if (level <= ron_level[size][0]) return ron_ohms[size][0];
+    if (level >= ron_level[size][last]) return ron_ohms[size][last];
+    for (int i = 1; i <= last; i++)
+      if (level <= ron_level[size][i])
+        return ron_ohms[size][i-1] + (ron_ohms[size][i] - ron_ohms[size][i-1]) * (level - ron_level[size][i-1])
+            / (ron_level[size][i] - ron_level[size][i-1]);
+    return ron_ohms[size][last];
+  endfunction
 
   // Amplifier and settling
 
@@ -421,7 +479,9 @@ module decim_model #(
     end
 
     // Sample: s = x(T) - tau x'(T) + (s0 - x(t0) + tau x'(t0)) exp(-(T - t0) / tau),
-    // exact for an input ramp through the switch and copy
+    // exact for an input ramp through the switch and copy. Each side's time constant takes
+    // the bottom-plate switch's resistance at that side's input level when the copy
+    // samples, so a switch whose resistance moves with the level makes the lag distort.
     always @(negedge trk_e[k]) begin
       logic [13:0] enabled;
       real duration, tau, input_now[2], slope_now[2];
@@ -434,10 +494,11 @@ module decim_model #(
       slope_now[1] = vinn_slope;
       for (int c = 0; c < copies(k); c++)
         if (enabled[c] === 1'b1) begin
-          tau = track_tau[k][c];
-          for (int s = 0; s < 2; s++)
+          for (int s = 0; s < 2; s++) begin
+            tau = (track_ohms[k][c] + switch_ohms(track_size[k][c], vcm + input_now[s])) * num_cap[s][k][c];
             sampled[s][k][c] = input_now[s] - tau * slope_now[s]
                 + (leftover[s][k][c] - track_input[k][s] + tau * track_slope[k][s]) * $exp(-duration / tau);
+          end
         end
     end
   end

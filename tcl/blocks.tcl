@@ -462,6 +462,38 @@ proc blocks::switch_resistance {path} {
     return $result
 }
 
+# Return a dict of each switch size and its {level ohms ...} from model_switch.sp's wrdata file
+proc blocks::switch_table {path} {
+    lassign [tones::read_wrdata $path {1 2 3}] level small medium large
+    if {[llength $level] < 3} {
+        error "switch resistance at [llength $level] levels in $path, 3 at least"
+    }
+    set result {}
+    foreach size {s m l} values [list $small $medium $large] {
+        set points {}
+        foreach at $level value $values {
+            number "sw_$size level" $at
+            number "sw_$size on-resistance" $value
+            if {$value <= 0} {
+                error "sw_$size on-resistance of $value ohm in $path"
+            }
+            lappend points $at $value
+        }
+        dict set result $size $points
+    }
+    return $result
+}
+
+# Return the resistance of a {level ohms ...} table at a level, failing outside the table
+proc blocks::resistance_at {points level} {
+    foreach {low low_ohms} [lrange $points 0 end-2] {high high_ohms} [lrange $points 2 end] {
+        if {$level >= $low && $level <= $high && $high > $low} {
+            return [expr {$low_ohms + ($high_ohms - $low_ohms) * ($level - $low) / ($high - $low)}]
+        }
+    }
+    error "level $level V lies outside the switch table"
+}
+
 # Return the sum of the extracted capacitances on a node in one subcircuit of a netlist
 proc blocks::node_capacitance {text subckt node} {
     set inside 0
@@ -494,7 +526,7 @@ proc blocks::node_capacitance {text subckt node} {
 }
 
 # Return the lines of a model parameter file
-proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_node rec_node rec_out} {
+proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks resistances sum_node rec_node rec_out} {
     set lines [list "# Model parameters from block runs, written by bench/model.tcl"]
     dict for {key value} $capacitors {
         lappend lines [format "cap %s %.6e" [join $key] $value]
@@ -509,8 +541,14 @@ proc blocks::params_text {capacitors transfer sum_settle rec_settle tracks sum_n
     }
     lappend lines [format "settle sum %.6e %.6e %.6e" {*}$sum_settle]
     lappend lines [format "settle rec %.6e %.6e %.6e" {*}$rec_settle]
-    dict for {key tau} $tracks {
-        lappend lines [format "track %s %.6e" [join $key] $tau]
+    dict for {key track} $tracks {
+        lassign $track ohms size
+        lappend lines [format "track %s %.6e %s" [join $key] $ohms $size]
+    }
+    dict for {size points} $resistances {
+        foreach {level ohms} $points {
+            lappend lines [format "ron %s %.6e %.6e" $size $level $ohms]
+        }
     }
     return [join $lines \n]
 }

@@ -57,13 +57,18 @@ proc model::cubic_table {gain cubic {edge 1.0} {steps 41}} {
 # settling and tracking
 proc model::ideal_parameters {} {
     variable cu
+    set flat {0.0 1e-3 1.8 1e-3}
     return [dict create cu $cu scale {} sum_node 0 rec_node 0 rec_out 1e-12 \
-        ota [cubic_table 1e7 0.0] sum {1e-15 1e15 0} rec {1e-15 1e15 0} track 1e-15]
+        ota [cubic_table 1e7 0.0] sum {1e-15 1e15 0} rec {1e-15 1e15 0} track 1e-3 \
+        ron [dict create s $flat m $flat l $flat] sizes {}]
 }
 
 # Write a parameter file. Options: cu (F), scale (dict of group and factor, with groups
 # num fs w d0 e trim d2a d2b, or GROUP_p and GROUP_n for one side), sum_node, rec_node,
-# rec_out (F), ota {vin vout ...}, sum and rec {tau slew delay}, track (tau), title (comment)
+# rec_out (F), ota {vin vout ...}, sum and rec {tau slew delay}, track (ohms in series with
+# each copy besides its bottom-plate switch), ron (dict of switch size s, m or l and its
+# {level ohms ...}), sizes (dict of {branch copy} and switch size, l where not given),
+# title (comment)
 proc model::write_params {path options} {
     set options [dict merge [ideal_parameters] $options]
     set cu [number "unit capacitance" [dict get $options cu]]
@@ -125,9 +130,16 @@ proc model::write_params {path options} {
         lappend lines "settle $loop [number "$loop tau" $tau] [number "$loop slew" $slew] [number "$loop delay" $delay]"
     }
     set track [dict get $options track]
+    set sizes [dict get $options sizes]
     for {set branch 0} {$branch < 3} {incr branch} {
         for {set copy 0} {$copy < [copies $branch]} {incr copy} {
-            lappend lines "track $branch $copy [number "track tau" $track]"
+            set size [expr {[dict exists $sizes [list $branch $copy]] ? [dict get $sizes [list $branch $copy]] : "l"}]
+            lappend lines "track $branch $copy [number "track resistance" $track] $size"
+        }
+    }
+    dict for {size points} [dict get $options ron] {
+        foreach {level ohms} $points {
+            lappend lines "ron $size [number "switch level" $level] [number "switch resistance" $ohms]"
         }
     }
 

@@ -225,10 +225,48 @@ test blocks-switch-negative "a negative resistance fails" -body {
     blocks::switch_resistance [write_wrdata switch_negative.txt {{0.7 900 0.7 -400 0.7 250} {0.9 500 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]
 } -returnCodes error -match glob -result {sw_m on-resistance of -400 ohm in *}
 
+test blocks-switch-table "each size keeps its resistance at every level" -body {
+    set table [blocks::switch_table [write_wrdata switch_table.txt {{0.7 900 0.7 400 0.7 250} {0.9 500 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]]
+    list [dict get $table s] [dict get $table l]
+} -result {{0.7 900 0.9 500 1.1 800} {0.7 250 0.9 130 1.1 230}}
+
+test blocks-switch-table-garbled "a garbled resistance fails" -body {
+    blocks::switch_table [write_wrdata switch_garbled.txt {{0.7 900 0.7 400 0.7 250} {0.9 5x0 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]
+} -returnCodes error -match glob -result {*}
+
+test blocks-resistance-at "a level between points reads the straight line between them" -body {
+    list [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 0.8] 700 1e-9] \
+        [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 1.0] 650 1e-9] \
+        [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 0.9] 500 1e-9]
+} -result {1 1 1}
+
+test blocks-resistance-outside "a level outside the table fails" -body {
+    blocks::resistance_at {0.7 900 0.9 500 1.1 800} 1.2
+} -returnCodes error -match glob -result {*outside the switch table*}
+
 test blocks-node-capacitance "extracted capacitances on a node add up, suffixes read" -body {
     set text ".subckt other xs_p a\nC1 xs_p a 1p\n.ends\n.subckt recursion xs_p b\nC1 xs_p b 0.5p\nC2 c xs_p 250f\nC3 c d 1p\nX1 xs_p b cap\n.ends"
     near [blocks::node_capacitance $text recursion xs_p] 0.75e-12 1e-18
 } -result 1
+
+test blocks-switch-table "each size keeps its resistance at every level" -body {
+    set table [blocks::switch_table [write_wrdata switch_table.txt {{0.7 900 0.7 400 0.7 250} {0.9 500 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]]
+    list [dict get $table s] [dict get $table l]
+} -result {{0.7 900 0.9 500 1.1 800} {0.7 250 0.9 130 1.1 230}}
+
+test blocks-switch-table-garbled "a garbled resistance fails" -body {
+    blocks::switch_table [write_wrdata switch_garbled.txt {{0.7 900 0.7 400 0.7 250} {0.9 5x0 0.9 230 0.9 130} {1.1 800 1.1 410 1.1 230}}]
+} -returnCodes error -match glob -result {*}
+
+test blocks-resistance-at "a level between points reads the straight line between them" -body {
+    list [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 0.8] 700 1e-9] \
+        [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 1.0] 650 1e-9] \
+        [near [blocks::resistance_at {0.7 900 0.9 500 1.1 800} 0.9] 500 1e-9]
+} -result {1 1 1}
+
+test blocks-resistance-outside "a level outside the table fails" -body {
+    blocks::resistance_at {0.7 900 0.9 500 1.1 800} 1.2
+} -returnCodes error -match glob -result {*outside the switch table*}
 
 test blocks-node-capacitance-missing "a missing subcircuit fails" -body {
     blocks::node_capacitance ".subckt ota a b\n.ends" recursion xs_p

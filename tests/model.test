@@ -248,6 +248,53 @@ test model-settle-stalled "a delay longer than phase A leaves the summing output
     expr {[tcl::mathfunc::max {*}[lmap sample $samples {expr {abs($sample)}}]] < 1e-6}
 } -result 1
 
+# A bottom-plate switch of R0 (1 + k u^2) at u volts from vcm lags each side's sample by
+# R0 C (1 + k x^2 / 4) x' for a differential input x, so a copy of q units adds
+# R0 Cu^2 q^2 k A^3 w / 16 at three times the tone, and the numerator's sum of q^2 and
+# the recursion then shape it
+proc hand_track_thd_db {r0 k amplitude frequency code} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2 * $pi * $frequency / 30e6}]
+    set squares [lmap q $units::numerator {expr {$q * $q}}]
+    lassign [response::poly $squares [expr {3 * $omega}]] re3 im3
+    lassign [response::poly $units::numerator $omega] re1 im1
+    set at_w [expr {$r0 * $model::cu * $k * $amplitude * $amplitude * 2 * $pi * $frequency * hypot($re3, $im3) / (16 * hypot($re1, $im1))}]
+    set cd1 [expr {$units::cd1_fixed + $units::cd1_step * $code}]
+    lassign [response::poly [response::denominator $units::cd0 $cd1 $units::cd2] [expr {3 * $omega}]] dre3 dim3
+    lassign [response::poly [response::denominator $units::cd0 $cd1 $units::cd2] $omega] dre1 dim1
+    return [expr {20 * log10($at_w * hypot($dre1, $dim1) / hypot($dre3, $dim3))}]
+}
+
+# Return a switch table of r0 (1 + k u^2) from 0.6 to 1.2 V, in rising or falling order
+proc curved_ron {r0 k {order rising}} {
+    set points {}
+    for {set i 0} {$i <= 60} {incr i} {
+        set level [expr {0.6 + 0.01 * $i}]
+        set point [list $level [expr {$r0 * (1 + $k * ($level - 0.9) ** 2)}]]
+        set points [expr {$order eq "rising" ? [concat $points $point] : [concat $point $points]}]
+    }
+    return $points
+}
+
+test model-track-curved "a bottom-plate switch whose resistance grows away from vcm reads the hand figure" -setup {
+    set flat {0.0 1e-3 1.8 1e-3}
+    set curved [model::write_params [file join $folder curved.params] \
+        [dict create ron [dict create s $flat m $flat l [curved_ron 1000 10]]]]
+} -body {
+    set hand [hand_track_thd_db 1000 10 0.4 1e6 0]
+    set measured [model::thd $folder $curved 0]
+    puts [format "model tests: THD %.2f dB from the track switches, hand figure %.2f dB" $measured $hand]
+    near $measured $hand 0.5
+} -result 1
+
+test model-track-order "a switch table in falling order reads as in rising order" -setup {
+    set flat {0.0 1e-3 1.8 1e-3}
+    set falling [model::write_params [file join $folder falling.params] \
+        [dict create ron [dict create s $flat m $flat l [curved_ron 1000 10 falling]]]]
+} -body {
+    near [model::thd $folder $falling 0] [model::thd $folder $curved 0] 0.01
+} -result 1
+
 test model-nominal "the typical parameters run, with gain within 0.1 dB of ideal and THD under -50 dB" -body {
     set nominal [file join $here cases model_nominal.params]
     set gain [model::gain_db $folder $nominal 1 1e6 0.1]
@@ -286,6 +333,14 @@ test model-params-settle-short "a settle line without its delay stops the model"
 test model-params-settle-delay "a head start longer than the time constant stops the model" -body {
     run_error [variant head_start {^settle sum (\S+) (\S+) \S+$} {settle sum 1e-9 \2 -2e-9}]
 } -match glob -result "*delay out of range*"
+
+test model-params-track-size "a track line without its switch size stops the model" -body {
+    run_error [variant no_size {^track 0 0 (\S+) \S+$} {track 0 0 \1}]
+} -match glob -result "*expected track BRANCH COPY OHMS s|m|l*"
+
+test model-params-ron-short "a switch table of one point stops the model" -body {
+    run_error [variant one_point {^ron m 1.8.*} -]
+} -match glob -result "*ron points for size 1, 2 needed*"
 
 test model-params-short-table "an OTA table of fewer than 20 points stops the model" -body {
     run_error [variant short {^ota \S+ (-|\S*e-0[1-9])} -]

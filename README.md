@@ -94,6 +94,12 @@ Run each block's shortest bench at the crossing corners (ff at 1.62 V and 85 C, 
 
 These runs take about 40 minutes one after another and are not part of CI. Their configuration is `crossings/crossings.toml`, their logs go to `build/crossings/`, and their figures are kept in the design note "Crossing corners" (`doc/notes/crossings.md`).
 
+Run each block alone at full scale (the sampling network into an ideal virtual ground, the summing transfer fed with the charges of a full-scale tone, the recursion fed with its w sequence) at tt, ss_cold and ff_hot, and print its HD2, HD3 and gain error:
+
+    make linearity
+
+These nine runs take about three CPU-hours one after another and are not part of CI. Their configuration is `bench/linearity.toml`, their logs go to `build/linearity/`, and their figures are kept in the design note "Block linearity" (`doc/notes/linearity.md`).
+
 Draw the transistor cells of the recursion section (`sw_l`, `sw_m`, `sw_s`, `swdrv` and `ota`) on their own, each with its Magic DRC count (full rule set):
 
     make layout-cells

@@ -88,3 +88,8 @@ The model bench, the flow and the transistor-level phase generator came in toget
 The first clean-clone CI run with all three (commit afc240c) passed both configurations in 54.6 minutes of wall time but took 202.0 CPU-minutes (12,035 s user and 85 s sys). Its trim search at tt read +0.0109 dB at code 3, and the ideal slope of 0.0197 dB a code put the crossing at 2.45, so it ran code 2 as well (-0.0139 dB), interpolated the crossing at 2.56 and kept code 3: a fourth trim run of about 17 minutes that changed nothing. Between codes 2 and 3 the transistors' criterion rises by 0.0248 dB a code, and the ideal one by 0.021, so the search now steps along the measured 0.0248.
 
 The clean-clone CI run at commit e7c80fd (`/usr/bin/time -v bash .ci/run` with an empty HOME, on the otherwise idle 8-core machine) took 44.1 minutes of wall time and 161.6 CPU-minutes (9,624 s user and 73 s sys). The trim took one run a corner (crossings predicted at 2.56, 2.76 and 3.07). The wall times of its runs, each on one thread with four benches at a time: three trim runs 49.8 minutes in all (17.4 at most), three filter runs with their model block runs 38.5 minutes, three alias runs 37.4 minutes, fourteen `settle` runs 13.4 minutes, and the eleven model bench runs 5.3 minutes of ngspice block runs plus their Icarus runs. The flow takes about 3 CPU-minutes of the build. Every figure is the same as in the run at afc240c to the printed digit.
+
+## Eighth pass: the summing block run of the model
+
+The model's summing block run now loads the summing section with the recursion section itself and holds ten steps in long phases A (the design note "Block linearity"). With `--samples 0`, on the 8-core machine shared with other runs, one model bench run took 7.7 CPU-minutes at tt, 7.7 at ss_cold and 7.8 at ff_hot, against about 1.4 before (12.3 CPU-minutes for the nine runs at tt). The summing block run takes most of that time. CI holds eleven model bench runs (three corners and eight mismatch samples at tt) and three filter runs that repeat the model's block runs, so the estimate is about 90 CPU-minutes more per CI run. No CI run has been made with this change, so that figure is not measured.
+
