@@ -56,8 +56,14 @@ module decim_model #(
   int ota_count = 0;
 
   // Settling and tracking
-  real sum_tau, sum_slew, rec_tau, rec_slew;
-  real track_tau[3][14];
+  real sum_tau, sum_slew, sum_delay, rec_tau, rec_slew, rec_delay;
+  real track_ohms[3][14];
+  int track_size[3][14];
+
+  // On-resistance of each switch size (s, m, l) against its level, sorted by level
+  real ron_level[3][MaxPoints];
+  real ron_ohms[3][MaxPoints];
+  int ron_count[3] = '{0, 0, 0};
 
   function automatic int copies(input int branch);
     return branch == 0 ? 10 : branch == 1 ? 14 : 9;
@@ -88,6 +94,10 @@ module decim_model #(
     if (word.len() == 0) return 1'b0;
     for (int i = 0; i < word.len(); i++) if (word[i] < "0" || word[i] > "9") return 1'b0;
     return 1'b1;
+  endfunction
+
+  function automatic int size_of(input string word);
+    return word == "s" ? 0 : word == "m" ? 1 : word == "l" ? 2 : -1;
   endfunction
 
   function automatic int side_of(input string word);
@@ -122,7 +132,7 @@ module decim_model #(
     int fd, number, count, side, branch, copy, group;
     string line, text;
     string w0, w1, w2, w3, w4, w5, w6;
-    real value, second;
+    real value, second, third;
 
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "decim_model: no +params=FILE given");
     fd = $fopen(params_path, "r");
@@ -188,31 +198,48 @@ module decim_model #(
 
       // Settling and tracking
       end else if (w0 == "settle") begin
-        if (count != 4 || !is_number(w2) || !is_number(w3))
-          bad_line(number, line, "expected settle sum|rec TAU SLEW");
+        if (count != 5 || !is_number(w2) || !is_number(w3) || !is_number(w4))
+          bad_line(number, line, "expected settle sum|rec TAU SLEW DELAY");
         value = w2.atoreal();
         second = w3.atoreal();
+        third = w4.atoreal();
         if (value <= 0.0 || second <= 0.0) bad_line(number, line, "time constant and slew must be positive");
+        if (third < -value || third > 10.0 * value) bad_line(number, line, "delay out of range");
         if (w1 == "sum" && !seen_sum) begin
           sum_tau = value;
           sum_slew = second;
+          sum_delay = third;
           seen_sum = 1'b1;
         end else if (w1 == "rec" && !seen_rec) begin
           rec_tau = value;
           rec_slew = second;
+          rec_delay = third;
           seen_rec = 1'b1;
         end else bad_line(number, line, "unknown or repeated loop");
       end else if (w0 == "track") begin
-        if (count != 4 || !is_index(w1) || !is_index(w2) || !is_number(w3))
-          bad_line(number, line, "expected track BRANCH COPY TAU");
+        if (count != 5 || !is_index(w1) || !is_index(w2) || !is_number(w3) || size_of(w4) < 0)
+          bad_line(number, line, "expected track BRANCH COPY OHMS s|m|l");
         branch = w1.atoi();
         copy = w2.atoi();
         if (branch > 2 || copy >= copies(branch)) bad_line(number, line, "no such copy");
         if (seen_track[branch][copy]) bad_line(number, line, "given twice");
         value = w3.atoreal();
-        if (value <= 0.0) bad_line(number, line, "time constant must be positive");
-        track_tau[branch][copy] = value;
+        if (value <= 0.0) bad_line(number, line, "resistance must be positive");
+        track_ohms[branch][copy] = value;
+        track_size[branch][copy] = size_of(w4);
         seen_track[branch][copy] = 1'b1;
+
+      // Switch on-resistance point
+      end else if (w0 == "ron") begin
+        if (count != 4 || size_of(w1) < 0 || !is_number(w2) || !is_number(w3))
+          bad_line(number, line, "expected ron s|m|l LEVEL OHMS");
+        group = size_of(w1);
+        if (ron_count[group] >= MaxPoints) bad_line(number, line, "too many resistance points");
+        value = w3.atoreal();
+        if (value <= 0.0) bad_line(number, line, "resistance must be positive");
+        ron_level[group][ron_count[group]] = w2.atoreal();
+        ron_ohms[group][ron_count[group]] = value;
+        ron_count[group]++;
       end else begin
         bad_line(number, line, "unknown key");
       end
@@ -233,6 +260,7 @@ module decim_model #(
     end
     if (!seen_sum || !seen_rec) $fatal(1, "decim_model: %s lacks a settle sum or settle rec line", params_path);
     check_ota();
+    check_ron();
     $display("decim_model: read %s, %0d OTA points", params_path, ota_count);
   endtask
 
@@ -256,6 +284,40 @@ module decim_model #(
       $fatal(1, "decim_model: %s OTA table spans %g to %g V of output, -0.8 to 0.8 V needed", params_path,
              ota_out[0], ota_out[ota_count-1]);
   endtask
+
+  // Sort each switch size's resistance points by level and check them
+  task automatic check_ron();
+    real swap;
+    for (int size = 0; size < 3; size++) begin
+      if (ron_count[size] < 2) $fatal(1, "decim_model: %s has %0d ron points for size %0d, 2 needed", params_path,
+                                       ron_count[size], size);
+      for (int i = 1; i < ron_count[size]; i++)
+        for (int j = i; j > 0 && ron_level[size][j] < ron_level[size][j-1]; j--) begin
+          swap = ron_level[size][j];
+          ron_level[size][j] = ron_level[size][j-1];
+          ron_level[size][j-1] = swap;
+          swap = ron_ohms[size][j];
+          ron_ohms[size][j] = ron_ohms[size][j-1];
+          ron_ohms[size][j-1] = swap;
+        end
+      for (int i = 1; i < ron_count[size]; i++)
+        if (ron_level[size][i] <= ron_level[size][i-1])
+          $fatal(1, "decim_model: %s gives size %0d two resistances at %g V", params_path, size, ron_level[size][i]);
+    end
+  endtask
+
+  // Return a switch's on-resistance at a level, held at the end values past the table
+  function automatic real switch_ohms(input int size, input real level);
+    int last;
+    last = ron_count[size] - 1;
+    if (level <= ron_level[size][0]) return ron_ohms[size][0];
+    if (level >= ron_level[size][last]) return ron_ohms[size][last];
+    for (int i = 1; i <= last; i++)
+      if (level <= ron_level[size][i])
+        return ron_ohms[size][i-1] + (ron_ohms[size][i] - ron_ohms[size][i-1]) * (level - ron_level[size][i-1])
+            / (ron_level[size][i] - ron_level[size][i-1]);
+    return ron_ohms[size][last];
+  endfunction
 
   // Amplifier and settling
 
@@ -304,14 +366,17 @@ module decim_model #(
     return 0.5 * (low + high);
   endfunction
 
-  // Return a first-order step from start to target after elapsed seconds, slewing at slew
-  // until the linear part is left
+  // Return a first-order step from start to target after elapsed seconds: it waits for
+  // delay, slews at slew until the linear part is left, and then settles with tau. A
+  // negative delay is a head start.
   function automatic real settled(input real start, input real target, input real elapsed, input real tau,
-                                  input real slew);
+                                  input real slew, input real delay);
     real step, size, direction, slewing;
     step = target - start;
     size = step < 0.0 ? -step : step;
     direction = step < 0.0 ? -1.0 : 1.0;
+    if (elapsed <= 0.0) return start;
+    elapsed = elapsed - delay;
     if (elapsed <= 0.0) return start;
     if (size <= slew * tau) return target - step * $exp(-elapsed / tau);
     slewing = (size - slew * tau) / slew;
@@ -341,11 +406,11 @@ module decim_model #(
   real w_charge[2], e_charge[2], d2a_charge[2], d2b_charge[2];
 
   function automatic real sum_output(input realtime now);
-    return settled(sum_start, sum_target, (now - sum_time) * 1e-9, sum_tau, sum_slew);
+    return settled(sum_start, sum_target, (now - sum_time) * 1e-9, sum_tau, sum_slew, sum_delay);
   endfunction
 
   function automatic real rec_output(input realtime now);
-    return settled(rec_start, rec_target, (now - rec_time) * 1e-9, rec_tau, rec_slew);
+    return settled(rec_start, rec_target, (now - rec_time) * 1e-9, rec_tau, rec_slew, rec_delay);
   endfunction
 
   function automatic real half(input int side, input real difference);
@@ -414,7 +479,9 @@ module decim_model #(
     end
 
     // Sample: s = x(T) - tau x'(T) + (s0 - x(t0) + tau x'(t0)) exp(-(T - t0) / tau),
-    // exact for an input ramp through the switch and copy
+    // exact for an input ramp through the switch and copy. Each side's time constant takes
+    // the bottom-plate switch's resistance at that side's input level when the copy
+    // samples, so a switch whose resistance moves with the level makes the lag distort.
     always @(negedge trk_e[k]) begin
       logic [13:0] enabled;
       real duration, tau, input_now[2], slope_now[2];
@@ -427,10 +494,11 @@ module decim_model #(
       slope_now[1] = vinn_slope;
       for (int c = 0; c < copies(k); c++)
         if (enabled[c] === 1'b1) begin
-          tau = track_tau[k][c];
-          for (int s = 0; s < 2; s++)
+          for (int s = 0; s < 2; s++) begin
+            tau = (track_ohms[k][c] + switch_ohms(track_size[k][c], vcm + input_now[s])) * num_cap[s][k][c];
             sampled[s][k][c] = input_now[s] - tau * slope_now[s]
                 + (leftover[s][k][c] - track_input[k][s] + tau * track_slope[k][s]) * $exp(-duration / tau);
+          end
         end
     end
   end

@@ -94,3 +94,7 @@ The clean-clone CI run at commit e7c80fd (`/usr/bin/time -v bash .ci/run` with a
 The filter bench now runs at the code that the trim predicts (code 3 at every corner) with a full-scale tone (0.4 V differential peak), and reads THD from the same 10 samples, where harmonics 2 to 4 of 1 MHz lie on bins of their own. Its record starts 1.8 us after reset release, where it started 1.1 us after, because the ideal filter's start transient has to fall under -90 dB of the fundamental on the harmonic bins (14 periods, four periods of circuit delay added). The run simulates 3.0 us, where it simulated 2.3 us.
 
 Both versions of the bench were run at tt with `/usr/bin/time -v signoff sim signoff/decim.toml filter --corner tt -j 1`, each with its model block runs and the model, while other simulations shared the machine. The old bench (code 2, half scale) took 18.6 CPU-minutes (1,108 s user and 5 s sys) and the new one 21.5 CPU-minutes (1,288 s user and 5 s sys), 3.0 CPU-minutes more. The new run read a gain of -0.1421 dB, a THD of -57.65 dB (the third harmonic at -57.77 dB, the second at -85.64 dB and the fourth at -73.60 dB), 8.1879 mW and an agreement of -0.0146 dB, where the old one read -0.0364 dB, 8.1836 mW and -0.0268 dB. Three corners at that rate add about 9 CPU-minutes to the 161.6 of the run at commit e7c80fd, about 171 in all. A clean-clone CI run with this bench has not been made. The alias bench at code 3 took 18.6 CPU-minutes at tt under the same load, with the same 12-sample record and 1.3 us settle-in as at code 2. `make filter` from a fresh clone has not been timed again, and its 12 minutes with the 3.0 CPU-minutes added come to about 15.
+
+## Ninth pass: the summing block run of the model
+
+The model's summing block run now loads the summing section with the recursion section itself and holds ten steps in long phases A (the design note "Block linearity"). With `--samples 0`, on the 8-core machine shared with other runs, one model bench run took 7.7 CPU-minutes at tt, 7.7 at ss_cold and 7.8 at ff_hot, against about 1.4 before (12.3 CPU-minutes for the nine runs at tt). The summing block run takes most of that time. CI holds eleven model bench runs (three corners and eight mismatch samples at tt) and three filter runs that repeat the model's block runs, so the estimate is about 90 CPU-minutes more per CI run. No CI run has been made with this change, so that figure is not measured.
