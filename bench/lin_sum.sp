@@ -1,5 +1,6 @@
 * Summing transfer fed with the charges of a full-scale tone
 .include "$ROOT/spice/numerator.spice"
+.include "$ROOT/spice/summing.spice"
 .include "$ROOT/build/flow/seq_phases.spice"
 .include "$ROOT/bench/sequencer.spice"
 .model seq_core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_core.vvp"] delay=1e-12
@@ -63,18 +64,8 @@ bfeed_n feedn_source 0 v = 0.9 - u(time - release) * w_peak * cfs_units / feed_u
 rfeed_p feedp_source feedp 100
 rfeed_n feedn_source feedn 100
 
-* Summing integrator, as at the top level
-xsum vdda vssa sumn sump wp wn vcm vbp vbcp vbcn vbn vbs sum_ph1 sum_ph1b sum_ph2 sum_ph2b sum_pre sum_preb
-+ sum_cm sum_cm ota
-xcfs sump wp sumn wn cfs
-xrst_p sump wp sum_rst sum_rstb vdda vssa sw_m
-xrst_n sumn wn sum_rst sum_rstb vdda vssa sw_m
-xrst_drv vddd pb_e sum_rst sum_rstb vddd vssd swdrv
-xsum_ph1 vddd pa_e sum_ph1 sum_ph1b vddd vssd swdrv
-xsum_ph2 vddd pb_e sum_ph2 sum_ph2b vddd vssd swdrv
-xsum_pre vddd rec_rst sum_pre sum_preb vddd vssd swdrv
-xload_p wp vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
-xload_n wn vssa sky130_fd_pr__cap_mim_m3_1 W=70.16 L=70.16 MF=1
+* Summing integrator, the top level's own level
+xsummer sump sumn wp wn vcm pa_e pb_e rec_rst vbp vbcp vbcn vbn vbs vdda vssa vddd vssd summing
 
 * Recursion section at code 3, the summing output's real load
 xrec wp wn voutp voutn voutp voutn rec_cm rec_cm vcm pa_e pa_l pb_e pb_l d2a_trk d2a_dmp d2b_trk d2b_dmp
@@ -85,15 +76,18 @@ vtrim1 trim1 0 {vddd}
 vtrim2 trim2 0 0
 
 * Wire loads of the top level and the numerator, and the 26 dump drivers the feeder lacks
-cw_wp wp vssa 60f
-cw_wn wn vssa 60f
-cw_sump sump vssa 140f
-cw_sumn sumn vssa 140f
-cw_vbp vbp vssa 50f
-cw_vbcp vbcp vssa 50f
-cw_vbcn vbcn vssa 50f
-cw_vbn vbn vssa 50f
-cw_vbs vbs vssa 50f
+cw_wp wp vssa 80f
+cw_wn wn vssa 80f
+* The summing nodes' lines and the pins of the copies that the feeder leaves out: 775 fF a
+* side at the top level in phase A (design note "Wire loads"), less the summing section's
+* own 90 fF and the feeder's seven large copies' 99 fF
+cw_sump sump vssa 586f
+cw_sumn sumn vssa 586f
+cw_vbp vbp vssa 96f
+cw_vbcp vbcp vssa 96f
+cw_vbcn vbcn vssa 96f
+cw_vbn vbn vssa 96f
+cw_vbs vbs vssa 96f
 cw_pae pa_e vssd 0.8p
 cw_pal pa_l vssd 0.8p
 

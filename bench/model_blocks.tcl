@@ -83,8 +83,8 @@ proc model_blocks::run {folder} {
     set run [simulate $folder summing model_sum.sp]
     lassign [tones::read_wrdata [file join $run summing_step.txt] {1 2}] times values phase
     set steps [blocks::phase_steps $times $values $phase [expr {$env(SIGNOFF_VDDD) / 2.0}] 400e-9 36e-9 60e-9]
-    if {[llength $steps] != 10} {
-        error "[llength $steps] summing steps found, 10 driven"
+    if {[llength $steps] != 4} {
+        error "[llength $steps] summing steps found, 4 driven"
     }
     lassign [blocks::settling_law $steps] sum_tau sum_slew sum_delay sum_misfit
 

@@ -366,12 +366,13 @@ proc blocks::settling_law {steps {floor 1e-5}} {
     set tau [expr {-1.0 / $time_slope}]
     set slew [expr {$size_slope > 0 ? 1.0 / ($size_slope * $tau) : 2.0 * $largest / $tau}]
 
-    # Refine log tau, log slew and the delay in ns by the downhill simplex method
+    # Refine log tau, log slew and the delay in ns by the downhill simplex method. The delay
+    # enters by its size, because a step cannot start before its phase does.
     set cost {{points x} {
         lassign $x log_tau log_slew delay_ns
         set tau [expr {exp($log_tau)}]
         set slew [expr {exp($log_slew)}]
-        set delay [expr {$delay_ns * 1e-9}]
+        set delay [expr {abs($delay_ns) * 1e-9}]
         set sum 0.0
         foreach {size elapsed logarithm} $points {
             set model [blocks::settling_error $size $elapsed $tau $slew $delay]
@@ -392,7 +393,7 @@ proc blocks::settling_law {steps {floor 1e-5}} {
     if {$rms > 0.5} {
         error [format "the settling law leaves %.2f of rms error in the log of the steps' errors" $rms]
     }
-    return [list [expr {exp($log_tau)}] [expr {exp($log_slew)}] [expr {$delay_ns * 1e-9}] $rms]
+    return [list [expr {exp($log_tau)}] [expr {exp($log_slew)}] [expr {abs($delay_ns) * 1e-9}] $rms]
 }
 
 # Return the point of least cost found by the downhill simplex method from a simplex of

@@ -387,4 +387,18 @@ test blocks-law-garbled "a garbled error point fails" -body {
     blocks::settling_law [lreplace $steps 0 0 $first]
 } -returnCodes error -match glob -result {*not a number*}
 
+test blocks-law-delay-not-negative "errors that a step started 5 ns early would give fit no negative delay" -body {
+    set steps {}
+    foreach size {0.1 0.2 0.3 0.4 0.5} {
+        set points {}
+        for {set i 0} {$i < 25} {incr i} {
+            set elapsed [expr {(36 + $i) * 1e-9}]
+            lappend points $elapsed [blocks::settling_error $size [expr {$elapsed + 5e-9}] 6e-9 0.02e9 0.0]
+        }
+        lappend steps [dict create size $size final $size points $points]
+    }
+    lassign [blocks::settling_law $steps] tau slew delay
+    expr {$delay >= 0 && $tau > 5e-9 && $tau < 7e-9}
+} -result 1
+
 cleanupTests

@@ -38,7 +38,7 @@ The `model` bench (`bench/model.tcl`) writes its own parameter file at each corn
 | Every capacitor unit of `num_q0`, `num_q1`, `num_q2`, `dz_array` and `cfs`, read with `show c` | `bench/model_caps.sp` | `cap num`, `cap fs`, `cap w`, `cap d0`, `cap e`, `cap trim`, `cap d2a`, `cap d2b`, each side summed from its own units, so a mismatch sample carries its own errors and a group drawn at the wrong size carries its own count |
 | The OTA held at 73 differential outputs from -0.9 to 0.9 V by a DC-only loop, and its input capacitance at 1 MHz | `bench/model_ota.sp` | `ota`, with the input offset at zero output taken out; the input capacitance goes into `cap sum_node` and `cap rec_node` |
 | sw_s, sw_m and sw_l on-resistance from 0.65 to 1.15 V in 25 mV steps | `bench/model_switch.sp` | `ron` for each size, and `track`: 100 ohm of source and the top-plate switch's resistance at vcm |
-| The summing section as at the top level, fed by a 98-unit copy with the dumping copies' switch conductance, and loaded by the recursion section (extracted where drawn) held in reset. Ten steps from 0.1 to 0.55 V, alternating in sign, each in a phase A held 98 ns | `bench/model_sum.sp` | `settle sum`: the law of the three parameters that best fits the log of every step's error from 36 to 60 ns into phase A, against the value the step reaches at the end of its long phase |
+| The summing section as at the top level, fed by a 98-unit copy with the dumping copies' switch conductance, and loaded by the recursion section (extracted where drawn) held in reset. Four steps from 0.1 to 0.55 V, alternating in sign, each in a phase A held 98 ns, with four drivers for the feeder's seven switch sets | `bench/model_sum.sp` | `settle sum`: the law of the three parameters that best fits the log of every step's error from 36 to 60 ns into phase A, against the value the step reaches at the end of its long phase |
 | The recursion section (extracted where drawn) taking a 0.4 V step at code 7, its phase B held 110 ns | `bench/model_rec.sp` | `settle rec` with no delay: the largest slope between 10 % and 90 % of the step, and the time constant fitted to the log of the error from 10 % to 0.2 % |
 
 The recursion input node adds the capacitance that the extraction puts on xs_p, and the output load `cap rec_out` is the bench ADC's 0.5 pF plus the extraction's capacitance on voutp. The summing node adds 140 fF of estimated wiring. The summing fit's window holds the end of the filter's phase A at every corner (48.6 ns at tt). It weighs each step's error in its log, so the small steps that never slew set the time constant and the large ones set the slew rate and the delay. The fit fails when its error in the log exceeds 0.5 rms. The summing load is the recursion section itself, because C_W's plates and switches carry about 1.7 pF a side of drawn wiring, and a C_W with separate switches and the extraction's plate capacitance lumped onto each plate left the summing OTA 10 % faster and its law's HD3 3 dB low. For the recursion's single step, the slope of a step that never slews is its largest linear slope, so its slew rate is a lower bound, and the model then limits only steps larger than the block run's.
