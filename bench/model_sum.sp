@@ -144,7 +144,12 @@ ccm vcm 0 100p
 
 .control
 save v(wp) v(wn) v(pa_e)
-tran 0.05n 1.06u 0 0.2n
+* Steps of at most 0.5 ns: against 0.2 ns the law read the same to 0.2 % at tt (tau 4.800
+* against 4.802 ns, slew 0.0255 V/ns) and at ss_cold (6.299 against 6.289 ns, 0.0308 V/ns),
+* for 68 % and 69 % of the CPU time. The steps start at 400 ns: started at 250 or 150 ns,
+* before the section has settled from its start, the law's time constant read 7 % and
+* 12 % shorter at tt.
+tran 0.05n 1.06u 0 0.5n
 wrdata summing_step.txt v(wp)-v(wn) v(pa_e)
 .endc
 .end

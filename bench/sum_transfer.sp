@@ -342,10 +342,12 @@ elin_n lin_n vcm lin_d 0 -0.5
 dc vlin_d -0.3 0.3 2m
 wrdata sum_dc.txt i(vlin_op)-i(vlin_on)
 
-* Run six periods with steps of at most 0.2 ns, the output common mode within about
-* 20 mV of its final value by the fifth after the preset
+* Run six periods, the output common mode within about 20 mV of its final value by the
+* fifth after the preset. Steps of at most 0.5 ns: against 0.2 ns at tt, 85 C they read
+* the slewing 0.034 ns longer (8.305 against 8.271 ns) and the error 0.002 % larger, for
+* 30 % of the CPU time (33 against 109 s).
 save v(wp) v(wn) v(sump) v(sumn) v(pa_e)
-tran 0.2n 560n 0 0.2n
+tran 0.2n 560n 0 0.5n
 wrdata sum_tran.txt v(wp)-v(wn) v(sumn)-v(sump) v(pa_e) (v(wp)+v(wn))/2
 .endc
 .end

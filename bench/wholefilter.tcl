@@ -349,9 +349,12 @@ switch -- $mode {
         # Start at the ideal criterion's zero crossing moved by the transistors' shift and
         # step along the transistors' slope: one run where the start code holds the
         # crossing, two or three where it does not. The runs that straddle zero set the pick.
+        # A neighbour that the slope puts less than 0.001 dB nearer zero is not run: the two
+        # codes' flatness then differs by under a 600th of the 0.6 dB limit, and the run
+        # would cost about 17 CPU-minutes (the tt crossing lies at code 2.50).
         set first [trim::start_code $trim_shift]
         set slope $trim_slope
-        set result [trim::search trim_measure $first $slope 3]
+        set result [trim::search trim_measure $first $slope 3 0.001]
         puts [format "slope %.4f dB a code, start code %d; codes run: %s" $slope $first [dict keys [dict get $result measured]]]
         puts [dict get $result note]
         puts "code = [dict get $result code]"

@@ -325,16 +325,21 @@ proc blocks::settling_error {size elapsed tau slew delay} {
 }
 
 # Return {tau slew delay} of the settling law that best fits the errors of several steps,
-# in the log of the error, so that small and large steps weigh alike
-proc blocks::settling_law {steps {floor 1e-5}} {
+# in the log of the error, so that small and large steps weigh alike. Only errors above
+# floor times the largest step enter: under about 1e-4 of full scale (-80 dB, under every
+# THD figure that the model must match) the summing steps at ff_hot, 85 C end in a ring of
+# tens of uV from the reset loop's slow doublet, which no single law follows.
+proc blocks::settling_law {steps {floor 1e-4}} {
     set points {}
     set largest 0.0
     foreach step $steps {
-        set size [expr {abs([number "step size" [dict get $step size]])}]
-        set largest [expr {max($largest, $size)}]
+        set largest [expr {max($largest, abs([number "step size" [dict get $step size]]))}]
+    }
+    foreach step $steps {
+        set size [expr {abs([dict get $step size])}]
         foreach {elapsed error} [dict get $step points] {
             number "settling error" $error
-            if {$error > $floor * $size} {
+            if {$error > $floor * $largest} {
                 lappend points $size $elapsed [expr {log($error)}]
             }
         }

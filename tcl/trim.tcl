@@ -4,7 +4,9 @@
 # moves by about 0.02 dB a code. The search runs one code at a time. From a start code it
 # steps to the code where a given slope of the criterion (dB per code) puts the zero
 # crossing; once two runs straddle zero it interpolates between them instead. It stops at
-# the first code it would run a second time, and fails past a count of runs.
+# the first code it would run a second time, and fails past a count of runs. With a tie
+# margin it also stops before a neighbour that the slope puts less than that margin nearer
+# zero than the code nearest zero so far.
 
 package require Tcl 8.6
 namespace eval trim {
@@ -75,8 +77,9 @@ proc trim::next_code {measured slope} {
 
 # Pick the code whose criterion is nearest zero. measure is a command that takes a list of
 # codes and returns a dict of code and criterion; slope is the model's criterion change per
-# code; limit is the most runs the search may ask for.
-proc trim::search {measure start slope {limit 3}} {
+# code; limit is the most runs the search may ask for; margin (dB) is the least gain in
+# flatness that a further run on the slope must promise before no straddle is found.
+proc trim::search {measure start slope {limit 3} {margin 0.0}} {
     variable first
     variable last
     if {![string is integer -strict $start] || $start < $first || $start > $last} {
@@ -89,11 +92,25 @@ proc trim::search {measure start slope {limit 3}} {
     if {![string is integer -strict $limit] || $limit < 1} {
         error "run limit $limit is not a positive count"
     }
+    number "tie margin" $margin
+    if {$margin < 0} {
+        error "tie margin $margin is negative"
+    }
     set measured [measure_codes $measure [list $start]]
     set runs 1
+    set tie 0
     while 1 {
         lassign [next_code $measured $slope] code crossing bracket
         if {[dict exists $measured $code]} {
+            break
+        }
+        # On the slope, n codes on from the code nearest zero at f the criterion reads
+        # |f| - n |slope|; stop when that is less than the margin nearer zero than |f|
+        set best [nearest_zero $measured]
+        set near [dict get $measured $best]
+        set step [expr {abs($code - $best) * abs($slope)}]
+        if {!$bracket && abs($near) - abs(abs($near) - $step) < $margin} {
+            set tie 1
             break
         }
         if {$runs >= $limit} {
@@ -108,7 +125,10 @@ proc trim::search {measure start slope {limit 3}} {
     } else {
         # Without a straddle, keep the measured code nearest zero
         set code [nearest_zero $measured]
-        if {$inside} {
+        if {$tie} {
+            set note [format "zero crossing predicted at code %.2f from the run at code %d and the slope; the next code would read less than %.4f dB nearer zero, within the tie margin, and is not run" \
+                $crossing $code $margin]
+        } elseif {$inside} {
             set note [format "zero crossing predicted at code %.2f from the run at code %d and the slope" $crossing $code]
         } else {
             set note [format "no sign change over the runs; the model puts the crossing at code %.2f, outside the codes, and code %d is nearest zero" $crossing $code]

@@ -362,6 +362,22 @@ test blocks-law-fit-other "a faster law of 4 ns, 0.05 V/ns and no delay is found
     list [near $tau 4e-9 0.04e-9] [near $slew 0.05e9 0.0005e9] [near $delay 0 0.1e-9]
 } -result {1 1 1}
 
+test blocks-law-floor "a ring of 20 uV under the floor leaves the law of 6 ns and 0.02 V/ns, and spoils it at a floor under the ring" -body {
+    lassign [law_record $sizes 6e-9 0.02e9 0.5e-9] times values phase
+    set steps {}
+    foreach step [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9] {
+        set points {}
+        foreach {elapsed error} [dict get $step points] {
+            lappend points $elapsed [expr {$error + 20e-6 * cos($elapsed / 3e-9)}]
+        }
+        lappend steps [dict replace $step points $points]
+    }
+    lassign [blocks::settling_law $steps] tau slew delay misfit
+    lassign [blocks::settling_law $steps 1e-6] low_tau - - low_misfit
+    list [near $tau 6e-9 0.15e-9] [near $slew 0.02e9 0.0005e9] [expr {$low_misfit > 2 * $misfit}] \
+        [expr {abs($low_tau - 6e-9) > 0.15e-9}]
+} -result {1 1 1 1}
+
 test blocks-law-few "two steps are too few for the law" -body {
     lassign [law_record {0.3 -0.3} 6e-9 0.02e9 0.5e-9] times values phase
     blocks::settling_law [blocks::phase_steps $times $values $phase 0.9 0 36e-9 60e-9]

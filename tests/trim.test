@@ -68,6 +68,46 @@ test trim-exact-zero "a start run that reads exactly zero ends the search" -setu
     list [dict get $result code] [dict get $result runs] $asked
 } -result {3 1 3}
 
+test trim-tie "a run at code 3 that puts the crossing at 2.496 stops within a 0.001 dB tie margin, and runs code 2 without it" -setup {
+    set asked {}
+} -body {
+    set with [trim::search {line_measure 0.0619 -0.0248} 3 -0.0248 3 0.001]
+    set first $asked
+    set asked {}
+    set without [trim::search {line_measure 0.0619 -0.0248} 3 -0.0248 3]
+    list [dict get $with code] [dict get $with runs] $first [string match "*within the tie margin*" [dict get $with note]] \
+        [dict get $without code] $asked
+} -result {3 1 3 1 2 {3 2}}
+
+test trim-tie-rising "on a rising criterion code 3 reads -0.0125 dB with the crossing at 3.504: it is kept and code 4 is not run" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.0869 0.0248} 3 0.0248 3 0.001]
+    list [dict get $result code] $asked [expr {abs([dict get $result flat_db] + 0.0125) < 1e-12}]
+} -result {3 3 1}
+
+test trim-tie-outside "a neighbour 0.0012 dB nearer zero is still run under a 0.001 dB margin" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure 0.0614 -0.0248} 3 -0.0248 3 0.001]
+    list [dict get $result code] $asked
+} -result {2 {3 2}}
+
+test trim-tie-two-codes "a crossing at 4.8 is run at code 5 under a margin wider than one code's gain but narrower than two codes'" -setup {
+    set asked {}
+} -body {
+    set result [trim::search {line_measure -0.048 0.01} 3 0.01 3 0.012]
+    list [dict get $result code] $asked
+} -result {5 {3 5}}
+
+test trim-tie-negative "a negative tie margin fails" -body {
+    trim::search {line_measure 0.0619 -0.0248} 3 -0.0248 3 -0.001
+} -returnCodes error -match glob -result {tie margin * is negative}
+
+test trim-tie-garbled "a tie margin that is not a number fails" -body {
+    trim::search {line_measure 0.0619 -0.0248} 3 -0.0248 3 abc
+} -returnCodes error -match glob -result {*not a number*}
+
 test trim-limit "a search that needs more runs than its limit fails" -setup {
     set asked {}
 } -body {

@@ -41,7 +41,7 @@ The `model` bench (`bench/model.tcl`) writes its own parameter file at each corn
 | The summing section as at the top level, fed by a 98-unit copy with the dumping copies' switch conductance, and loaded by the recursion section (extracted where drawn) held in reset. Four steps from 0.1 to 0.55 V, alternating in sign, each in a phase A held 98 ns, with four drivers for the feeder's seven switch sets | `bench/model_sum.sp` | `settle sum`: the law of the three parameters that best fits the log of every step's error from 36 to 60 ns into phase A, against the value the step reaches at the end of its long phase |
 | The recursion section (extracted where drawn) taking a 0.4 V step at code 7, its phase B held 110 ns | `bench/model_rec.sp` | `settle rec` with no delay: the largest slope between 10 % and 90 % of the step, and the time constant fitted to the log of the error from 10 % to 0.2 % |
 
-The recursion input node adds the capacitance that the extraction puts on xs_p, and the output load `cap rec_out` is the bench ADC's 0.5 pF plus the extraction's capacitance on voutp. The summing node adds 140 fF of estimated wiring. The summing fit's window holds the end of the filter's phase A at every corner (48.6 ns at tt). It weighs each step's error in its log, so the small steps that never slew set the time constant and the large ones set the slew rate and the delay. The fit fails when its error in the log exceeds 0.5 rms. The summing load is the recursion section itself, because C_W's plates and switches carry about 1.7 pF a side of drawn wiring, and a C_W with separate switches and the extraction's plate capacitance lumped onto each plate left the summing OTA 10 % faster and its law's HD3 3 dB low. For the recursion's single step, the slope of a step that never slews is its largest linear slope, so its slew rate is a lower bound, and the model then limits only steps larger than the block run's.
+The recursion input node adds the capacitance that the extraction puts on xs_p, and the output load `cap rec_out` is the bench ADC's 0.5 pF plus the extraction's capacitance on voutp. The summing node adds 775 fF a side of wiring, the estimate from the recursion section's extraction (design note "Wire loads"). The summing fit's window holds the end of the filter's phase A at every corner (48.6 ns at tt). It weighs each step's error in its log, so the small steps that never slew set the time constant and the large ones set the slew rate and the delay. The fit takes only errors above 1e-4 of the largest step (56 uV for the 0.55 V step), and fails when its error in the log exceeds 0.5 rms. With every error above 1e-5 of its own step, as at first, the fit failed at ff_hot, 85 C (0.76 rms) in the CI run of commit e838816, which stopped both the model bench and the filter bench there: the steps' errors end in a ring of tens of uV (the 0.1 V step crosses its final value and stays 15 to 26 uV past it from 37 to 60 ns), which the reset loop's slower settling at that corner leaves and no single law follows. Under 1e-4 of full scale (-80 dB) the error lies under every THD figure that the model has to match. With the floor the same record fits at 0.35 rms (tau 5.36 ns, slew 0.0362 V/ns), and the tt and ss_cold fits move by under 2 % (tcltest `blocks-law-floor` fits a law with a 20 uV ring added). The summing load is the recursion section itself, because C_W's plates and switches carry about 1.7 pF a side of drawn wiring, and a C_W with separate switches and the extraction's plate capacitance lumped onto each plate left the summing OTA 10 % faster and its law's HD3 3 dB low. For the recursion's single step, the slope of a step that never slews is its largest linear slope, so its slew rate is a lower bound, and the model then limits only steps larger than the block run's.
 
 The bench runs the trim procedure of the transistor runs (`trim::search`) on the model, from the ideal response's crossing, with the criterion read from one passband record a code. At the code it picks it prints `ripple_db` over the 26 passband tones and `thd_db` at 1 MHz and 0.8 Vpp differential, and it writes the response from 0 to 15 MHz (`response.txt`) and the THD record's spectrum (`spectrum.txt`) in its run folder for the datasheet's curves. The `filter` bench runs the same block runs and the model at its own corner, seed and code, and prints `agree_db`, the model's gain at 1 MHz less the transistors'.
 
