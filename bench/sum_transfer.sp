@@ -339,7 +339,9 @@ elin_n lin_n vcm lin_d 0 -0.5
 .options reltol=1e-3
 .control
 * Take the output current against the differential input of the open-loop copy
-dc vlin_d -0.3 0.3 2m
+* over +-0.15 V, where the slope falls to a tenth at 42 to 55 mV over the corners; at -40 C
+* each point needs gmin stepping, because every tap's plates float while all phases are low
+dc vlin_d -0.15 0.15 2m
 wrdata sum_dc.txt i(vlin_op)-i(vlin_on)
 
 * Run six periods, the output common mode within about 20 mV of its final value by the

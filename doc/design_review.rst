@@ -176,7 +176,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
    * - E3
      - The recursion section is twice the area it needs, and its halves are interleaved rather than mirrored.
      - serious
-     - Not redrawn: the section's circuit did not change here. The extraction's p and n balance and the area stand as in the design note "Recursion section layout".
+     - Not redrawn: the section's circuit did not change here. The extraction's p and n balance and the area stand as in the design note "Recursion section layout". The two C_D2 copies' top plates differ by 18 fF in extracted capacitance (79 fF of C_D2b's couple to the recursion input), and the whole filter's output carries a 4 MHz bin of -71.6 to -74.1 dBc over the corners, which at tt was shown to be an image of the 1 MHz tone whose sign turns with the parity of the C_D2 alternation (design note "Block linearity"). Drawing the copies alike is the next step.
      - ``recursion_settling`` on the extraction in both configurations.
    * - E4
      - The CMFB steers only the sinks, so the output common mode carries the whole error of the replica ``vbs`` (20.6 mV at ss, 1.62 V, -40 C with low resistance).

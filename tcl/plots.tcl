@@ -49,6 +49,28 @@ proc plots::filter_point {path} {
     return [list 1e6 [logs::value [read_text $path] gain_db]]
 }
 
+# Return the filter bench's harmonic bins 2 to 4 of its 1 MHz tone as frequency and level
+# pairs, in dB relative to the fundamental
+proc plots::harmonic_points {path} {
+    set levels {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*harmonic (\d+): (\S+) dB\s*$} $line -> order level]} {
+            if {![string is double -strict $level]} {
+                error "unreadable harmonic line in $path: $line"
+            }
+            dict set levels $order $level
+        }
+    }
+    set points {}
+    foreach order {2 3 4} {
+        if {![dict exists $levels $order]} {
+            error "no harmonic $order in $path"
+        }
+        lappend points [expr {$order * 1e6}] [dict get $levels $order]
+    }
+    return $points
+}
+
 # Return the trim bench's gains at 0.5 and 2.5 MHz at the code it picked
 proc plots::trim_points {path} {
     set text [read_text $path]
@@ -190,10 +212,12 @@ proc plots::main {arguments} {
             spectrum {
                 set spectrum [file join [dict get $options -model] spectrum.txt]
                 read_columns $spectrum 2
-                puts "plots: spectrum from $spectrum"
+                set filter [file join [dict get $options -filter] command.log]
+                write_points [file join $work harmonics.txt] [harmonic_points $filter]
+                puts "plots: spectrum from $spectrum, transistor bins from $filter"
                 set png [file join $out thd_spectrum.png]
-                gnuplot spectrum.gp [list spectrum $spectrum \
-                    label "Output spectrum of the model at tt, 1 MHz at 0.8 Vpp differential, $run" out $png]
+                gnuplot spectrum.gp [list spectrum $spectrum harmonics [file join $work harmonics.txt] \
+                    label "Output spectrum at tt, 1 MHz at 0.8 Vpp differential: model and transistors, $run" out $png]
                 check_png $png
             }
             settle {

@@ -27,7 +27,19 @@ test plots-columns {a comment line is skipped and the points kept in order} -bod
     plots::read_columns [case plots_response.txt] 2
 } -result {{0 0.0} {50000 0.001} {100000 0.004}}
 
+test plots-harmonic-points {harmonics 2 to 4 are placed at 2, 3 and 4 MHz with their own levels} -body {
+    plots::harmonic_points [case plots_harmonics_log.txt]
+} -result {2000000.0 -87.44 3000000.0 -72.26 4000000.0 -74.06}
+
 # Rejected input
+test plots-harmonic-missing {a log without harmonic lines is an error} -body {
+    plots::harmonic_points [case plots_filter_log.txt]
+} -returnCodes error -match glob -result {no harmonic 2 in *}
+
+test plots-harmonic-garbled {a garbled harmonic level is an error} -body {
+    plots::harmonic_points [case plots_harmonics_garbled_log.txt]
+} -returnCodes error -match glob -result {unreadable harmonic line in *: harmonic 3: -72.2b dB}
+
 test plots-missing-file {a missing file is an error} -body {
     plots::read_columns [case no_such_response.txt] 2
 } -returnCodes error -match glob -result {cannot read *}

@@ -65,7 +65,9 @@ The other mechanisms that were considered do not fit the split. The OTA's DC tra
 
 ## The model
 
-The model carries both mechanisms, each with its parameters from a block run of the model bench (the design note "Real-number model"). Each copy's track time constant takes the bottom-plate switch's resistance at the input level, from the switch block run's resistance at 21 levels from 0.65 to 1.15 V. The summing loop follows a law with three parameters. The output waits for a delay, slews at a fixed rate until the distance left is the slew rate times the time constant, and then settles with that time constant. The block run feeds ten steps from 0.1 to 0.55 V into the summing section as it stands at the top level, each held in a phase A of 98 ns, with the recursion section as its load, and the fit takes every step's error from 36 to 60 ns into phase A against its final value.
+The model carries both mechanisms, each with its parameters from a block run of the model bench (the design note "Real-number model"). Each copy's track time constant takes the bottom-plate switch's resistance at the input level, from the switch block run's resistance at 21 levels from 0.65 to 1.15 V. The summing loop follows a law with three parameters. The output waits for a delay, slews at a fixed rate until the distance left is the slew rate times the time constant, and then settles with that time constant. The block run feeds steps from 0.1 to 0.55 V into the summing section as it stands at the top level (ten at first, four since the summing section became its own level), each held in a phase A of 98 ns, with the recursion section as its load, and the fit takes every step's error from 36 to 60 ns into phase A against its final value.
+
+The table below was made on the OTA load before the switched compensation plates (the design note "Summing section"); the section "After the switched compensation plates" gives the figures of the circuit as it now stands.
 
 | Corner | Summing law: tau, slew, delay | Model THD before | Model THD now, at its trim code | Model THD now, code 3 | Transistors, whole filter, code 3 |
 |---|---|---|---|---|---|
@@ -75,6 +77,27 @@ The model carries both mechanisms, each with its parameters from a block run of 
 
 The figures at the model's own trim code are the model bench's `thd_db`, from `signoff sim signoff/decim.toml model --corner CORNER --samples 0`, and those at code 3 come from `model::thd` on the parameter file of the same run. The model's THD now lies within 3 dB of the transistors' at every corner. It reads 2.7 dB low at tt, where the recursion's own HD3 is largest, 0.7 dB low at ss_cold and 2.6 dB high at ff_hot, where the `sum` bench also reads 2.6 dB above the whole filter. With both loops settling at once, the model's tracking alone gives -84.7, -63.3 and -94.0 dB at code 3, 3 to 6 dB under the `sample` bench's HD3 at the output. Before the tracking took the level into account, the summing law gave -60.2, -53.6 and -63.0 dB. The earlier model took the summing slew rate as the largest slope of one 0.44 V step and its time constant against the value at the end of a 44.8 ns phase A, which read 0.033 V/ns and 5.24 ns at tt and left the end-of-phase error too small. A summing load with C_W's switches as separate devices and the extraction's plate capacitance lumped onto each plate read 0.0197 V/ns, 10 % faster than with the drawn recursion section, and its law gave 3 dB less HD3, so the block run keeps the section itself.
 
-The block run follows the circuit. When the OTA changes, its slew rate and the law's parameters change with it at the next model run, and no figure of this note is typed into the model. The summing section in `bench/model_sum.sp` is the top level's, copied, so a change to the load plates or the reset switch must be copied there too.
+The block run follows the circuit. When the OTA changes, its slew rate and the law's parameters change with it at the next model run, and no figure of this note is typed into the model. `bench/model_sum.sp` instantiates the summing section's own level, `spice/summing.spice`, so a change there reaches the block run without a copy.
 
 The model bench runs longer with this block run, by about 6 CPU-minutes a run (the design note "Whole-filter runs over the CI budget"). The ripple rows hardly moved (0.3988, 0.4141 and 0.3970 dB at tt, ss_cold and ff_hot, against 0.3992 dB at tt before), and the model's gain at 1 MHz and half scale at code 2 moved from -0.063 to -0.071 dB at tt. The eight fixed-seed mismatch samples at tt (`signoff sim signoff/decim.toml model --corner tt -j 2`, 56 CPU-minutes in all) read a ripple of 0.3981 to 0.3992 dB and a THD of -62.8 to -57.6 dB, with summing slew rates from 0.0167 to 0.0201 V/ns.
+
+## After the switched compensation plates
+
+The summing section now grounds its compensation plates in phase B only, so in phase A the OTA slews C_W and its wiring alone (the design note "Summing section"). The whole filter's THD moved as follows. Every transistor figure is the `filter` bench of the clean-clone CI run at commit 9265b7e (code 3, full-scale 1 MHz tone, 10 output samples after a 1.8 us settle-in, recursion section extracted, the other cells from their schematics). The model figures are that run's model bench at its own trim code, and at code 3 `model::thd` on the same run's parameter files.
+
+| Corner | Transistors: THD | 2, 3 and 4 MHz bins at the output (dBc) | Summing output w: 2, 3 and 4 MHz bins (dBc) | Model, its trim code | Model, code 3 |
+|---|---|---|---|---|---|
+| tt | -69.98 dB | -87.4, -72.3, -74.1 | -90.1, -84.2, -100.6 | -81.41 dB (code 2) | -81.40 dB |
+| ss_cold | -60.63 dB | -84.0, -60.9, -73.8 | -90.0, -66.8, -99.4 | -63.04 dB (code 1) | -62.73 dB |
+| ff_hot | -70.94 dB | -84.9, -80.6, -71.6 | -94.2, -93.7, -99.1 | -86.84 dB (code 2) | -86.86 dB |
+
+The summing output w is read from the same runs' waveforms at each fall of pa_e, 0.5 ns ahead of it, over the same ten periods. Before the change the same bench read -57.65 dB at tt.
+
+What the columns show:
+
+- **At ss_cold the summing transfer still sets the THD.** w carries H3 at -66.8 dBc, and the recursion's 6.1 dB more gain at 3 MHz than at 1 MHz brings it to -60.7 dBc at the output, where the output reads -60.9 dBc. The model carries this mechanism (the summing law and the level-dependent track time constant) and reads -62.7 dB at code 3, 2.1 dB under the transistors.
+- **At tt and ff_hot the distortion is made after the summing output.** w's H3 (-84.2 and -93.7 dBc) raised by 6.1 dB gives -78 and -88 dBc, under the output's -72.3 and -80.6 dBc, and w carries no fourth harmonic (-100 dBc) where the output reads -74.1 and -71.6 dBc. The model has no mechanism there and reads 11.4 and 15.9 dB under the transistors.
+- **The fourth-harmonic bin holds an image, not a harmonic.** At 1 MHz and 10 MS/s the fourth harmonic lands on the same bin (4 MHz) as the image that a gain alternating every other output period makes (5 MHz less 1 MHz). To tell them apart, the tt deck of the same CI run was run again by hand with the input tone delayed by one output period (100 ns), and its record read one period later, so that the tone meets the sequencer's alternation with the other parity. The fundamental read the same phase (-144.4 degrees), the third harmonic kept its phase (-71.7 against -75.5 degrees, -72.3 against -73.8 dBc) and the 4 MHz bin turned its sign (-43.0 against +132.4 degrees, -74.1 against -72.6 dBc); the window from 1.4 us turned by 189 degrees as well. A harmonic keeps its phase under that delay and an image of the alternation turns its sign, so the bin holds an image of about -73 dBc: a gain that differs by about 2e-4 between even and odd output periods. The summing output carries none of it (-100 to -105 dBc), so the alternation lies in the recursion section, whose two C_D2 copies take turns. Their drawn plates differ in their extracted capacitance: 593 against 611 fF on the p top plates, of which 79 fF couples C_D2b's top plate to the recursion input node xs_p, which C_D2a's does not (the review finding on the section's interleaved halves). Which of these differences makes the 2e-4 has not been run.
+- **The record still holds some of the start.** The same runs read ten samples from 1.4 us as well: at tt H3 -69.9 and H4 -76.8 dBc against -72.3 and -74.1 from 1.8 us. The levels move by 2 to 3 dB between the two windows, so part of what the bins hold may be the transistors' own start, which the settle-in (set by the ideal filter's start transient) does not wait for.
+
+The model's THD therefore comes within 3 dB of the transistors' at ss_cold alone. At tt and ff_hot the output carries the image of the C_D2 alternation on the 4 MHz bin (-74.1 and -71.6 dBc; the delayed run was made at tt alone), which the model cannot make while both copies have the same capacitance, and a third harmonic (-72.3 and -80.6 dBc) that the recursion section makes and that the split has not traced. The item stands in `signoff/pending` under `model_thd_agreement`. The split benches above were not rerun on the circuit with the switched plates. The next steps are a recursion section whose C_D2 copies are drawn alike (or a model whose two copies take their extracted difference from a block run), and the `rec` bench at tt for the third harmonic.

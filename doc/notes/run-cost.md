@@ -98,3 +98,26 @@ Both versions of the bench were run at tt with `/usr/bin/time -v signoff sim sig
 ## Ninth pass: the summing block run of the model
 
 The model's summing block run now loads the summing section with the recursion section itself and holds ten steps in long phases A (the design note "Block linearity"). With `--samples 0`, on the 8-core machine shared with other runs, one model bench run took 7.7 CPU-minutes at tt, 7.7 at ss_cold and 7.8 at ff_hot, against about 1.4 before (12.3 CPU-minutes for the nine runs at tt). The summing block run takes most of that time. CI holds eleven model bench runs (three corners and eight mismatch samples at tt) and three filter runs that repeat the model's block runs, so the estimate is about 90 CPU-minutes more per CI run. No CI run has been made with this change, so that figure is not measured.
+
+## Tenth pass: the summing transfer bench, the summing law and a failed run
+
+This issue's work added three costs: the `sum` bench (six runs, and six more for its planted fault), the filter bench's full-scale THD record (3.0 us, with the model's block runs), and the model's summing block run with four steps into the recursion section as load, which every model bench run, every filter run and every run of the `cd2_forty_units` fault repeats (seventeen runs in all).
+
+The CI run of commit e838816 failed after 89 minutes. At ff_hot the summing law's fit left 0.76 rms in the log of the error (the design note "Real-number model" says why), which stopped the filter bench and the model bench at ff_hot and left the `cd2_forty_units` fault with nothing to catch. The same run showed the trim taking two runs at tt: its crossing lay at code 2.496, so the search ran code 2 as well and picked it for a flatness 0.0002 dB nearer zero than code 3's.
+
+Measured on one run each, on the 8-core machine with one or two other runs beside it:
+
+| Run | Before | After | CPU time |
+|---|---|---|---|
+| `sum` at tt, 85 C | steps of at most 0.2 ns: 8.271 ns, 0.4177 % | steps of at most 0.5 ns: 8.305 ns, 0.4198 % | 109 s against 33 s (ngspice alone) |
+| `sum` at tt, -40 C | DC sweep of the open-loop copy over +-0.3 V | over +-0.15 V, same 2 mV points: 8.129 ns, -0.0189 %, the same figures | 153 s in CI against 120 s |
+| model's summing block run at tt | steps of at most 0.2 ns: tau 4.802 ns, slew 0.0255 V/ns | 0.5 ns: 4.800 ns, 0.0255 V/ns | 108 s against 74 s |
+| model's summing block run at ss_cold | 0.2 ns: 6.289 ns, 0.0308 V/ns, delay 2.23 ns | 0.5 ns: 6.299 ns, 0.0308 V/ns, 2.17 ns | 111 s against 77 s |
+| `model` bench at ff_hot | | with both cuts | 3.1 CPU-minutes |
+| `alias` at tt | | unchanged | 19.6 CPU-minutes (`signoff sim`, one other whole-filter run beside it) |
+
+Starting the summing block run's steps earlier, at 250 or 150 ns where they start at 400 ns, would have cut 14 % and 24 % more, but the section has not settled from its start by then, and the law's time constant read 7 % and 12 % shorter at tt, so that cut was not taken. The trim no longer runs a neighbour that the slope puts less than 0.001 dB nearer zero than the code it has (`trim::search`, tcltests `trim-tie-*`), which saves one whole-filter run at tt where the crossing sits on the half code.
+
+The clean-clone CI run at commit 9265b7e, with every cut above but the DC sweep, passed (`SIGNOFF OPEN` on `signoff/decim.toml`, the two items in `signoff/pending`; `SIGNOFF PASS` on `signoff/recursion.toml`) in 70.4 minutes of wall time and 241.8 CPU-minutes (14,439 s user and 68 s sys, `/usr/bin/time -v bash .ci/run` with an empty HOME, nothing else running). That is 80 CPU-minutes more than the run at commit e7c80fd and 42 over the 200 that a 2-core machine allows. Its nine whole-filter runs each took one run (code 3 at every corner). Their wall times, four benches at a time: filter 21.2 to 23.1 minutes each with their model block runs, trim about 22 minutes at tt and 15 to 16 at ss_cold and ff_hot, alias about 14 minutes each. The same alias run at tt took 19.6 CPU-minutes an hour later with one other run beside it, so this machine's speed moves by a quarter or more between runs, and a CI figure is good to about that.
+
+Where the 80 minutes went, from the runs' wall times: about 27 to the filter bench's longer record and its model block runs, about 15 to the model's summing block runs, about 16 to the `sum` bench and its fault, and the rest to the settle bench's longer record and to the machine. No cut that keeps every figure and every row has been found that would bring the run under 200 CPU-minutes: the nine whole-filter runs alone took about 155 of the 242. The candidates left are fewer MOSFET instances in the numerator (a design change), a shorter reset before each whole-filter record (each figure would move and has to be rerun), and a block run of the summing law without its 400 ns start.
