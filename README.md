@@ -71,7 +71,7 @@ Do what CI does, from a clean clone:
 
     bash .ci/run
 
-This builds everything from source and runs `signoff run` on `signoff/decim.toml` and `signoff/recursion.toml`. It takes about 70 minutes of wall time on 8 cores, and about 240 CPU-minutes (user plus sys; 241.8 in the run at commit 9265b7e, over the 200 aimed at). Where those minutes go, and what was cut, is in the design note "Whole-filter runs over the CI budget".
+This builds everything from source and runs `signoff run` on `signoff/decim.toml` and `signoff/recursion.toml`. It takes 70 to 90 minutes of wall time on 8 cores, and 240 to 320 CPU-minutes (user plus sys; 241.8 in the run at commit 9265b7e and 314.3 at commit 442eb33, both over the 200 aimed at). Where those minutes go, and what was cut, is in the design note "Whole-filter runs over the CI budget".
 
 Run the whole filter at the typical corner, with a full-scale 1 MHz tone at the trim code that the trim predicts, and print its gain, THD, power and agreement with the model, in about 15 minutes on a fresh clone (the build, the flow included, and one whole-filter run):
 

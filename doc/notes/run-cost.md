@@ -121,3 +121,5 @@ Starting the summing block run's steps earlier, at 250 or 150 ns where they star
 The clean-clone CI run at commit 9265b7e, with every cut above but the DC sweep, passed (`SIGNOFF OPEN` on `signoff/decim.toml`, the two items in `signoff/pending`; `SIGNOFF PASS` on `signoff/recursion.toml`) in 70.4 minutes of wall time and 241.8 CPU-minutes (14,439 s user and 68 s sys, `/usr/bin/time -v bash .ci/run` with an empty HOME, nothing else running). That is 80 CPU-minutes more than the run at commit e7c80fd and 42 over the 200 that a 2-core machine allows. Its nine whole-filter runs each took one run (code 3 at every corner). Their wall times, four benches at a time: filter 21.2 to 23.1 minutes each with their model block runs, trim about 22 minutes at tt and 15 to 16 at ss_cold and ff_hot, alias about 14 minutes each. The same alias run at tt took 19.6 CPU-minutes an hour later with one other run beside it, so this machine's speed moves by a quarter or more between runs, and a CI figure is good to about that.
 
 Where the 80 minutes went, from the runs' wall times: about 27 to the filter bench's longer record and its model block runs, about 15 to the model's summing block runs, about 16 to the `sum` bench and its fault, and the rest to the settle bench's longer record and to the machine. No cut that keeps every figure and every row has been found that would bring the run under 200 CPU-minutes: the nine whole-filter runs alone took about 155 of the 242. The candidates left are fewer MOSFET instances in the numerator (a design change), a shorter reset before each whole-filter record (each figure would move and has to be rerun), and a block run of the summing law without its 400 ns start.
+
+The clean-clone CI run at commit 442eb33 (the same benches, with the `sum` bench's DC sweep over +-0.15 V) passed the same way (`SIGNOFF OPEN` on `signoff/decim.toml` with the same two pending items, `SIGNOFF PASS` on `signoff/recursion.toml`, exit 0) in 86.1 minutes of wall time and 314.3 CPU-minutes (18,771 s user and 85 s sys), started an hour after the run at 9265b7e with nothing else running. Its figures match those of 9265b7e to the printed digit but for a few in the last digit (the settling times by 0.001 to 0.002 ns, the tt agreement by 0.0001 dB) and the model's THD at tt (-81.89 against -81.41 dB), a difference between two runs of the same model bench whose cause was not looked into. The same work thus cost 242 and 314 CPU-minutes on this machine two hours apart; both are over the 200 aimed at.
