@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2), a third round read the first whole filter's netlists, benches and measurement code and ran short block benches at the failing corners (D1 to D13), and a fourth read the signed-off filter, its layout and benches (E1 to E10). The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, by reviewers who saw only the specification, its locked limits and the plan, and who worked concrete cases through it. A second reading of the plan added two cases (S1 and S2), a third round read the first whole filter's netlists, benches and measurement code and ran short block benches at the failing corners (D1 to D13), and a fourth read the signed-off filter, its layout and benches (E1 to E10); E11 came from a later timing study of the ADC's switch. The table keeps each finding, the case that breaks the plan without the fix, its severity, the fix, and the test or run that covers it. A run named here is a bench of ``signoff/decim.toml`` or a tcltest case under ``tests/``; where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,11 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - minor
      - Known-answer cases at the boundaries and branches of the response figures, the trim, the settling measures, ``tones::gain_db``, the stopband tones, the Liberty writer, the datasheet block, the coefficient search and every pattern of ``logs::check_run``. Of 102 further planted changes, 101 were caught; the one missed is a tie in ``tones::worst_alias``, which two measured tones never reach.
      - ``make test``.
+   * - E11
+     - ADC switch closing as clk_adc rises loads the output before phase B ends: gain 0.22 dB low at tt, trim code 7.
+     - minor
+     - Datasheet: close it at least 2 ns after clk_adc rises.
+     - none
 
 Not changed
 -----------

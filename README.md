@@ -59,7 +59,7 @@ That run ended `SIGNOFF OPEN` on `signoff/decim.toml` and `SIGNOFF PASS` on `sig
 | clk | input | 30 MHz clock, duty 45 to 55 % |
 | rst_n | input | active-low reset of the sequencer and the recursion integrator; during reset each OTA pulls its outputs towards vcm and holds its CMFB sense node at vbs, so the common mode starts near its operating point |
 | trim[2:0] | input | d1 trim code, static, changed only while rst_n is low |
-| clk_adc | output | 10 MHz ADC clock; it falls 33.3 ns after the period starts and the output holds for 16.7 ns after that edge |
+| clk_adc | output | 10 MHz ADC clock; it falls 33.3 ns after the period starts and the output holds for 16.7 ns after that edge; the ADC's switch must close no sooner than 2 ns after it rises |
 | vdda, vssa | supply | analog 1.8 V |
 | vddd, vssd | supply | sequencer and switch drivers, 1.8 V |
 

@@ -33,7 +33,7 @@ While rst_n is low, each OTA pulls its outputs towards vcm and holds its CMFB se
 | Bias current into ibias | 20 uA |
 | Reference vcm | 0.9 V, the ADC's reference |
 | Input | 0.8 Vpp differential full scale, common mode 0.9 V, from 100 ohm a side |
-| Output load | the ADC's sampling capacitor, 0.5 pF a side, through its switch |
+| Output load | the ADC's sampling capacitor, 0.5 pF a side, through its switch, which closes 2 ns after clk_adc rises |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Block benches also run each corner at -40 and 85 C, and the OTA bench at 1.62 and 1.98 V.
 
@@ -50,7 +50,7 @@ One output period is three input clocks. t = 0 is the rising clock edge on which
 | Output hold after the falling edge of clk_adc | 16.7 ns, until phase B starts |
 | Non-overlap gap between the early phases, transistor-level phase generator | 1.94 ns (A to B) and 2.04 ns (B to A) at tt, from `signoff sim` of `filter` at tt at commit 5ca89ad |
 
-Your ADC must sample on the falling edge of clk_adc. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
+Your ADC must sample on the falling edge of clk_adc. Its sampling switch must close no sooner than 2 ns after clk_adc rises, because phase B ends on that same clock edge. An ADC that starts tracking as clk_adc rises fails this timing: it loads the output before phase B ends, the gain reads low, and the trim criterion's zero crossing leaves the code range. The output settles from the load step at the start of phase A well before that edge, and it holds until phase B begins.
 
 Hold rst_n low for at least 200 ns with the supplies and bias already up, which is what the whole-filter testbenches do. Set the trim code before you release rst_n. The testbenches start each record once the ideal filter's start transient has fallen under the figure's resolution, with four periods added for the circuit (1.1 us after release for gain and trim, and 1.3 us for the alias tones).
 
