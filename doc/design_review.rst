@@ -214,7 +214,7 @@ The plan was reviewed before design work started, by reviewers who saw only the 
      - Known-answer cases at the boundaries and branches of the response figures, the trim, the settling measures, ``tones::gain_db``, the stopband tones, the Liberty writer, the datasheet block, the coefficient search and every pattern of ``logs::check_run``. Of 102 further planted changes, 101 were caught; the one missed is a tie in ``tones::worst_alias``, which two measured tones never reach.
      - ``make test``.
    * - E11
-     - ADC switch closing as clk_adc rises loads the output before phase B ends: gain 0.22 dB low at tt, trim code 7.
+     - ADC switch closing as clk_adc rises loads the output before phase B ends: the gain reads low and the trim criterion's zero crossing leaves the code range.
      - minor
      - Datasheet: close it at least 2 ns after clk_adc rises.
      - none
